@@ -185,8 +185,9 @@ proc ladder::csolve {matrix rhs} {
 }
 
 # state responses to IN at frequency f: sampled LDI ladder, or the continuous prototype with
-# analog = 1 (then the table must be uncorrected)
-proc ladder::states_at {table f {analog 0}} {
+# analog = 1 (then the table must be uncorrected). With injection set to an integrator, the
+# source is instead a charge of 1 (Cu times a volt) into its summing node at each transfer.
+proc ladder::states_at {table f {analog 0} {injection 0}} {
     variable fs
     variable pi
     variable branches
@@ -217,7 +218,9 @@ proc ladder::states_at {table f {analog 0}} {
             set c [expr {-$c}]
         }
         if {$source eq "in"} {
-            lset rhs $i [list [expr {$c * $hr}] [expr {$c * $hi}]]
+            if {!$injection} {
+                lset rhs $i [list [expr {$c * $hr}] [expr {$c * $hi}]]
+            }
             continue
         }
         set j [state_index $source]
@@ -237,12 +240,33 @@ proc ladder::states_at {table f {analog 0}} {
         lassign [lindex $matrix $i $j] mr mi
         lset matrix $i $j [list [expr {$mr + $c * $dr}] [expr {$mi + $c * $di}]]
     }
+    if {$injection} {
+        lset rhs [expr {$injection - 1}] {1.0 0.0}
+    }
     return [csolve $matrix $rhs]
 }
 
 proc ladder::gain_db {table f {analog 0} {state v5}} {
     lassign [lindex [states_at $table $f $analog] [state_index $state]] re im
     return [expr {10.0 * log10($re * $re + $im * $im)}]
+}
+
+# magnitude of V5 for a unit charge into the summing node of an integrator
+proc ladder::injection_gain {table integrator f} {
+    lassign [lindex [states_at $table $f 0 $integrator] [state_index v5]] re im
+    return [expr {hypot($re, $im)}]
+}
+
+# switched capacitance into each summing node, in Cu
+proc ladder::switched_capacitance {table integrator} {
+    variable branches
+    set total 0.0
+    foreach {name into source sign value} $branches {
+        if {$into == $integrator} {
+            set total [expr {$total + [dict get $table $name]}]
+        }
+    }
+    return $total
 }
 
 proc ladder::frequencies {from to count {spacing lin}} {

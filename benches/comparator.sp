@@ -1,0 +1,64 @@
+comparator testbench
+
+.param period=7.8125u
+vsupply vdd 0 {vdd}
+vdut vdd_dut 0 {vdd}
+
+* bias current from a pmos mirror, as from the bias cell
+iref bias_ref 0 1u
+xref bias_ref bias_ref vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xmirror ibias bias_ref vdd_dut vdd_dut sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
+* inputs through 1 kohm, steps of -10, +1, -1, +10, -10 mV
+vcm cm_source 0 {vdd/2}
+rinn cm_source inn 1k
+vdiff inp_source cm_source pwl(0 -10m
++ '1*period+0.1u' -10m '1*period+0.11u' 1m
++ '2*period+0.1u' 1m '2*period+0.11u' -1m
++ '3*period+0.1u' -1m '3*period+0.11u' 10m
++ '4*period+0.1u' 10m '4*period+0.11u' -10m)
+rinp inp_source inp 1k
+
+* track, strobe and enable through kit buffers
+vtrack track_source 0 pulse(0 {vdd} 0.2u 2n 2n 3.6u {period})
+rtrack track_source track_in 1k
+xtrack track_in 0 0 vdd vdd track sky130_fd_sc_hd__buf_2
+vstrobe strobe_source 0 pulse(0 {vdd} 4.3u 2n 2n 1u {period})
+rstrobe strobe_source strobe_in 1k
+xstrobe strobe_in 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
+ven en_source 0 pwl(0 {vdd} '5*period' {vdd} '5*period+2n' 0)
+ren en_source en_in 1k
+xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+
+xdut inp inn en track strobe out ibias vdd_dut 0 comparator
+cout out 0 10f
+
+.options method=gear
+.tran 5n '7*period' 0 0.1n
+
+* decisions, 0.9 us after each strobe
+.meas tran out_plus_1mv find v(out) at='1*period+5.2u'
+.meas tran out_minus_1mv find v(out) at='2*period+5.2u'
+.meas tran out_plus_10mv find v(out) at='3*period+5.2u'
+.meas tran out_minus_10mv find v(out) at='4*period+5.2u'
+.meas tran decides_plus_1mv param='out_plus_1mv > 0.5*vdd'
+.meas tran decides_minus_1mv param='out_minus_1mv < 0.5*vdd'
+.meas tran decides_plus_10mv param='out_plus_10mv > 0.5*vdd'
+.meas tran decides_minus_10mv param='out_minus_10mv < 0.5*vdd'
+
+* decision time from strobe to out, every step changes out
+.meas tran delay_1 trig v(strobe) val='0.5*vdd' rise=1 td='1*period' targ v(out) val='0.5*vdd' cross=1 td='1*period+4u'
+.meas tran delay_2 trig v(strobe) val='0.5*vdd' rise=1 td='2*period' targ v(out) val='0.5*vdd' cross=1 td='2*period+4u'
+.meas tran delay_3 trig v(strobe) val='0.5*vdd' rise=1 td='3*period' targ v(out) val='0.5*vdd' cross=1 td='3*period+4u'
+.meas tran delay_4 trig v(strobe) val='0.5*vdd' rise=1 td='4*period' targ v(out) val='0.5*vdd' cross=1 td='4*period+4u'
+.meas tran decision_ns param='1e9*max(max(delay_1, delay_2), max(delay_3, delay_4))'
+
+* supply current with the ibias current, enabled and disabled
+.meas tran idd_on avg i(vdut) from='1*period' to='5*period'
+.meas tran idd_enabled_ua param='-1e6*idd_on'
+.meas tran idd_off avg i(vdut) from='6*period' to='7*period'
+.meas tran idd_disabled_ua param='-1e6*idd_off'
+.meas tran out_disabled max v(out) from='6*period' to='7*period'
+.meas tran out_low_disabled param='out_disabled < 0.1*vdd'
+
+.end

@@ -1,0 +1,62 @@
+mazelin wake-up from power-down entered during a tone, four times
+.include netlist/mazelin_core.spice
+
+* supplies: the core alone on vsupply, test equipment on vbench
+vsupply vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+* Each cycle of 580 us runs a 0.6 V tone at 2 kHz, enters power-down at 40 us with the
+* input back at mid-rail, pulls VCM to a rail from 42 to 48 us as if power-down had lasted
+* seconds, and releases PD at 50 us plus a quarter period more in each cycle.
+vgate gate 0 pwl(0 1 40u 1 40.01u 0 580u 0 580.01u 1 620u 1 620.01u 0 1160u 0 1160.01u 1 1200u 1 1200.01u 0 1740u 0 1740.01u 1 1780u 1 1780.01u 0)
+btone source 0 v = {vdd/2} + 0.6 * sin(2 * pi * 2000 * time) * v(gate)
+rsource source in 1k
+
+vclock clock_raw 0 pulse(0 {vdd} 0 5n 5n 3.8962u 7.8125u)
+xclock_buffer clock_raw 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__buf_2
+
+vpower_down pd_raw 0 pwl(0 {vdd} 2u {vdd} 2.005u 0
++ 40u 0 40.005u {vdd} 50u {vdd} 50.005u 0
++ 620u 0 620.005u {vdd} 631.953u {vdd} 631.958u 0
++ 1200u 0 1200.005u {vdd} 1213.906u {vdd} 1213.911u 0
++ 1780u 0 1780.005u {vdd} 1795.859u {vdd} 1795.864u 0)
+xpd_inverter pd_raw 0 0 vdd_bench vdd_bench pd sky130_fd_sc_hd__inv_1
+
+* VCM pulled to VSS in cycles 1 and 3 and to VDD in cycles 2 and 4
+vpull_low pull_low 0 pwl(0 0 42u 0 42.01u {vdd} 48u {vdd} 48.01u 0 1202u 0 1202.01u {vdd} 1208u {vdd} 1208.01u 0)
+vpull_high pull_high_b 0 pwl(0 {vdd} 622u {vdd} 622.01u 0 628u 0 628.01u {vdd} 1782u {vdd} 1782.01u 0 1788u 0 1788.01u {vdd})
+xpull_low vcm pull_low 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xpull_high vcm pull_high_b vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=4 l=0.15
+
+vtrim_low trim_low 0 0
+vtrim_high trim_high 0 {vdd}
+vcal cal_short 0 0
+vcomp_en comp_en 0 0
+vcomp_strobe comp_strobe 0 0
+
+xcore in out vcm clk pd cal_short trim_low trim_low trim_low trim_low trim_high
++ comp_en comp_strobe comp_out bias_ok vdd 0 mazelin_core
+
+cout out 0 5p
+cvcm vcm 0 5p
+
+* forced-on reference of the bias at the same corner
+vreference_pd reference_pd 0 0
+xreference reference_pd ref1 ref2 ref3 ref4 ref5 ref6 ref7 reference_ok vdd_bench 0 bias
+.nodeset v(xreference.pgate)={vdd-0.75} v(xreference.ngate)=0.5 v(xreference.source)=0.07 v(xreference.start)=0
+xload1 ref1 ref1 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3
+xload2 ref2 ref2 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3
+xload3 ref3 ref3 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3
+xload4 ref4 ref4 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3
+xload5 ref5 ref5 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3
+xload6 ref6 ref6 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3
+xload7 ref7 ref7 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3
+
+.options method=gear
+.save v(pd) v(xcore.rst) v(xcore.xbias.source) v(xreference.source)
++ v(xcore.v1) v(xcore.i2) v(xcore.w3) v(xcore.i4) v(out) v(vcm)
+.control
+tran 0.1u 2330u 0 0.5u
+wrdata wakeup.txt v(pd) v(xcore.rst) v(xcore.xbias.source) v(xreference.source) v(xcore.v1) v(xcore.i2) v(xcore.w3) v(xcore.i4) v(out) v(vcm)
+.endc
+.end

@@ -1,0 +1,93 @@
+set clock 128000.0
+set period [expr {1.0 / $clock}]
+set names {pd rst bias reference v1 i2 w3 i4 v5 vcm}
+
+set dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
+if {[catch {
+    if {![info exists ::env(SIGNOFF_VDD)]} {
+        error "SIGNOFF_VDD is not set"
+    }
+    set mid [expr {$::env(SIGNOFF_VDD) / 2.0}]
+
+    # wrdata writes a time and a value for every vector
+    set fd [open [file join $dir wakeup.txt]]
+    set rows {}
+    foreach line [split [read $fd] \n] {
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != 2 * [llength $names]} {
+            error "wakeup.txt has a line of [llength $line] fields"
+        }
+        set row [list [lindex $line 0]]
+        foreach {t v} $line {
+            if {![string is double -strict $v]} {
+                error "wakeup.txt has a value that is not numeric: $v"
+            }
+            lappend row $v
+        }
+        lappend rows $row
+    }
+    close $fd
+    if {[llength $rows] < 100} {
+        error "wakeup.txt holds no waveform"
+    }
+} message]} {
+    puts stderr "wakeup_post: $message"
+    exit 1
+}
+
+# every falling edge of PD starts a wake-up
+set wakeups {}
+set previous [lindex $rows 0 1]
+foreach row $rows {
+    set pd [lindex $row 1]
+    if {$previous > $mid && $pd <= $mid} {
+        lappend wakeups [lindex $row 0]
+    }
+    set previous $pd
+}
+if {[llength $wakeups] != 4} {
+    puts stderr "wakeup_post: found [llength $wakeups] releases of PD, expected 4"
+    exit 1
+}
+
+foreach start $wakeups {
+    set release ""
+    foreach row $rows {
+        if {[lindex $row 0] > $start && [lindex $row 2] < $mid} {
+            set release [lindex $row 0]
+            break
+        }
+    }
+    if {$release eq ""} {
+        puts stderr "wakeup_post: the integrators never left reset after PD fell at $start"
+        exit 1
+    }
+    set end [expr {$release + 64 * $period}]
+    if {$end > [lindex $rows end 0]} {
+        puts stderr "wakeup_post: the run ends before 64 clocks after the release at $release"
+        exit 1
+    }
+
+    # last time outside the bands: bias 5% from its reference, states 10 mV from mid-rail
+    set last $start
+    foreach row $rows {
+        lassign $row t pd rst bias reference v1 i2 w3 i4 v5
+        if {$t < $start} continue
+        if {$t > $end} break
+        if {$reference < 1e-3} {
+            puts stderr "wakeup_post: the forced-on reference of the bias is off at $t"
+            exit 1
+        }
+        set outside [expr {abs($bias / $reference - 1.0) > 0.05}]
+        foreach v [list $v1 $i2 $w3 $i4 $v5] {
+            if {abs($v - $mid) > 0.010} {
+                set outside 1
+            }
+        }
+        if {$outside} {
+            set last $t
+        }
+    }
+    puts [format "release_us = %.3f" [expr {($release - $start) * 1e6}]]
+    puts [format "wakeup_us = %.3f" [expr {($last - $start) * 1e6}]]
+}
