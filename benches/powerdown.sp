@@ -25,7 +25,7 @@ xcore in out vcm clk pd cal_short trim_low trim_low trim_low trim_low trim_high
 cout out 0 5p
 cvcm vcm 0 5p
 
-.options method=gear
+.options method=gear bypass=1
 .save i(vsupply)
 .control
 tran 0.1u 40u 0 0.1u

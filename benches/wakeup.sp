@@ -15,11 +15,11 @@ rsource source in 1k
 vclock clock_raw 0 pulse(0 {vdd} 0 5n 5n 3.8962u 7.8125u)
 xclock_buffer clock_raw 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__buf_2
 
-vpower_down pd_raw 0 pwl(0 {vdd} 2u {vdd} 2.005u 0
-+ 40u 0 40.005u {vdd} 50u {vdd} 50.005u 0
-+ 620u 0 620.005u {vdd} 631.953u {vdd} 631.958u 0
-+ 1200u 0 1200.005u {vdd} 1213.906u {vdd} 1213.911u 0
-+ 1780u 0 1780.005u {vdd} 1795.859u {vdd} 1795.864u 0)
+vpower_down pd_raw 0 pwl(0 0 2u 0 2.005u {vdd}
++ 40u {vdd} 40.005u 0 50u 0 50.005u {vdd}
++ 620u {vdd} 620.005u 0 631.953u 0 631.958u {vdd}
++ 1200u {vdd} 1200.005u 0 1213.906u 0 1213.911u {vdd}
++ 1780u {vdd} 1780.005u 0 1795.859u 0 1795.864u {vdd})
 xpd_inverter pd_raw 0 0 vdd_bench vdd_bench pd sky130_fd_sc_hd__inv_1
 
 * VCM pulled to VSS in cycles 1 and 3 and to VDD in cycles 2 and 4
@@ -52,7 +52,7 @@ xload5 ref5 ref5 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3
 xload6 ref6 ref6 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3
 xload7 ref7 ref7 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3
 
-.options method=gear
+.options method=gear bypass=1
 .save v(pd) v(xcore.rst) v(xcore.xbias.source) v(xreference.source)
 + v(xcore.v1) v(xcore.i2) v(xcore.w3) v(xcore.i4) v(out) v(vcm)
 .control

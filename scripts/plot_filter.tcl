@@ -37,6 +37,7 @@ puts $script "set output '$png'"
 puts $script "set xlabel 'time in the fitted window (ms)'"
 puts $script "set ylabel 'OUT (V)'"
 puts $script "set key outside bottom center horizontal"
+puts $script {set xrange [0:*]}
 puts $script "plot '$data' index 0 using 1:2 with lines lc rgb '#b0b0b0' title 'OUT', '$data' index 1 using 1:2 with points pt 7 ps 0.4 lc rgb '#1f77b4' title 'held samples', '$data' index 1 using 1:3 with lines lc rgb '#d62728' title 'two-tone fit'"
 close $script
 puts "wrote $png"

@@ -1,3 +1,6 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts sinefit.tcl]
+
 set clock 128000.0
 set period [expr {1.0 / $clock}]
 set names {pd rst bias reference v1 i2 w3 i4 v5 vcm}
@@ -30,6 +33,10 @@ if {[catch {
     if {[llength $rows] < 100} {
         error "wakeup.txt holds no waveform"
     }
+    set times [lmap row $rows {lindex $row 0}]
+    foreach name $names index [lsearch -all $names *] {
+        set columns($name) [lmap row $rows {lindex $row [expr {$index + 1}]}]
+    }
 } message]} {
     puts stderr "wakeup_post: $message"
     exit 1
@@ -45,10 +52,12 @@ foreach row $rows {
     }
     set previous $pd
 }
-if {[llength $wakeups] != 4} {
-    puts stderr "wakeup_post: found [llength $wakeups] releases of PD, expected 4"
+# the first release starts the filter for the tone, the other four are measured
+if {[llength $wakeups] != 5} {
+    puts stderr "wakeup_post: found [llength $wakeups] releases of PD, expected 5"
     exit 1
 }
+set wakeups [lrange $wakeups 1 end]
 
 foreach start $wakeups {
     set release ""
@@ -68,7 +77,9 @@ foreach start $wakeups {
         exit 1
     }
 
-    # last time outside the bands: bias 5% from its reference, states 10 mV from mid-rail
+    # Last time outside the bands: the bias 5% from its reference at every point, and each state
+    # 10 mV from mid-rail at every point while in reset, then at the end of each phase in which
+    # it is held. The switching steps within a phase are not a state.
     set last $start
     foreach row $rows {
         lassign $row t pd rst bias reference v1 i2 w3 i4 v5
@@ -78,14 +89,26 @@ foreach start $wakeups {
             puts stderr "wakeup_post: the forced-on reference of the bias is off at $t"
             exit 1
         }
-        set outside [expr {abs($bias / $reference - 1.0) > 0.05}]
-        foreach v [list $v1 $i2 $w3 $i4 $v5] {
-            if {abs($v - $mid) > 0.010} {
-                set outside 1
+        if {abs($bias / $reference - 1.0) > 0.05} {
+            set last $t
+        }
+        if {$t <= $release} {
+            foreach v [list $v1 $i2 $w3 $i4 $v5] {
+                if {abs($v - $mid) > 0.010} {
+                    set last $t
+                }
             }
         }
-        if {$outside} {
-            set last $t
+    }
+    foreach state {v1 i2 w3 i4 v5} offset {0.9 0.4 0.9 0.4 0.9} {
+        set hint 0
+        set values $columns($state)
+        for {set n [expr {int(floor($release / $period))}]} {$n * $period + $offset * $period <= $end} {incr n} {
+            set t [expr {($n + $offset) * $period}]
+            if {$t < $release} continue
+            if {abs([sinefit::interpolate $times $values $t hint] - $mid) > 0.010 && $t > $last} {
+                set last $t
+            }
         }
     }
     puts [format "release_us = %.3f" [expr {($release - $start) * 1e6}]]

@@ -18,8 +18,8 @@ device nfet_01v8_lvt M1 0 400 {D mirror G inn S tail B vss} {W 60 L 2} {input pa
 device nfet_01v8_lvt M2 300 400 {D first G inp S tail B vss} {W 60 L 2} {input pair, lvt for headroom at 0.81 v, large area for offset and flicker}
 
 # mirror load and second stage
-device pfet_01v8_lvt M3 0 800 {D mirror G mirror S vdd B vdd} {W 16 L 3} {mirror load, pfet lvt avt is twice the nfet, long l keeps gm low for offset}
-device pfet_01v8_lvt M4 300 800 {D first G mirror S vdd B vdd} {W 16 L 3} {mirror load, pfet lvt avt is twice the nfet, long l keeps gm low for offset}
+device pfet_01v8_lvt M3 0 800 {D mirror G mirror S vdd B vdd} {W 44 L 3} {mirror load at the current density of m6, which cancels the systematic offset, long l for matching}
+device pfet_01v8_lvt M4 300 800 {D first G mirror S vdd B vdd} {W 44 L 3} {mirror load at the current density of m6, which cancels the systematic offset, long l for matching}
 device pfet_01v8_lvt M6 600 800 {D out G first S vdd B vdd} {W 160 L 1.5} {second stage, wide for swing to vdd-0.21 v at ss_hot}
 
 # compensation

@@ -1,0 +1,120 @@
+Design notes
+============
+
+Each entry is a failure met while the design was built, with its cause and the fix that the
+design now carries. Figures name the run that gave them.
+
+Capacitor table
+---------------
+
+The ideal targets of the rounded table were reached on the fourth recorded search. Each run
+was ``tclsh scripts/captable.tcl`` with the search settings of its time.
+
+1. A coordinate search of the prototype and greedy single-unit moves reached 0.095 dB before
+   rounding and 0.101 dB after it. Single-unit moves stall because one capacitor moves
+   several loop ratios at once.
+2. A Nelder-Mead search of the prototype and moves of one or two units at a time reached
+   0.088 dB.
+3. A Nelder-Mead search over every capacitor ratio reached 0.062 dB with exact values, but the
+   rounded table came to 0.110 and 0.122 dB. The ratios that this search finds are sensitive,
+   so rounding undoes the gain.
+4. The Nelder-Mead prototype, a seeded random search of scale factors and summing-node levels
+   on the rounded grid, and one- or two-unit moves, all under a penalty on any state whose
+   peak gain exceeds 1.02, reached 0.078 dB with 34.5 dB from 4590 Hz and 38.0 dB at 5 kHz.
+   Without the peak penalty the same search reached 0.066 dB, but I2 then peaked at 1.14,
+   which would take its OTA past the linear swing at full input.
+
+The committed table comes from the fourth search, and its figures are those that the script
+prints.
+
+A first notch test took the geometric mean of both coupling capacitors of a resonator and
+was 30 Hz off on the rounded table. The transmission zero of a resonator depends only on the
+capacitors on its far side (the coupling into the far node, the branch into the far node and
+the branch and integrating capacitor of the inductor integrator), and the test now uses that
+formula.
+
+Small branch capacitors round badly. Scaled to a peak gain of 1, the branches into integ4
+came to 3 and 5 units, each with up to 15% of rounding error. Every summing node is now
+raised in level until its smallest branch is at least one Cu, which costs area but leaves the
+response unchanged. The table holds 662 units (99 pF) against the 85 pF of the first
+estimate.
+
+OTA
+---
+
+The standard pfet_01v8 mirror load needed about 1.3 V of gate drive at 3 uA at tt and 1.4 V
+at ss_cold, so the first stage collapsed at ss_cold. The load and the second stage are
+pfet_01v8_lvt.
+
+With mirrors of L = 2 the output sink carried 30 uA instead of 24, because its drain sits at
+0.9 V against 0.64 V on the diode. The mirrors are now L = 3 with a 22x sink, for 34.8 uA in
+all at tt.
+
+The gain was 46 to 48 dB at ff_hot while the second-stage device ran at a far higher current
+density than the load mirror, which left the mirror 0.18 V of drain voltage. The W/L ratios
+are matched and the second stage is longer. Near the top of the swing the gain was 51 to 57
+dB at ss_hot until the second stage was widened to 160/1.5.
+
+A nulling resistor of 14 to 34 kOhm pulled the crossover out to 5 to 10 MHz, near the
+resistor's own pole and the mirror pole, and the margin fell to 34 degrees at ss_cold with a
+small load. The resistor is about 12 kOhm and the Miller capacitor 4.2 pF.
+
+The offset sigma was 1.29 mV with a 40/2 input pair and a 16/2 load, because the
+pfet_01v8_lvt matching coefficient in the kit is about twice that of the nfet. The pair is
+60/2 and the load 16/3, for 0.92 mV in a 40-sample run at tt.
+
+Bias and mid-rail buffer
+------------------------
+
+The beta multiplier rested at 32 nA at ss_cold while its mirrors were regular pfet_01v8,
+which need about 1.33 V of gate drive at 1 uA there. Every mirror PMOS is pfet_01v8_lvt.
+
+A single long start-up pull-up (W = 0.42, L = 20) stopped ngspice with a fatal model error at
+ss, and L = 8 alone drew up to 2.4 uA. Four W = 0.42, L = 8 devices in series give about
+0.35 uA.
+
+The transient rested about 9% below the operating point and crept back over 100 us with the
+default tolerances and trapezoidal integration. The bias and buffer benches run with
+reltol = 1e-4 and Gear integration.
+
+BIAS_OK first rose at about 1% of the current, because the detector compared the PMOS side
+with the NMOS side while the start-up injection made them differ. It now depends on the NMOS
+gate alone and trips near 87% of the final current. A detector of LVT devices pulled BIAS_OK
+high at 0.1 to 0.3 V of supply at 125 C, so its PMOS mirror is of regular devices, which
+starve at low supply. A half-width detector unit never tripped at ss_cold through the narrow
+width effect, so the units are of full width. At ff_cold a glitch on BIAS_OK near 1.07 V of
+supply came from the start-up step coupling through the replica, and a device now holds the
+sense node low while the start-up injects.
+
+The divider was 0.8 mV off at ff_hot while its top PMOS switch had more resistance than the
+bottom NMOS switch. The PMOS switch is W = 16 with four fingers.
+
+Clock generator
+---------------
+
+The kit delay cell dlygate4sd3_1 stopped ngspice with a fatal model error at ss_cold and gave
+only 0.23 ns at ff_cold. A starved inverter charging a MIM capacitor spread its delay 4.3
+times from ff_cold to ss_cold. The non-overlap and early-phase delays are poly RC delays of
+res_high_po and MIM, which spread about 1.6 times.
+
+A kit flip-flop with its input tied high lost its first capture after reset at ss_cold, and a
+negative-edge flip-flop captured on the wrong edge at ff_cold. The synchroniser is made of
+reset latches with RC delays between them.
+
+Comparator
+----------
+
+Regular-Vt PMOS loads pulled the preamplifier outputs to 0.31 V at ss_cold and the latch
+never fired. LVT loads at W/L = 0.5 hold the outputs at 0.64 to 0.79 V there.
+
+With the default time step the latch decided against a 23 mV preamplifier difference at the
+fast corners. Equal loads on both decision nodes and a weak clock tail were added, and the
+comparator deck runs with a 0.1 ns maximum step. It is not yet shown whether the step
+sensitivity is the simulator's alone.
+
+Trim DAC
+--------
+
+The first DAC gated its left plates with ten kit multiplexers, 174 transistors in all, which
+slowed the whole filter run. Each bit now joins one of two shared plate nodes through a static
+switch set by its code bit, and only the two shared nodes switch, for 81 transistors.

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and who got
+only the requirements and the plan. A second review of the plan and the specification added
+cases S1 to S4. Each finding below gives the failing case, its severity, the fix that the
+design carries, and the test or run that covers it. "Not built yet" marks a fix whose part is
+still on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - The listed prototype has 0.25 dB of ripple and 24.4 dB at 4590 Hz. With L4 = 0.7974 its
+       corrected LDI response still has 0.120 dB of ripple, too close to the 0.15 dB limit.
+     - high
+     - The prototype is re-derived against the corrected LDI response and the table is
+       searched on the Cu/8 grid.
+     - ``scripts/captable.tcl`` prints every step; tests ``captable-prototype-*`` and
+       ``captable-netlist-*``
+   * - R1
+     - Built with +V3 on the middle integrator, every coupling capacitor enters with the wrong
+       sign and the 5 kHz attenuation collapses.
+     - high
+     - The states are V1, I2, W3 = -V3, I4 and V5, and the table gives each branch's polarity.
+     - test ``captable-coupling-sign``, filter bench
+   * - R2
+     - A strobe on a CLK edge sees the VCM kick of about 4 mV while the last SAR bits need 1 mV.
+     - medium
+     - The comparator samples OUT against VCM on switches opened by p2e and decides on the
+       frozen input.
+     - comparator deck ``benches/comparator.sp``; the run inside the switching core is not
+       built yet
+   * - R3
+     - Charge held through power-down reaches the integrators, and released integrators drift
+       without a clock.
+     - high
+     - In power-down both plates of every branch capacitor are on VCM and the integrators are
+       in reset. Release comes through a synchroniser on CLK edges, never without a clock.
+     - wake-up bench (PD entered during a tone), clock generator deck
+   * - R4
+     - A first-entry wake-up figure passes while the integrators are still in reset, and the
+       bias and buffer times add up to 22 us.
+     - medium
+     - The figure is the last exit from the bands over 64 clocks after release, counted from
+       PD falling.
+     - wake-up bench
+   * - R5
+     - A bias stuck at zero reads 0 us against its own final current.
+     - high
+     - The reference is a forced-on operating point at the same corner, and the run fails
+       when the final current is more than 5% from it. The ramp is timed from VDD crossing
+       1.62 V.
+     - bias bench
+   * - R6
+     - A supply ramp with PD low leaves the calibration logic in an arbitrary state.
+     - medium
+     - The logic is reset while PD is high or BIAS_OK is low.
+     - not built yet
+   * - R7
+     - READY copied BIAS_OK, which rises before the 5% end condition and without a clock.
+     - medium
+     - READY comes from a register after the synchronous release.
+     - not built yet
+   * - R8
+     - The untrimmed offset at 3 sigma exceeds the trim range at 1.62 V.
+     - high
+     - Offset sigma of at most 1.2 mV on integ1 and 1.5 mV elsewhere, a 2.0 mV step at 1.62 V,
+       and each offset injected at its own summing node in the model.
+     - not built yet (calibration bench, OTA mismatch run)
+   * - R9
+     - Rounding the scaled table to Cu/2 or Cu/8 ruins the ripple.
+     - high
+     - Every capacitor is a whole number of Cu/8 units and the table is searched on that grid.
+     - tests ``captable-netlist-*``; the 0.08 dB ideal target is a listed miss
+   * - R10
+     - The filter run and faults that rerun it overrun CI's time.
+     - medium
+     - The filter bench has a 6-minute target and faults aim at short benches.
+     - filter bench run time in the design notes
+   * - R11
+     - Eleven switched branches and the OTA noise gains bring the noise to 102 uVrms.
+     - medium
+     - Cu = 1.2 pF and at most 11 uVrms in band from each OTA.
+     - noise bench (estimate)
+   * - S1
+     - The resets can open before VCM has settled when a CLK edge follows BIAS_OK closely, and
+       one lucky PD phase meets the row.
+     - high
+     - Release comes through a chain of reset latches on alternate CLK levels, at a falling
+       CLK edge 0.5 to 1.5 periods after BIAS_OK, and the wake-up bench releases PD at four
+       points of the CLK period.
+     - wake-up bench
+   * - S2
+     - The sign of the trim loop is not defined, so a reversed DAC drives the search to code 0.
+     - high
+     - A higher code raises OUT and the comparator output is high when OUT exceeds VCM.
+     - trim DAC deck for the charge direction; the transistor check of both signs in the core is
+       not built yet
+   * - S3
+     - The wake-up bench starts with VCM charged, so a slow buffer from a rail passes.
+     - medium
+     - The wake-up bench pulls VCM to VSS in two of its four cycles and to VDD in the other
+       two before PD falls, and measures the integrators against VDD/2.
+     - wake-up bench
+   * - S4
+     - Lowering CAL_EN after calibration may switch the code to TRIM_IN.
+     - medium
+     - CAL_EN is latched when the logic leaves reset.
+     - not built yet

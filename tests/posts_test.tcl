@@ -1,0 +1,127 @@
+# synthetic wake-up record: five PD falls, release 5 us after each, the bias within 5% of its
+# reference 3 us after each fall, V5 held 20 mV high until 20 us after release, and I2 high
+# only around 0.9 of each period, where it is not held
+proc write_wakeup {path {falls {2e-6 50e-6 631.953e-6 1213.906e-6 1795.859e-6}} {garble 0}} {
+    set period [expr {1.0 / 128000.0}]
+    set mid 0.9
+    set fd [open $path w]
+    set rises {40e-6 620e-6 1200e-6 1780e-6}
+
+    # edges compared on the grid index, so that rounding of the times cannot move them
+    set fall_steps [lmap f $falls {expr {round($f / 0.1e-6)}}]
+    set rise_steps [lmap r $rises {expr {round($r / 0.1e-6)}}]
+    for {set k 0} {$k <= 23300} {incr k} {
+        set t [expr {$k * 0.1e-6}]
+        set fall -1
+        foreach f $falls step $fall_steps {
+            if {$step <= $k} {set fall [expr {$step * 0.1e-6}]}
+        }
+        set pd [expr {$k < [lindex $fall_steps 0] ? 1.8 : 0.0}]
+        foreach r $rise_steps f [lrange $fall_steps 1 end] {
+            if {$f ne "" && $k >= $r && $k < $f} {set pd 1.8}
+        }
+        set release [expr {$fall + 5e-6}]
+        set rst [expr {$pd > 0.9 || $t < $release ? 1.8 : 0.0}]
+        set bias [expr {$pd > 0.9 ? 0.0 : 0.087 * (1.0 - exp(-($t - $fall) / 1e-6))}]
+        set v5 [expr {$t >= $release && $t < $release + 20e-6 ? $mid + 0.02 : $mid}]
+        set phase [expr {fmod($t, $period) / $period}]
+        set i2 [expr {$phase > 0.85 && $phase < 0.95 ? $mid + 0.05 : $mid}]
+        set values [list $pd $rst $bias 0.087 $mid $i2 $mid $mid $v5 $mid]
+        if {$garble && $k == 500} {
+            lset values 4 "1.2.3"
+        }
+        set line {}
+        foreach v $values {
+            lappend line [format %.9e $t] $v
+        }
+        puts $fd [join $line " "]
+    }
+    close $fd
+}
+
+proc run_post {script dir {environment {}}} {
+    return [exec env SIGNOFF_DIR=$dir {*}$environment tclsh [file join $::root scripts $script]]
+}
+
+test wakeup-post-known-answer {
+    set dir [file join $root build tests wakeup_post]
+    file mkdir $dir
+    write_wakeup [file join $dir wakeup.txt] {2e-6 50e-6 631.9e-6 1213.9e-6 1795.9e-6}
+    set result [run_post wakeup_post.tcl $dir {SIGNOFF_VDD=1.8}]
+    set period [expr {1.0 / 128000.0}]
+    set figures [regexp -all -inline {wakeup_us = (\S+)} $result]
+    expect_true "four wake-ups" {[llength $figures] == 8}
+    foreach {match figure} $figures fall {50e-6 631.9e-6 1213.9e-6 1795.9e-6} {
+        set release [expr {$fall + 5e-6}]
+        set last [expr {(ceil(($release + 20e-6) / $period - 0.9) - 1 + 0.9) * $period}]
+        expect_near "wake-up after the fall at $fall" $figure [expr {($last - $fall) * 1e6}] 0.01
+    }
+}
+
+test wakeup-post-garbled {
+    set dir [file join $root build tests wakeup_post_garbled]
+    file mkdir $dir
+    write_wakeup [file join $dir wakeup.txt] {2e-6 50e-6 631.953e-6 1213.906e-6 1795.859e-6} 1
+    expect_error "garbled value" "*not numeric*" {
+        run_post wakeup_post.tcl $dir {SIGNOFF_VDD=1.8}
+    }
+    write_wakeup [file join $dir wakeup.txt] {2e-6 50e-6 631.953e-6 1213.906e-6}
+    expect_error "a wake-up missing" "*found 4 releases of PD, expected 5*" {
+        run_post wakeup_post.tcl $dir {SIGNOFF_VDD=1.8}
+    }
+    file delete [file join $dir wakeup.txt]
+    expect_error "no record" "*wakeup.txt*" {
+        run_post wakeup_post.tcl $dir {SIGNOFF_VDD=1.8}
+    }
+}
+
+# a run log with the OTA noise of each integrator
+proc write_noise_log {path values} {
+    set fd [open $path w]
+    puts $fd "Circuit: mazelin output noise estimate"
+    foreach value $values integrator {1 2 3 4 5} {
+        if {$value ne ""} {
+            puts $fd "ota_noise_uv_$integrator = $value"
+        }
+    }
+    close $fd
+}
+
+test noise-post-amplifier-gain {
+    set dir [file join $root build tests noise_post]
+    file mkdir $dir
+    source [file join $root scripts ladder.tcl]
+    set table [ladder::from_units [ladder::read_netlist [file join $root netlist capacitors.spice]] 8]
+    set gain [expr {[ladder::injection_gain $table 1 1.0] * [ladder::switched_capacitance $table 1]}]
+    write_noise_log [file join $dir run.log] {10 0 0 0 0}
+    set result [run_post noise_post.tcl $dir {SIGNOFF_TEMP=27}]
+    regexp {ota_noise_uvrms = (\S+)} $result -> amplifiers
+    expect_near "integ1 noise through its offset gain" $amplifiers [expr {10.0 * $gain}] 0.01
+    write_noise_log [file join $dir run.log] {0 0 0 0 10}
+    set result [run_post noise_post.tcl $dir {SIGNOFF_TEMP=27}]
+    regexp {ota_noise_uvrms = (\S+)} $result -> amplifiers
+    set gain [expr {[ladder::injection_gain $table 5 1.0] * [ladder::switched_capacitance $table 5] + 1.0}]
+    expect_near "integ5 noise through its offset gain" $amplifiers [expr {10.0 * $gain}] 0.01
+}
+
+test noise-post-temperature {
+    set dir [file join $root build tests noise_post]
+    file mkdir $dir
+    write_noise_log [file join $dir run.log] {0 0 0 0 0}
+    regexp {ktc_noise_uvrms = (\S+)} [run_post noise_post.tcl $dir {SIGNOFF_TEMP=26.85}] -> cold
+    regexp {ktc_noise_uvrms = (\S+)} [run_post noise_post.tcl $dir {SIGNOFF_TEMP=326.85}] -> hot
+    expect_near "kT/C noise at twice the temperature" [expr {$hot / $cold}] [expr {sqrt(2.0)}] 0.001
+}
+
+test noise-post-missing {
+    set dir [file join $root build tests noise_post_missing]
+    file mkdir $dir
+    write_noise_log [file join $dir run.log] {5 5 "" 5 5}
+    expect_error "an integrator missing" "*no OTA noise of integ3*" {
+        run_post noise_post.tcl $dir {SIGNOFF_TEMP=27}
+    }
+    file delete [file join $dir run.log]
+    expect_error "no run log" "*run.log*" {
+        run_post noise_post.tcl $dir {SIGNOFF_TEMP=27}
+    }
+}
