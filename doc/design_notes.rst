@@ -42,6 +42,12 @@ estimate.
 OTA
 ---
 
+The whole filter showed 7.5 mV of output offset at tt with no mismatch (wakeup bench), close
+to the 10 mV band of the wake-up row. The OTA had about 1 mV of systematic offset, up to
+2.1 mV at ff_hot, because the mirror load ran at a different current density from the second
+stage. The load is now 44/3, which leaves at most 0.14 mV at every corner, and the core's
+output offset is 1.6 mV at tt.
+
 The standard pfet_01v8 mirror load needed about 1.3 V of gate drive at 3 uA at tt and 1.4 V
 at ss_cold, so the first stage collapsed at ss_cold. The load and the second stage are
 pfet_01v8_lvt.
@@ -111,6 +117,11 @@ With the default time step the latch decided against a 23 mV preamplifier differ
 fast corners. Equal loads on both decision nodes and a weak clock tail were added, and the
 comparator deck runs with a 0.1 ns maximum step. It is not yet shown whether the step
 sensitivity is the simulator's alone.
+
+The power-down current of the whole core read 60 uA at ff_hot (powerdown bench). The
+set-reset latch that holds the decision had both inputs low while disabled, so the operating
+point left it metastable at 0.86 V and its gates drew 29 uA each way. The latch is now
+cleared while the comparator is disabled, and the core draws 2.7 uA in power-down.
 
 Trim DAC
 --------

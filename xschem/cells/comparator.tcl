@@ -52,6 +52,6 @@ device pfet_01v8 M25 1200 1500 {D latch_b G fire S vdd B vdd} {W 0.42 L 0.15} {p
 # state biases the next decision.
 device inv_1 x5 0 1800 {A decide_a Y set} {} {set rises when inp > inn}
 device inv_1 x6 400 1800 {A decide_b Y reset} {} {reset rises when inp < inn, same load as set}
-device nor2_1 x7 800 1800 {A reset B state_b Y state} {} {set-reset latch holds the decision}
+device nor3_1 x7 800 1800 {A reset B state_b C enb Y state} {} {set-reset latch holds the decision, cleared while disabled so it never rests metastable}
 device nor2_1 x8 1200 1800 {A set B state Y state_b} {} {set-reset latch holds the decision}
 device and2_1 x9 1600 1800 {A state B en X out} {} {out low while disabled}
