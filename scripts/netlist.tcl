@@ -5,10 +5,12 @@ set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
 set outdir [file join $root build xschem]
 file mkdir $outdir
 
-# xschem can exit early with no netlist when HOME has no .xschem folder
-if {[info exists ::env(HOME)] && $::env(HOME) ne ""} {
-    file mkdir [file join $::env(HOME) .xschem]
+# xschem can exit early with no netlist when HOME has no .xschem folder, so an unset or
+# read-only HOME is replaced by one in build/
+if {![info exists ::env(HOME)] || $::env(HOME) eq "" || ![file writable $::env(HOME)]} {
+    set ::env(HOME) [file join $root build home]
 }
+file mkdir [file join $::env(HOME) .xschem]
 
 if {[llength $argv]} {
     set cells $argv
