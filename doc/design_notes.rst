@@ -103,6 +103,17 @@ only 0.23 ns at ff_cold. A starved inverter charging a MIM capacitor spread its 
 times from ff_cold to ss_cold. The non-overlap and early-phase delays are poly RC delays of
 res_high_po and MIM, which spread about 1.6 times.
 
+The first clock generator built from kit cells held 336 transistors, about half of the core,
+and the filter bench took 7.4 minutes at tt. Own two-transistor drivers and set-reset release
+stages bring it to 130, and the filter bench to 5.3 minutes at tt (one core).
+
+The whole filter then took 27 minutes at ff_cold, where ngspice needed about 20 Newton
+iterations a timepoint against 5 at tt. Every own NMOS driver at L = 0.15 and W above about
+0.7 um made the kit model report non-convergence at fast and cold, which no simulator option
+cured. The drivers are L = 0.18 at the same widths, for 6 iterations a timepoint at ff_cold.
+Fingers are no way out, because the model bin is chosen by the total width and the model is
+then evaluated outside it.
+
 A kit flip-flop with its input tied high lost its first capture after reset at ss_cold, and a
 negative-edge flip-flop captured on the wrong edge at ff_cold. The synchroniser is made of
 reset latches with RC delays between them.
