@@ -22,17 +22,21 @@ CLK --> clockgen (non-overlapping phases, early phases, power-down clear state) 
 
 ## Results
 
-Figures are from `signoff sim signoff/mazelin.toml BENCH --corner CORNER` on the schematics
-with estimated wire loads. Rows that have no figure yet are listed in `signoff/pending`.
+Figures are from the `signoff run signoff/mazelin.toml` of CI on a clean clone, on the
+schematics with estimated wire loads, at the five corners of the locked limits. Rows without
+a figure are listed in `signoff/pending`.
 
-| row | limit | tt | worst corner | run |
+| row | limit | worst | corner | range over the corners |
 |---|---|---|---|---|
-| gain at 2 kHz | 0 +/- 0.5 dB | +0.006 dB | | filter, tt |
-| attenuation at 5 kHz | at least 32 dB | 38.1 dB | | filter, tt |
-| active supply current | at most 260 uA at tt | 206 uA | | filter, tt |
-| OTA phase margin | at least 60 deg | 74.5 deg | 71.3 deg (ff_hot) | ota, every corner |
-| power-down current | at most 10 uA at ff_hot | | 2.6 uA (ff_hot) | powerdown, ff_hot |
-| output noise, estimate | at most 100 uVrms (stretch) | 64 uVrms | | noise, tt |
+| gain at 2 kHz | 0 +/- 0.5 dB | -0.024 dB | ff_cold | -0.024 to +0.010 dB |
+| attenuation at 5 kHz | at least 32 dB | 37.7 dB | ss_cold | 37.7 to 38.2 dB |
+| active supply current | at most 260 uA at tt | 194 uA | tt | |
+| wake-up | at most 20 us | 2.7 us | ss_cold | 1.4 to 2.7 us |
+| power-down current | at most 10 uA at ff_hot | 2.7 uA | ff_hot | |
+| OTA phase margin | at least 60 deg | 67.6 deg | ff_hot | 67.6 to 121 deg |
+| mid-rail buffer phase margin | at least 60 deg | 100.5 deg | ss_hot | 100.5 to 103.6 deg |
+| bias start-up | at most 20 us | 4.6 us | ff_cold | 0.17 to 4.6 us |
+| output noise, estimate from .noise (stretch) | at most 100 uVrms | 74.9 uVrms | ff_hot | 56 to 75 uVrms |
 
 The ideal response of the committed capacitor table, from `tclsh scripts/captable.tcl`, has
 0.078 dB of ripple from 100 to 3400 Hz, +0.028 dB at 2 kHz, 38.0 dB of attenuation at 5 kHz
