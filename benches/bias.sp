@@ -40,7 +40,6 @@ xload_b 1_b 2_b 3_b 4_b 5_b vcm_b comp_b consumer_diodes
 xload_r 1_r 2_r 3_r 4_r 5_r vcm_r comp_r consumer_diodes
 
 .control
-set num_threads=1
 save i(vsense_a) i(vsense_b) i(vsense_r) i(vsupply_a) i(vsupply_r) v(pd_a) v(ok_a) v(ok_b) v(vdd_b)
 op
 let iref = i(vsense_r)

@@ -32,8 +32,8 @@ xcore in out vcm clk pd cal_short trim_low trim_low trim_low trim_low trim_high
 cout out 0 5p
 cvcm vcm 0 5p
 
-.options method=trap trtol=20 bypass=1
-.save v(out) v(source) i(vsupply) v(bias_ok)
+.options method=gear
+.save v(out) v(source) i(vsupply) v(bias_ok) v(vdd) v(pd_raw) v(pd) v(xcore.xclock.run)
 .control
 tran 0.2u 4.016m 0 0.2u
 meas tran idd_average avg i(vsupply) from=2.016m to=4.016m
@@ -41,5 +41,13 @@ let idd_active_ua = -idd_average * 1e6
 print idd_active_ua
 wrdata out.txt v(out)
 wrdata source.txt v(source)
+
+* falls of run while PD is not requested
+let running = v(xcore.xclock.run) gt v(vdd) / 2
+let awake = v(pd_raw) gt 0.9 * v(vdd)
+let points = length(running)
+let falls = (running[0,points-2] - running[1,points-1]) gt 0.5
+let run_falls = mean(falls * awake[1,points-1]) * (points - 1)
+print run_falls
 .endc
 .end

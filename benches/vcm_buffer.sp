@@ -60,7 +60,6 @@ xd5 n5 n5 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nr
 .ends
 
 .control
-set num_threads=1
 save v(vcm_a) v(vcm_b) v(vcm_s) v(pd_t) v(kick_source) i(vsupply_a) i(vibias_a) v(xs.mid) v(vtp_s) v(vtn_s)
 
 * loop gain from the closed loop, t = h / (1 - h) with unity feedback

@@ -52,11 +52,19 @@ xload5 ref5 ref5 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3
 xload6 ref6 ref6 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3
 xload7 ref7 ref7 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3
 
-.options method=gear bypass=1
-.save v(pd) v(xcore.rst) v(xcore.xbias.source) v(xreference.source)
+.options method=trap
+.save v(vdd) v(pd_raw) v(pd) v(xcore.xclock.run) v(xcore.rst) v(xcore.xbias.source) v(xreference.source)
 + v(xcore.v1) v(xcore.i2) v(xcore.w3) v(xcore.i4) v(out) v(vcm)
 .control
 tran 0.1u 2330u 0 0.5u
 wrdata wakeup.txt v(pd) v(xcore.rst) v(xcore.xbias.source) v(xreference.source) v(xcore.v1) v(xcore.i2) v(xcore.w3) v(xcore.i4) v(out) v(vcm)
+
+* falls of run while PD is not requested
+let running = v(xcore.xclock.run) gt v(vdd) / 2
+let awake = v(pd_raw) gt 0.9 * v(vdd)
+let points = length(running)
+let falls = (running[0,points-2] - running[1,points-1]) gt 0.5
+let run_falls = mean(falls * awake[1,points-1]) * (points - 1)
+print run_falls
 .endc
 .end

@@ -118,3 +118,31 @@ test filter-post-missing-waveform {
         exec env SIGNOFF_DIR=$dir tclsh [file join $root scripts filter_post.tcl]
     }
 }
+
+# OUT moves 4 mV in the transfer phase and holds 3 mV lower, except in one period where it
+# stands 6 mV below its held level at the end of the transfer phase
+test filter-post-settling {
+    set dir [file join $root build tests filter_post_settling]
+    file mkdir $dir
+    set pi [expr {acos(-1.0)}]
+    set period [expr {1.0 / 128000.0}]
+    set times {}
+    set source {}
+    set out {}
+    for {set n 0} {$n < 520} {incr n} {
+        set step [expr {$n == 400 ? -0.006 : 0.003}]
+        foreach phase {0.05 0.495 0.505 0.95} {
+            set t [expr {($n + $phase) * $period}]
+            set tone [expr {0.3 * sin(2 * $pi * 2000 * ($n + 0.5) * $period)}]
+            set held [expr {0.9 + 0.5 * $tone}]
+            lappend times $t
+            lappend source [expr {0.9 + $tone}]
+            lappend out [expr {$phase < 0.5 ? $held + $step : $held}]
+        }
+    }
+    write_waveform [file join $dir out.txt] $times $out
+    write_waveform [file join $dir source.txt] $times $source
+    set result [exec env SIGNOFF_DIR=$dir tclsh [file join $root scripts filter_post.tcl]]
+    expect_true "settling printed" {[regexp {out_settling_mv = (\S+)} $result -> settling]}
+    expect_near "settling error" $settling 6.0 0.05
+}
