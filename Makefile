@@ -1,8 +1,10 @@
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlists schematics captable test scripts-test signoff typ clean
+.PHONY: netlists schematics captable layout pex test scripts-test signoff typ clean
 
 netlists:
 	tclsh scripts/netlist.tcl
@@ -13,10 +15,21 @@ schematics:
 captable:
 	tclsh scripts/captable.tcl
 
+layout:
+	$(MAGIC) layout/integ5.tcl
+
+build/lvs/integ5.spice: netlists netlist/integ5.spice netlist/capacitors.spice
+	mkdir -p build/lvs
+	cat netlist/integ5.spice build/xschem/ota.spice build/xschem/tgate.spice > $@
+	sed -n '/^.subckt integ5_caps /,/^.ends integ5_caps/p' netlist/capacitors.spice >> $@
+
+pex: layout build/lvs/integ5.spice
+	$(SIGNOFF) extract signoff/integ5.toml integ5
+
 scripts-test:
 	tclsh tests/run.tcl
 
-signoff: netlists
+signoff: netlists layout build/lvs/integ5.spice
 	@cat signoff/pending
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 

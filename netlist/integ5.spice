@@ -16,11 +16,4 @@ xi4_vcm vcm left_i4 p1v p1vb vdd vss tgate
 * damping by RL, negative and delay-free
 xdamp_out out left_v5 p1 p1b vdd vss tgate
 xdamp_vcm vcm left_v5 p2v p2vb vdd vss tgate
-
-* estimated wire loads
-cwire_sum sum vss 25f
-cwire_right right vss 15f
-cwire_out out vss 60f
-cwire_i4 left_i4 vss 10f
-cwire_v5 left_v5 vss 10f
 .ends integ5
