@@ -4,7 +4,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlists schematics captable layout pex test scripts-test signoff typ clean
+.PHONY: netlists schematics captable layout layout-plot pex test scripts-test signoff typ clean
 
 netlists:
 	tclsh scripts/netlist.tcl
@@ -22,6 +22,9 @@ build/lvs/integ5.spice: netlists netlist/integ5.spice netlist/capacitors.spice
 	mkdir -p build/lvs
 	cat netlist/integ5.spice build/xschem/ota.spice build/xschem/tgate.spice > $@
 	sed -n '/^.subckt integ5_caps /,/^.ends integ5_caps/p' netlist/capacitors.spice >> $@
+
+layout-plot: layout
+	GDS=build/layout/integ5.gds PNG=doc/plots/integ5_layout.png klayout -zz -r scripts/layout_png.py
 
 pex: layout build/lvs/integ5.spice
 	$(SIGNOFF) extract signoff/integ5.toml integ5
