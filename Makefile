@@ -38,7 +38,7 @@ signoff: netlists layout build/lvs/integ5.spice
 
 test: scripts-test signoff
 
-typ: netlists
+typ: netlists layout build/lvs/integ5.spice
 	$(SIGNOFF) sim signoff/mazelin.toml filter --corner tt
 	tclsh scripts/plot_filter.tcl build/signoff/mazelin.sim.filter/spec/filter/tt build/typ/filter_tt.png
 

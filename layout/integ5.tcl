@@ -255,34 +255,46 @@ set array_y [expr {$top_d + 6.0}]
 set pitch_x 11.6
 set pitch_y 11.0
 set line_offset {out -3.0 w3 -1.5 left_i4 0.0 left_v5 1.5 vss 3.0}
-set array_right [expr {$array_x + ($columns - 1) * $pitch_x + 5.5}]
-for {set r 0} {$r < $rows} {incr r} {
-    set y [expr {$array_y + $r * $pitch_y}]
 
-    # bottom plate lines under the row, top plate lines above it
-    foreach {net offset} $line_offset {
-        set line_y [expr {$y + $offset}]
-        rect metal2 [expr {$bank($net) - 0.25}] [expr {$line_y - 0.25}] $array_right [expr {$line_y + 0.25}]
-        via2 $bank($net) $line_y
-        tap $net $line_y
-    }
-    if {$r < $rows - 1} {
-        foreach {net offset} {sum 5.0 right 6.0} {
-            set line_y [expr {$y + $offset}]
-            rect metal4 [expr {$bank($net) - 0.3}] [expr {$line_y - 0.25}] $array_right [expr {$line_y + 0.25}]
-            via3 $bank($net) $line_y
-            tap $net $line_y
+# each plate line runs from the bank to the last unit that needs it
+for {set r 0} {$r < $rows} {incr r} {
+    for {set c 0} {$c < $columns} {incr c} {
+        set x [expr {$array_x + $c * $pitch_x + 4.3}]
+        lassign [dict get $plates $group($r,$c)] top bottom
+        set last(bottom,$r,$bottom) $x
+        if {$top eq "sum"} {
+            set last(top,$r,sum) $x
+        } elseif {$top eq "right"} {
+            set last(top,[expr {$r - 1}],right) $x
         }
     }
+}
+foreach key [array names last] {
+    lassign [split $key ,] side r net
+    set y [expr {$array_y + $r * $pitch_y}]
+    if {$side eq "bottom"} {
+        set line_y [expr {$y + [dict get $line_offset $net]}]
+        rect metal2 [expr {$bank($net) - 0.25}] [expr {$line_y - 0.25}] $last($key) [expr {$line_y + 0.25}]
+        via2 $bank($net) $line_y
+    } else {
+        set line_y [expr {$y + ($net eq "sum" ? 4.95 : 6.05)}]
+        rect metal4 [expr {$bank($net) - 0.3}] [expr {$line_y - 0.2}] $last($key) [expr {$line_y + 0.2}]
+        via3 $bank($net) $line_y
+    }
+    tap $net $line_y
+}
 
+# units, with top plates up to sum or down to right, and dummies shorted
+for {set r 0} {$r < $rows} {incr r} {
+    set y [expr {$array_y + $r * $pitch_y}]
     for {set c 0} {$c < $columns} {incr c} {
         set x [expr {$array_x + $c * $pitch_x}]
         place sky130_fd_pr__cap_mim_m3_1 [expr {$x - 5.18}] [expr {$y - 4.45}] w 8.5 l 8.5
         lassign [dict get $plates $group($r,$c)] top bottom
         via2 [expr {$x + 3.84}] [expr {$y + [dict get $line_offset $bottom]}]
         switch $top {
-            sum { rect metal4 [expr {$x - 3.0}] [expr {$y + 3.9}] [expr {$x + 1.0}] [expr {$y + 5.25}] }
-            right { rect metal4 [expr {$x - 3.0}] [expr {$y - 3.9}] [expr {$x + 1.0}] [expr {$y - 5.25}] }
+            sum { rect metal4 [expr {$x - 3.0}] [expr {$y + 3.9}] [expr {$x + 1.0}] [expr {$y + 5.15}] }
+            right { rect metal4 [expr {$x - 3.0}] [expr {$y - 3.9}] [expr {$x + 1.0}] [expr {$y - 5.15}] }
             default { rect metal4 [expr {$x + 3.2}] [expr {$y - 1.0}] [expr {$x + 4.8}] [expr {$y + 1.0}] }
         }
     }
