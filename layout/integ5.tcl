@@ -32,6 +32,7 @@ proc via3 {x y} {
     square via3 $x $y 0.32
 }
 
+# The generator puts the lower left corner of the device's bounding box at the box.
 set placed 0
 proc place {generator x y args} {
     global placed
@@ -91,8 +92,9 @@ proc stub {x y part net} {
     lappend extent($part,$net) $x
 }
 
-# a transistor with its gate contacts below and its guard ring tied on the left;
-# stripes alternate between the even and odd nets
+# A transistor has its gate contacts below the channel and its guard ring tied on the left.
+# With topc 0 the generator moves the diffusion up by 0.155 um (n) or 0.18 um (p) inside a
+# symmetric bounding box, and its gate contact bars lie 0.21 to 0.38 um below the diffusion.
 
 proc mos {device w l nf x base gate even odd low high} {
     global cursor
@@ -124,7 +126,7 @@ proc mos {device w l nf x base gate even odd low high} {
     set cursor [expr {$x + 2 * $half + 2.0}]
 }
 
-# row 1, n-channel: bias mirror, power-down pulls, reset switch, switch halves
+# row 1, n-channel devices and switch halves
 
 set cursor [expr {$bank_right + 3.0}]
 mos nfet_01v8 3 3 1 $cursor $row1 ibias vss ibias a b_low
@@ -146,7 +148,7 @@ foreach {a b c cb} $switches {
     mos nfet_01v8_lvt 1.5 0.15 1 $cursor $row1 $c $a $b a b_low
 }
 
-# row 2: input pair interdigitated as ABBA between dummies, zero resistor
+# row 2, input pair as ABBA between dummies, and the zero resistor
 
 set cursor [expr {$bank_right + 3.0}]
 foreach {gate drain} {vss vss inn mirror vcm first vcm first inn mirror vss vss} {
@@ -160,7 +162,7 @@ stub $centre_x [expr {$centre_y + 6.5}] c_low first
 stub $centre_x [expr {$centre_y - 6.5}] b_high zero
 stub $cursor $centre_y c_low vss
 
-# row 3, p-channel: mirror load as ABBA between dummies, second stage, power-down, switch halves
+# row 3, mirror load as ABBA between dummies, and the other p-channel devices
 
 set cursor [expr {$bank_right + 3.0}]
 foreach {gate drain} {vdd vdd mirror mirror mirror first mirror first mirror mirror vdd vdd} {
@@ -186,7 +188,7 @@ foreach key [array names extent] {
     tap $net $y
 }
 
-# compensation capacitors beside the rows, top plates on zero, bottom plates on out
+# compensation capacitors beside the rows
 
 set plate_bottom 22.0
 set zero_y [expr {$plate_bottom + 35.4 + 1.3}]
@@ -206,7 +208,7 @@ foreach {net y} [list zero $zero_y out $out_y] {
     tap $net $y
 }
 
-# capacitor array: 11 x 13 units in common centroid inside a ring of dummy units
+# capacitor array of 11 by 13 units inside a ring of dummy units
 
 set rows 13
 set columns 15
@@ -218,7 +220,7 @@ for {set r 0} {$r < $rows} {incr r} {
     }
 }
 
-# point symmetry about the centre unit; each half is filled by largest deficit
+# common centroid by point symmetry, each half filled by largest deficit
 set centre_r [expr {$rows / 2}]
 set centre_c [expr {$columns / 2}]
 set group($centre_r,$centre_c) cint5
@@ -284,7 +286,7 @@ foreach key [array names last] {
     tap $net $line_y
 }
 
-# units, with top plates up to sum or down to right, and dummies shorted
+# units and their top plate stubs
 for {set r 0} {$r < $rows} {incr r} {
     set y [expr {$array_y + $r * $pitch_y}]
     for {set c 0} {$c < $columns} {incr c} {
