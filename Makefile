@@ -1,11 +1,13 @@
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 CROSSINGS := ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
 CROSSING_BENCHES := ota vcm_buffer bias clockgen comparator trim_dac ota_offset powerdown
 
-.PHONY: netlists schematics captable test scripts-test signoff typ crossings clean
+.PHONY: netlists schematics captable layout layout-plot pex test scripts-test signoff typ crossings clean
 
 netlists:
 	tclsh scripts/netlist.tcl
@@ -16,16 +18,30 @@ schematics:
 captable:
 	tclsh scripts/captable.tcl
 
+layout:
+	$(MAGIC) layout/integ5.tcl
+
+build/lvs/integ5.spice: netlists netlist/integ5.spice netlist/capacitors.spice
+	mkdir -p build/lvs
+	cat netlist/integ5.spice build/xschem/ota.spice build/xschem/tgate.spice > $@
+	sed -n '/^.subckt integ5_caps /,/^.ends integ5_caps/p' netlist/capacitors.spice >> $@
+
+layout-plot: layout
+	GDS=build/layout/integ5.gds PNG=doc/plots/integ5_layout.png klayout -zz -r scripts/layout_png.py
+
+pex: layout build/lvs/integ5.spice
+	$(SIGNOFF) extract signoff/integ5.toml integ5
+
 scripts-test:
 	tclsh tests/run.tcl
 
-signoff: netlists
+signoff: netlists layout build/lvs/integ5.spice
 	@cat signoff/pending
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: scripts-test signoff
 
-typ: netlists
+typ: netlists layout build/lvs/integ5.spice
 	$(SIGNOFF) sim signoff/mazelin.toml filter --corner tt
 	tclsh scripts/plot_filter.tcl build/signoff/mazelin.sim.filter/spec/filter/tt build/typ/filter_tt.png
 

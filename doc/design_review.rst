@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and who got
 only the requirements and the plan. A second review of the plan and the specification added
-cases S1 to S4. Each finding below gives the failing case, its severity, the fix that the
+cases S1 to S4, and a review of the first whole circuit added cases C1 to C9. Each finding below gives the failing case, its severity, the fix that the
 design carries, and the test or run that covers it. "Not built yet" marks a fix whose part is
 still on the pending list.
 
@@ -73,12 +73,13 @@ still on the pending list.
      - high
      - Offset sigma of at most 1.2 mV on integ1 and 1.5 mV elsewhere, a 2.0 mV step at 1.62 V,
        and each offset injected at its own summing node in the model.
-     - not built yet (calibration bench, OTA mismatch run)
+     - ``ota_offset`` bench rows, 20 mismatch samples at every corner; the calibration bench
+       is not built yet
    * - R9
      - Rounding the scaled table to Cu/2 or Cu/8 ruins the ripple.
      - high
      - Every capacitor is a whole number of Cu/8 units and the table is searched on that grid.
-     - tests ``captable-netlist-*``; the 0.08 dB ideal target is a listed miss
+     - tests ``captable-netlist-*``, which hold the rounded table to its 0.08 dB ideal target
    * - R10
      - The filter run and faults that rerun it overrun CI's time.
      - medium
@@ -114,3 +115,66 @@ still on the pending list.
      - medium
      - CAL_EN is latched when the logic leaves reset.
      - not built yet
+   * - C1
+     - The comparator's decision depended on the time step. At the fast corners the latch
+       decided against a 23 mV preamplifier difference unless its own deck limited the step to
+       0.1 ns, while the core runs with the filter's step and the last SAR bits need 1 mV.
+     - high
+     - COMPARATOR_C1_FIX
+     - comparator deck rows ``comparator_decides_*`` with the default step, and the
+       ``comparator_core`` bench, whose threshold inside the switching core is a row at every
+       corner
+   * - C2
+     - The signs of the trim loop were shown only on a held node in the DAC's own deck, so a
+       reversed sign passed every row.
+     - high
+     - A core bench with the input shorted holds code 31 and then code 0 and shows OUT's
+       direction and the comparator's polarity.
+     - ``comparator_core`` bench rows at every corner
+   * - C3
+     - Power-down current was measured only from power-up, with CLK running.
+     - medium
+     - The power-down bench enters power-down from operation with a full-scale tone and
+       measures with CLK running, stopped high and stopped low. The row takes the worst.
+     - powerdown bench
+   * - C4
+     - The leaf schematics were written by a generator and could not be edited in xschem.
+     - medium
+     - The schematics are the sources, with wires along the signal path of the OTA, bias and
+       comparator, and the generator is gone.
+     - ``make netlists`` in CI, reading of the schematics
+   * - C5
+     - Nelder-Mead, a complex elimination and the sine fit's normal equations were written by
+       hand.
+     - low
+     - tcllib's math::optimize and math::linearalgebra, with the tests unchanged.
+     - ``tests/run.tcl``
+   * - C6
+     - OUT steps by up to about 90 mV during the transfer phase, which a next stage that
+       samples late in p1 would see.
+     - low
+     - The filter bench prints OUT's settling error at the end of the transfer phase, and
+       the README says when OUT is valid.
+     - filter bench figure ``out_settling_mv``; test ``filter-post-settling``
+   * - C7
+     - R9 called the 0.08 dB ideal target a listed miss while the table meets it.
+     - low
+     - The row is corrected.
+     - reading
+   * - C8
+     - CI timed out on a slower machine of the same kind. The filter deck took 11.3 minutes
+       alone at tt there.
+     - high
+     - Each long bench's time-out is at least twice its run time measured with every corner
+       running at once, and new core benches are short.
+     - CI's wall time and the loaded run times in the design notes
+   * - C9
+     - With trtol = 20 a latch of the clock generator flipped in one time step, every
+       integrator was reset and the filter restarted, with 28.7 dB at 5 kHz.
+     - high
+     - No tolerance that trades correctness for speed. Every bench that runs the clock
+       generator counts the falls of its run latch while PD is not requested, as a row that
+       allows none.
+     - rows ``filter_run_falls``, ``wakeup_run_falls``, ``powerdown_run_falls`` and the
+       comparator core bench's count, and a filter run with IN through 10 kOhm at every
+       corner, recorded in the design notes
