@@ -7,13 +7,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
 CROSSING_BENCHES := ota vcm_buffer bias clockgen comparator trim_dac ota_offset powerdown
 
-.PHONY: netlists schematics captable layout layout-plot pex test scripts-test signoff typ crossings clean
+.PHONY: netlists captable layout layout-plot pex test scripts-test signoff typ crossings clean
 
 netlists:
 	tclsh scripts/netlist.tcl
-
-schematics:
-	tclsh scripts/schematic.tcl $(basename $(notdir $(wildcard xschem/cells/*.tcl)))
 
 captable:
 	tclsh scripts/captable.tcl
@@ -30,6 +27,7 @@ layout-plot: layout
 	GDS=build/layout/integ5.gds PNG=doc/plots/integ5_layout.png klayout -zz -r scripts/layout_png.py
 
 pex: layout build/lvs/integ5.spice
+	$(SIGNOFF) run signoff/integ5.toml --only drc,lvs
 	$(SIGNOFF) extract signoff/integ5.toml integ5
 
 scripts-test:
@@ -46,7 +44,7 @@ typ: netlists layout build/lvs/integ5.spice
 	tclsh scripts/plot_filter.tcl build/signoff/mazelin.sim.filter/spec/filter/tt build/typ/filter_tt.png
 
 # outside CI, one bench of each block at the crossings of the specification's ranges
-crossings: netlists
+crossings: netlists layout build/lvs/integ5.spice
 	@mkdir -p build/crossings
 	@$(MAKE) --no-print-directory $(CROSSING_BENCHES:%=build/crossings/%.txt)
 	@cat $(CROSSING_BENCHES:%=build/crossings/%.txt)
