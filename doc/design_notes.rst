@@ -140,3 +140,45 @@ Trim DAC
 The first DAC gated its left plates with ten kit multiplexers, 174 transistors in all, which
 slowed the whole filter run. Each bit now joins one of two shared plate nodes through a static
 switch set by its code bit, and only the two shared nodes switch, for 81 transistors.
+
+Power-down
+----------
+
+The power-down bench first held PD from power-up, so a state left by operation was never
+measured. It now runs a full-scale 2 kHz tone for 48 us, enters power-down, and averages the
+supply current over 30 us each with CLK running, stopped high and stopped low. At ff_hot
+(powerdown bench) the three read 2.82, 2.72 and 2.72 uA, so no path is left by operation or
+by a stopped clock.
+
+OTA offset with mismatch
+------------------------
+
+The ota_offset bench closes the reset of every integrator in its power-down clear state, so
+each OTA follows VCM and OUT minus VCM is its input offset. Over 20 fixed-seed samples the
+sigma of integ1's offset is 1.11 to 1.18 mV over the five corners (ota_offset bench, highest
+at ss_cold), against the plan's 1.2 mV for integ1, and 0.92 to 1.06 mV for the other four
+against 1.5 mV. integ1 has the same OTA as the others, so its margin is thin.
+
+Layout of integ5
+----------------
+
+The first run of ``make layout`` reused instance names. The capacitor group counts were read
+into the same variable as the instance counter, so ``magic::gencell`` changed an existing
+resistor instance instead of placing a capacitor unit and printed "Capacitor width must be
+<= 0.350". The instance counter now has its own name.
+
+The kit's MIM generator refuses a side longer than 30 um. Asked for the OTA's 30 by 35 um
+compensation capacitors, it printed "Capacitor length must be <= 30.0" and drew 30 by 30 um.
+The script passes ``lmax 35`` to the generator.
+
+The first array ran all five bottom-plate lines under every row and both top-plate lines
+across every channel. ``signoff run signoff/integ5.toml`` gave 4,846 fF of wiring
+capacitance, 294 fF of it from right to sum, and 77.07 deg of phase margin at ff_hot in p2.
+Each line now stops at the last unit that needs it, which gives 4,072 fF, 193 fF from right
+to sum, and 77.29 deg at ff_hot.
+
+On the extracted layout the integ5 loop crosses 7% lower than on the schematic (ota bench,
+tt, 1.28 against 1.38 MHz in p1), and its phase margin at tt is 81.9 and 80.9 deg against
+83.2 and 82.0 deg. Magic extracts about 8 fF between the plates of each array unit, 7.7 to
+8.3 fF in every group, so the capacitor ratios move by at most 0.4%. The largest coupling
+into the summing node is 16.5 fF from left_i4, 0.6% of b5_i4.
