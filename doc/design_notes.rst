@@ -182,3 +182,36 @@ tt, 1.28 against 1.38 MHz in p1), and its phase margin at tt is 81.9 and 80.9 de
 83.2 and 82.0 deg. Magic extracts about 8 fF between the plates of each array unit, 7.7 to
 8.3 fF in every group, so the capacitor ratios move by at most 0.4%. The largest coupling
 into the summing node is 16.5 fF from left_i4, 0.6% of b5_i4.
+
+Simulation time and tolerances
+------------------------------
+
+The filter deck ran with trtol = 20 and bypass until a latch of the clock generator flipped
+in one time step and the filter restarted (review case C9). With the default trtol and
+trapezoidal integration the same deck at tt took 6.9 minutes but restarted too. Fitted
+against its own last 100 held samples, OUT stood 252 mV off at 1.27 ms and rang down with the
+ladder's slowest pole, so the fit of the last 256 samples left 4.6 mV rms of residual and read
+40.3 dB at 5 kHz. A second trapezoidal run at tt, with integ5 extracted, was clean. Gear
+integration with the default tolerances gave clean runs at tt with IN through 1 kOhm and
+10 kOhm and at ff_cold, each with a residual of 0.13 mV rms, so every bench of the whole core
+now runs Gear with the default tolerances and no bypass.
+
+The Gear run of the filter deck at tt took 11.6 minutes alone (696 s of analysis). It took
+155,000 time points for 512 clocks, 225 accepted and 78 rejected in each clock period, with
+4.6 Newton iterations a point. Device evaluation took 66% of the time, factorisation 15% and
+the solve 6%. The accepted points of one period cluster at the clock generator's edges, with
+steps of 0.05 to 0.1 ns for some 3 ns around each phase edge, and 20 to 80 ns apart between
+them. The trapezoidal run took 141 accepted points a period. The core holds 437 MOSFETs. The
+clock generator has 130 of them, the five OTAs 75, the 34 switches 68, the comparator 61, the
+trim DAC 50, the bias 39 and the mid-rail buffer 12.
+
+Under load, with six to eight other simulations on the eight cores, the filter deck took
+14.0 minutes at tt with IN through 10 kOhm and 14.1 minutes at ff_cold, and the wake-up deck
+5.5 minutes at tt. The time-outs are 40 minutes for the filter and 25 for the wake-up.
+
+Every bench that runs the clock generator counts the falls of its run latch while PD is not
+requested, and a row allows none. In a Gear run of the power-down bench at ff_hot, run fell
+0.3 ns after PD began to rise, with PD still at 24 mV, where a trapezoidal run and a Gear run
+with reltol = 1e-4 kept it high until PD had risen. That fall is the one that PD causes,
+taken a few time steps early. The count therefore starts from the PD request at the bench's
+own source, ahead of the kit inverter, so that this fall is not counted.
