@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
 CROSSING_BENCHES := ota vcm_buffer bias clockgen comparator trim_dac ota_offset powerdown
 
-.PHONY: netlists captable layout layout-plot pex test scripts-test signoff typ crossings clean
+.PHONY: netlists captable layout layout-plot pex test scripts-test signoff typ crossings filter-10k clean
 
 netlists:
 	tclsh scripts/netlist.tcl
@@ -55,6 +55,12 @@ build/crossings/%.txt: FORCE
 	done > $@.part && mv $@.part $@
 
 FORCE:
+
+# outside CI, the filter with IN through 10 kOhm at every corner
+filter-10k: netlists layout build/lvs/integ5.spice
+	@for corner in tt ss_hot ss_cold ff_cold ff_hot; do \
+		$(SIGNOFF) sim signoff/mazelin.toml filter --corner $$corner --at source_resistance=10k || exit 1; \
+	done
 
 clean:
 	rm -rf build

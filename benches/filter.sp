@@ -5,10 +5,11 @@ mazelin filter, two tones at 2 and 5 kHz through the whole core
 vsupply vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
-* two tones of 300 mV peak about mid-rail, through 1 kOhm
+* two tones of 300 mV peak about mid-rail, through 1 kOhm unless a run sets another
+.param source_resistance=1k
 vtone2k tone 0 dc {vdd/2} sin({vdd/2} 0.3 2000)
 vtone5k source tone dc 0 sin(0 0.3 5000)
-rsource source in 1k
+rsource source in {source_resistance}
 
 * 128 kHz clock through a kit buffer, high in the first half of each period
 vclock clock_raw 0 pulse(0 {vdd} 0 5n 5n 3.8962u 7.8125u)
