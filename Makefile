@@ -16,7 +16,10 @@ captable:
 	tclsh scripts/captable.tcl
 
 layout:
-	$(MAGIC) layout/integ5.tcl
+	@mkdir -p build/layout
+	@rm -f build/layout/integ5.gds
+	$(MAGIC) layout/integ5.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	@test -s build/layout/integ5.gds || (tail -20 build/layout/magic.log; echo "layout: no GDS written"; exit 1)
 
 build/lvs/integ5.spice: netlists netlist/integ5.spice netlist/capacitors.spice
 	mkdir -p build/lvs

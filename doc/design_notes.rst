@@ -215,3 +215,55 @@ requested, and a row allows none. In a Gear run of the power-down bench at ff_ho
 with reltol = 1e-4 kept it high until PD had risen. That fall is the one that PD causes,
 taken a few time steps early. The count therefore starts from the PD request at the bench's
 own source, ahead of the kit inverter, so that this fall is not counted.
+
+Crossings
+---------
+
+``make crossings`` runs one short bench of each block at three crossings of the
+specification's ranges that the five corners leave out: fast transistors at 125 C and
+1.62 V with low passives (ff_hot_low_supply), slow transistors at -40 C and 1.62 V with low
+passives (ss_cold_low_passives), and fast transistors at 125 C and 1.98 V with high passives
+(ff_hot_high_passives). Slow and cold with high passives is the ss_cold corner. The
+configuration is ``crossings/mazelin_crossings.toml``, which adds these corners to the
+project's own and is not run by CI. Every row held at every crossing in the run recorded
+below, and no block needed mending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - ff_hot_low_supply
+     - ss_cold_low_passives
+     - ff_hot_high_passives
+   * - OTA phase margin, worst of ten loops
+     - 67.2 deg
+     - 73.8 deg
+     - 73.6 deg
+   * - mid-rail buffer phase margin
+     - 102.9 deg
+     - 103.6 deg
+     - 100.6 deg
+   * - bias start-up
+     - 0.33 us
+     - 0.51 us
+     - 0.32 us
+   * - clock generator non-overlap
+     - 34.9 ns
+     - 33.5 ns
+     - 58.5 ns
+   * - clock generator early lead
+     - 10.0 ns
+     - 11.0 ns
+     - 14.0 ns
+   * - release after BIAS_OK, CLK high and low
+     - 1.35 and 0.84 periods
+     - 1.35 and 0.84 periods
+     - 1.35 and 0.84 periods
+   * - power-down current, worst of three clock states
+     - 2.54 uA
+     - 0.01 uA
+     - 2.86 uA
+   * - OTA offset sigma, integ1 and worst of the others
+     - 1.12 and 1.12 mV
+     - 1.16 and 1.19 mV
+     - 1.14 and 1.15 mV
