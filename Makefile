@@ -2,13 +2,10 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlists schematics captable test scripts-test signoff typ clean
+.PHONY: netlists captable test scripts-test signoff typ clean
 
 netlists:
 	tclsh scripts/netlist.tcl
-
-schematics:
-	tclsh scripts/schematic.tcl $(basename $(notdir $(wildcard xschem/cells/*.tcl)))
 
 captable:
 	tclsh scripts/captable.tcl
