@@ -1,3 +1,5 @@
+package require math::linearalgebra
+
 namespace eval ladder {
     variable fs 128000.0
     variable edge 3400.0
@@ -127,61 +129,24 @@ proc ladder::scale_table {table scales} {
     return $scaled
 }
 
-# complex solve of M x = b by Gaussian elimination with partial pivoting
+# complex solve of M x = b as the real system [Re -Im; Im Re] [Re x; Im x] = [Re b; Im b]
 proc ladder::csolve {matrix rhs} {
     set n [llength $rhs]
-    for {set c 0} {$c < $n} {incr c} {
-        set best $c
-        set bestmag -1.0
-        for {set r $c} {$r < $n} {incr r} {
-            lassign [lindex $matrix $r $c] re im
-            set mag [expr {$re * $re + $im * $im}]
-            if {$mag > $bestmag} {
-                set bestmag $mag
-                set best $r
-            }
-        }
-        if {$bestmag <= 0.0} {
-            error "ladder: singular matrix"
-        }
-        if {$best != $c} {
-            set row [lindex $matrix $c]
-            lset matrix $c [lindex $matrix $best]
-            lset matrix $best $row
-            set value [lindex $rhs $c]
-            lset rhs $c [lindex $rhs $best]
-            lset rhs $best $value
-        }
-        lassign [lindex $matrix $c $c] pr pi
-        set pm [expr {$pr * $pr + $pi * $pi}]
-        for {set r [expr {$c + 1}]} {$r < $n} {incr r} {
-            lassign [lindex $matrix $r $c] ar ai
-            set fr [expr {($ar * $pr + $ai * $pi) / $pm}]
-            set fi [expr {($ai * $pr - $ar * $pi) / $pm}]
-            for {set k $c} {$k < $n} {incr k} {
-                lassign [lindex $matrix $c $k] br bi
-                lassign [lindex $matrix $r $k] xr xi
-                lset matrix $r $k [list [expr {$xr - ($fr * $br - $fi * $bi)}] [expr {$xi - ($fr * $bi + $fi * $br)}]]
-            }
-            lassign [lindex $rhs $c] br bi
-            lassign [lindex $rhs $r] xr xi
-            lset rhs $r [list [expr {$xr - ($fr * $br - $fi * $bi)}] [expr {$xi - ($fr * $bi + $fi * $br)}]]
-        }
+    set upper {}
+    set lower {}
+    foreach row $matrix {
+        set re [lmap value $row {lindex $value 0}]
+        set im [lmap value $row {lindex $value 1}]
+        lappend upper [concat $re [lmap v $im {expr {-$v}}]]
+        lappend lower [concat $im $re]
     }
-    set x [lrepeat $n {0.0 0.0}]
-    for {set r [expr {$n - 1}]} {$r >= 0} {incr r -1} {
-        lassign [lindex $rhs $r] sr si
-        for {set k [expr {$r + 1}]} {$k < $n} {incr k} {
-            lassign [lindex $matrix $r $k] ar ai
-            lassign [lindex $x $k] xr xi
-            set sr [expr {$sr - ($ar * $xr - $ai * $xi)}]
-            set si [expr {$si - ($ar * $xi + $ai * $xr)}]
-        }
-        lassign [lindex $matrix $r $r] pr pi
-        set pm [expr {$pr * $pr + $pi * $pi}]
-        lset x $r [list [expr {($sr * $pr + $si * $pi) / $pm}] [expr {($si * $pr - $sr * $pi) / $pm}]]
+    set b [concat [lmap value $rhs {lindex $value 0}] [lmap value $rhs {lindex $value 1}]]
+    # A zero pivot gives Inf or NaN rather than an error in Tcl, so the solution is checked.
+    if {[catch {math::linearalgebra::solvePGauss [concat $upper $lower] $b} x]
+            || [llength [lmap v $x {if {abs($v) < Inf} continue; set v}]]} {
+        error "ladder: singular matrix"
     }
-    return $x
+    return [lmap re [lrange $x 0 $n-1] im [lrange $x $n end] {list $re $im}]
 }
 
 # state responses to IN at frequency f: sampled LDI ladder, or the continuous prototype with

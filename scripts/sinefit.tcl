@@ -1,3 +1,5 @@
+package require math::linearalgebra
+
 namespace eval sinefit {
     variable pi [expr {acos(-1.0)}]
 }
@@ -89,9 +91,8 @@ proc sinefit::fit {times values frequencies} {
         }
     }
 
-    # normal equations
-    set normal [lrepeat $unknowns [lrepeat $unknowns 0.0]]
-    set rhs [lrepeat $unknowns 0.0]
+    # model, one row a sample
+    set model {}
     foreach t $times v $values {
         if {![string is double -strict $v]} {
             error "sinefit: value $v is not numeric"
@@ -101,48 +102,15 @@ proc sinefit::fit {times values frequencies} {
             set w [expr {2.0 * $pi * $f * $t}]
             lappend row [expr {cos($w)}] [expr {sin($w)}]
         }
-        for {set i 0} {$i < $unknowns} {incr i} {
-            set ri [lindex $row $i]
-            lset rhs $i [expr {[lindex $rhs $i] + $ri * $v}]
-            for {set j 0} {$j < $unknowns} {incr j} {
-                lset normal $i $j [expr {[lindex $normal $i $j] + $ri * [lindex $row $j]}]
-            }
-        }
+        lappend model $row
     }
 
-    # elimination with partial pivoting
-    for {set c 0} {$c < $unknowns} {incr c} {
-        set best $c
-        for {set r $c} {$r < $unknowns} {incr r} {
-            if {abs([lindex $normal $r $c]) > abs([lindex $normal $best $c])} {
-                set best $r
-            }
-        }
-        if {abs([lindex $normal $best $c]) < 1e-12 * $count} {
-            error "sinefit: the frequencies cannot be told apart in these samples"
-        }
-        set row [lindex $normal $c]
-        lset normal $c [lindex $normal $best]
-        lset normal $best $row
-        set value [lindex $rhs $c]
-        lset rhs $c [lindex $rhs $best]
-        lset rhs $best $value
-        for {set r [expr {$c + 1}]} {$r < $unknowns} {incr r} {
-            set factor [expr {[lindex $normal $r $c] / [lindex $normal $c $c]}]
-            for {set k $c} {$k < $unknowns} {incr k} {
-                lset normal $r $k [expr {[lindex $normal $r $k] - $factor * [lindex $normal $c $k]}]
-            }
-            lset rhs $r [expr {[lindex $rhs $r] - $factor * [lindex $rhs $c]}]
-        }
+    # least squares by the singular value decomposition
+    set singular [lindex [math::linearalgebra::determineSVD $model] 1]
+    if {[tcl::mathfunc::min {*}$singular] < 1e-6 * [tcl::mathfunc::max {*}$singular]} {
+        error "sinefit: the frequencies cannot be told apart in these samples"
     }
-    set x [lrepeat $unknowns 0.0]
-    for {set r [expr {$unknowns - 1}]} {$r >= 0} {incr r -1} {
-        set sum [lindex $rhs $r]
-        for {set k [expr {$r + 1}]} {$k < $unknowns} {incr k} {
-            set sum [expr {$sum - [lindex $normal $r $k] * [lindex $x $k]}]
-        }
-        lset x $r [expr {$sum / [lindex $normal $r $r]}]
-    }
+    set x [math::linearalgebra::leastSquaresSVD $model $values]
 
     set amplitudes {}
     set phases {}

@@ -62,8 +62,8 @@ reason, in `signoff/pending`, which CI prints.
 | `make captable` | the capacitor table, its netlists and `doc/capacitor_table.rst` |
 | `make netlists` | the xschem netlists of the leaf cells into `build/xschem/` |
 
-The test command is `make test`. It needs tclsh 8.6, GNU make, xschem, ngspice 45, gnuplot for
-`make typ`, signoff, and sky130A under `PDK_ROOT`.
+The test command is `make test`. It needs tclsh 8.6 with tcllib, GNU make, xschem, ngspice 45,
+gnuplot for `make typ`, signoff, and sky130A under `PDK_ROOT`.
 
 ## Layout of the project
 
