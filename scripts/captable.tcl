@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts ladder.tcl]
+package require math::optimize
 
 set units_per_cu 8
 set unit_width 8.5
@@ -42,60 +43,8 @@ proc report {label table {analog 0}} {
     return $f
 }
 
-# Nelder-Mead minimum of function, a command prefix that takes a point
-proc minimize {function start step iterations} {
-    set n [llength $start]
-    set simplex [list $start]
-    for {set i 0} {$i < $n} {incr i} {
-        lappend simplex [lreplace $start $i $i [expr {[lindex $start $i] + $step}]]
-    }
-    set values [lmap x $simplex {{*}$function $x}]
-
-    for {set iteration 0} {$iteration < $iterations} {incr iteration} {
-        set order [lsort -real -indices $values]
-        set simplex [lmap i $order {lindex $simplex $i}]
-        set values [lmap i $order {lindex $values $i}]
-        set centre [lrepeat $n 0.0]
-        foreach x [lrange $simplex 0 end-1] {
-            set centre [lmap c $centre v $x {expr {$c + $v / $n}}]
-        }
-        set worst [lindex $simplex end]
-        set reflected [lmap c $centre w $worst {expr {2.0 * $c - $w}}]
-        set reflected_value [{*}$function $reflected]
-        if {$reflected_value < [lindex $values 0]} {
-            set expanded [lmap c $centre w $worst {expr {3.0 * $c - 2.0 * $w}}]
-            set expanded_value [{*}$function $expanded]
-            if {$expanded_value < $reflected_value} {
-                lset simplex end $expanded
-                lset values end $expanded_value
-            } else {
-                lset simplex end $reflected
-                lset values end $reflected_value
-            }
-        } elseif {$reflected_value < [lindex $values end-1]} {
-            lset simplex end $reflected
-            lset values end $reflected_value
-        } else {
-            set contracted [lmap c $centre w $worst {expr {0.5 * ($c + $w)}}]
-            set contracted_value [{*}$function $contracted]
-            if {$contracted_value < [lindex $values end]} {
-                lset simplex end $contracted
-                lset values end $contracted_value
-            } else {
-                set best [lindex $simplex 0]
-                for {set i 1} {$i <= $n} {incr i} {
-                    set x [lmap b $best v [lindex $simplex $i] {expr {0.5 * ($b + $v)}}]
-                    lset simplex $i $x
-                    lset values $i [{*}$function $x]
-                }
-            }
-        }
-    }
-    return [lindex $simplex [lindex [lsort -real -indices $values] 0]]
-}
-
-proc prototype_cost {prototype names x} {
-    foreach name $names value $x {
+proc prototype_cost {prototype names args} {
+    foreach name $names value $args {
         dict set prototype $name [expr {exp($value)}]
     }
     return [cost [ladder::table_from_prototype $prototype 1]]
@@ -105,8 +54,9 @@ proc prototype_cost {prototype names x} {
 proc rederive {prototype} {
     set names {C1 L2 C2 C3 L4 C4 C5}
     set start [lmap name $names {expr {log([dict get $prototype $name])}}]
-    set best [minimize [list prototype_cost $prototype $names] $start 0.03 600]
-    foreach name $names value $best {
+    set result [math::optimize::nelderMead [list prototype_cost $prototype $names] $start \
+        -scale [lrepeat [llength $names] 0.01] -ftol 1e-12 -maxiter 3000]
+    foreach name $names value [dict get $result x] {
         dict set prototype $name [expr {exp($value)}]
     }
     return $prototype
