@@ -24,8 +24,18 @@ was ``tclsh scripts/captable.tcl`` with the search settings of its time.
    Without the peak penalty the same search reached 0.066 dB, but I2 then peaked at 1.14,
    which would take its OTA past the linear swing at full input.
 
-The committed table comes from the fourth search, and its figures are those that the script
-prints.
+The table of the fourth search was later searched again after the script's own Nelder-Mead
+gave way to tcllib's ``math::optimize::nelderMead``. The hand-written search had stopped
+after 600 iterations short of a minimum, and tcllib's search accepts expansions and
+contractions by other rules, so the two paths part within the first iterations. No step from
+0.01 to 0.3, started from the fixed or the listed prototype, came back to the old scale
+factor of V1 (0.5603), and every search ended between 0.533 and 0.542. The committed table is
+the one that the script now writes with a step of 0.01, 636 units with 0.078 dB of ripple,
++0.029 dB at 2 kHz, 37.94 dB at 5 kHz, 34.55 dB from 4590 Hz and notches at 4758 and
+6832 Hz, against 642 units with 0.078 dB, +0.028 dB, 38.01 dB, 34.51 dB and 4760 and 6923 Hz
+before. Sixteen capacitors changed, three of them in integ5, whose array was drawn again.
+With tcllib's linear algebra in every solve, ``make captable`` takes about 24 minutes
+against 3 before, because each complex solve of the ladder takes about 1 ms against 62 us.
 
 A first notch test took the geometric mean of both coupling capacitors of a resonator and
 was 30 Hz off on the rounded table. The transmission zero of a resonator depends only on the
@@ -36,7 +46,7 @@ formula.
 Small branch capacitors round badly. Scaled to a peak gain of 1, the branches into integ4
 came to 3 and 5 units, each with up to 15% of rounding error. Every summing node is now
 raised in level until its smallest branch is at least one Cu, which costs area but leaves the
-response unchanged. The table holds 662 units (99 pF) against the 85 pF of the first
+response unchanged. The table holds 636 units (95.4 pF) against the 85 pF of the first
 estimate.
 
 OTA
