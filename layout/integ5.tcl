@@ -212,7 +212,21 @@ foreach {net y} [list zero $zero_y out $out_y] {
 
 set rows 13
 set columns 15
-set units {cint5 55 k5_w3 56 b5_i4 20 b5_v5 8 dummy 4}
+set file [open netlist/capacitors.spice]
+regexp {\.subckt integ5_caps .*?\.ends} [read $file] caps
+close $file
+set units {}
+foreach {line name count} [regexp -all -inline -line {^\* (\w+) (\d+) units$} $caps] {
+    lappend units $name $count
+}
+set units [lsort -stride 2 -index 1 -integer -decreasing $units]
+set spare [expr {($rows - 2) * ($columns - 2) - [tcl::mathop::+ {*}[dict values $units]]}]
+if {$spare < 0} {
+    error "integ5_caps has [expr {-$spare}] units more than the array holds"
+}
+if {$spare > 0} {
+    lappend units dummy $spare
+}
 set plates {cint5 {sum out} k5_w3 {sum w3} b5_i4 {right left_i4} b5_v5 {right left_v5} dummy {{} vss}}
 for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $columns} {incr c} {
@@ -220,19 +234,44 @@ for {set r 0} {$r < $rows} {incr r} {
     }
 }
 
-# common centroid by point symmetry, each half filled by largest deficit
+# common centroid by point symmetry about the centre unit, each half filled by largest deficit
+# The first odd group takes the centre unit. The next two odd groups each take a triangle of
+# three neighbours whose offsets sum to zero, one triangle the mirror of the other, and are
+# symmetric in pairs elsewhere.
 set centre_r [expr {$rows / 2}]
 set centre_c [expr {$columns / 2}]
-set group($centre_r,$centre_c) cint5
+set odd {}
+foreach {name count} $units {
+    if {$count % 2} {
+        lappend odd $name
+    }
+}
+if {[llength $odd] > 3} {
+    error "integ5_caps has [llength $odd] odd groups, the array centres at most three"
+}
+set special [dict create {0 0} [lindex $odd 0]]
+set sign 1
+foreach name [lrange $odd 1 end] {
+    foreach {dr dc} {0 1 1 -1 -1 0} {
+        dict set special [list [expr {$sign * $dr}] [expr {$sign * $dc}]] $name
+    }
+    set sign -1
+}
+dict for {offset name} $special {
+    lassign $offset dr dc
+    set group([expr {$centre_r + $dr}],[expr {$centre_c + $dc}]) $name
+}
 set half {}
 for {set r 1} {$r <= $centre_r} {incr r} {
     for {set c 1} {$c < $columns - 1} {incr c} {
         if {$r == $centre_r && $c >= $centre_c} break
-        lappend half $r,$c
+        if {![dict exists $special [list [expr {$r - $centre_r}] [expr {$c - $centre_c}]]]} {
+            lappend half $r,$c
+        }
     }
 }
 foreach {name count} $units {
-    set want($name) [expr {($count - ($name eq "cint5")) / 2}]
+    set want($name) [expr {($count - [llength [lsearch -all -exact [dict values $special] $name]]) / 2}]
     set given($name) 0
 }
 set k 0
@@ -250,6 +289,25 @@ foreach cell $half {
     lassign [split $cell ,] r c
     set group($r,$c) $best
     set group([expr {$rows - 1 - $r}],[expr {$columns - 1 - $c}]) $best
+}
+
+# every group at its count and centred
+foreach {name count} $units {
+    set tally($name) 0
+    set moment($name) {0 0}
+}
+for {set r 1} {$r < $rows - 1} {incr r} {
+    for {set c 1} {$c < $columns - 1} {incr c} {
+        set name $group($r,$c)
+        incr tally($name)
+        lassign $moment($name) sum_r sum_c
+        set moment($name) [list [expr {$sum_r + $r - $centre_r}] [expr {$sum_c + $c - $centre_c}]]
+    }
+}
+foreach {name count} $units {
+    if {$tally($name) != $count || $moment($name) ne {0 0}} {
+        error "group $name has $tally($name) units of $count and moment $moment($name)"
+    }
 }
 
 set array_x [expr {$bank_right + 7.5}]
