@@ -183,6 +183,40 @@ tt, 1.28 against 1.38 MHz in p1), and its phase margin at tt is 81.9 and 80.9 de
 8.3 fF in every group, so the capacitor ratios move by at most 0.4%. The largest coupling
 into the summing node is 16.5 fF from left_i4, 0.6% of b5_i4.
 
+The regenerated capacitor table gives integ5 57 units of cint5, 57 of k5_w3, 21 of b5_i4 and
+8 of b5_v5. These 143 units fill the 11 by 13 array inside its ring of dummy units with no
+inner dummy, so the array and the area of 53,076 um2 are unchanged. The script reads the
+counts from the comment lines of integ5_caps in ``netlist/capacitors.spice``. With three odd
+groups, point symmetry about the centre unit can centre only one of them. cint5 keeps the
+centre unit. k5_w3 takes the three neighbours of that unit at row and column offsets (0, 1),
+(1, -1) and (-1, 0), which sum to zero, and b5_i4 takes their mirror images. Every other
+unit is paired with its mirror image about the centre. The script stops with an error if a
+group's count or first moment about the centre is wrong. ``signoff run signoff/integ5.toml``
+gave 4,116 fF of wiring capacitance, 192 fF of it from right to sum and 16.3 fF from left_i4
+to sum. The integ5_loop bench gave these phase margins on the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - p1
+     - p2
+   * - tt
+     - 81.50 deg
+     - 80.44 deg
+   * - ss_hot
+     - 84.60 deg
+     - 83.16 deg
+   * - ss_cold
+     - 87.75 deg
+     - 84.98 deg
+   * - ff_cold
+     - 79.95 deg
+     - 79.15 deg
+   * - ff_hot
+     - 77.83 deg
+     - 76.75 deg
+
 Simulation time and tolerances
 ------------------------------
 
