@@ -39,9 +39,9 @@ a figure are listed in `signoff/pending`.
 | output noise, estimate from .noise (stretch) | at most 100 uVrms | 74.9 uVrms | ff_hot | 56 to 75 uVrms |
 
 The ideal response of the committed capacitor table, from `tclsh scripts/captable.tcl`, has
-0.078 dB of ripple from 100 to 3400 Hz, +0.028 dB at 2 kHz, 38.0 dB of attenuation at 5 kHz
-and 34.5 dB from 4590 Hz, with notches at 4760 and 6923 Hz. The same table without the Cu/2
-correction has 0.167 dB of ripple.
+0.078 dB of ripple from 100 to 3400 Hz, +0.029 dB at 2 kHz, 37.9 dB of attenuation at 5 kHz
+and 34.6 dB from 4590 Hz, with notches at 4758 and 6832 Hz. The same table without the Cu/2
+correction has 0.163 dB of ripple.
 
 ![OUT over the fitted window at tt](doc/plots/filter_tt.png)
 
