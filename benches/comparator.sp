@@ -34,31 +34,41 @@ xdut inp inn en track strobe out ibias vdd_dut 0 comparator
 cout out 0 10f
 
 .options method=gear
-.tran 5n '7*period' 0 0.1n
+.save v(vdd) v(out) v(strobe) i(vdut)
+
+.control
+set num_threads=1
+tran 5n 54.6875u
+let vdd_level = v(vdd)[0]
+let half = 0.5 * vdd_level
 
 * decisions, 0.9 us after each strobe
-.meas tran out_plus_1mv find v(out) at='1*period+5.2u'
-.meas tran out_minus_1mv find v(out) at='2*period+5.2u'
-.meas tran out_plus_10mv find v(out) at='3*period+5.2u'
-.meas tran out_minus_10mv find v(out) at='4*period+5.2u'
-.meas tran decides_plus_1mv param='out_plus_1mv > 0.5*vdd'
-.meas tran decides_minus_1mv param='out_minus_1mv < 0.5*vdd'
-.meas tran decides_plus_10mv param='out_plus_10mv > 0.5*vdd'
-.meas tran decides_minus_10mv param='out_minus_10mv < 0.5*vdd'
+meas tran out_plus_1mv find v(out) at=13.0125u
+meas tran out_minus_1mv find v(out) at=20.825u
+meas tran out_plus_10mv find v(out) at=28.6375u
+meas tran out_minus_10mv find v(out) at=36.45u
+let decides_plus_1mv = out_plus_1mv gt half
+let decides_minus_1mv = out_minus_1mv lt half
+let decides_plus_10mv = out_plus_10mv gt half
+let decides_minus_10mv = out_minus_10mv lt half
 
 * decision time from strobe to out, every step changes out
-.meas tran delay_1 trig v(strobe) val='0.5*vdd' rise=1 td='1*period' targ v(out) val='0.5*vdd' cross=1 td='1*period+4u'
-.meas tran delay_2 trig v(strobe) val='0.5*vdd' rise=1 td='2*period' targ v(out) val='0.5*vdd' cross=1 td='2*period+4u'
-.meas tran delay_3 trig v(strobe) val='0.5*vdd' rise=1 td='3*period' targ v(out) val='0.5*vdd' cross=1 td='3*period+4u'
-.meas tran delay_4 trig v(strobe) val='0.5*vdd' rise=1 td='4*period' targ v(out) val='0.5*vdd' cross=1 td='4*period+4u'
-.meas tran decision_ns param='1e9*max(max(delay_1, delay_2), max(delay_3, delay_4))'
+meas tran delay_1 trig v(strobe) val=$&half rise=1 td=7.8125u targ v(out) val=$&half cross=1 td=11.8125u
+meas tran delay_2 trig v(strobe) val=$&half rise=1 td=15.625u targ v(out) val=$&half cross=1 td=19.625u
+meas tran delay_3 trig v(strobe) val=$&half rise=1 td=23.4375u targ v(out) val=$&half cross=1 td=27.4375u
+meas tran delay_4 trig v(strobe) val=$&half rise=1 td=31.25u targ v(out) val=$&half cross=1 td=35.25u
+let decision_ns = 1e9 * max(vecmax(delay_1), max(delay_2, max(delay_3, delay_4)))
 
 * supply current with the ibias current, enabled and disabled
-.meas tran idd_on avg i(vdut) from='1*period' to='5*period'
-.meas tran idd_enabled_ua param='-1e6*idd_on'
-.meas tran idd_off avg i(vdut) from='6*period' to='7*period'
-.meas tran idd_disabled_ua param='-1e6*idd_off'
-.meas tran out_disabled max v(out) from='6*period' to='7*period'
-.meas tran out_low_disabled param='out_disabled < 0.1*vdd'
+meas tran idd_on avg i(vdut) from=7.8125u to=39.0625u
+meas tran idd_off avg i(vdut) from=46.875u to=54.6875u
+meas tran out_disabled max v(out) from=46.875u to=54.6875u
+let idd_enabled_ua = -1e6 * idd_on
+let idd_disabled_ua = abs(1e6 * idd_off)
+let out_low_disabled = out_disabled lt 0.1 * vdd_level
+
+print decides_plus_1mv decides_minus_1mv decides_plus_10mv decides_minus_10mv
+print decision_ns idd_enabled_ua idd_disabled_ua out_low_disabled
+.endc
 
 .end
