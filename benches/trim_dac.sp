@@ -53,6 +53,7 @@ x31 vdd vdd vdd vdd vdd p1 p2 p1e p1eb p2ev p2evb clear clearb vtp vtn vcm sum_3
 .meas tran charge_code1_fc param='1e15*hold*(start_1-end_1)/4'
 .meas tran charge_code16_fc param='1e15*hold*(start_16-end_16)/4'
 .meas tran charge_code31_fc param='1e15*hold*(start_31-end_31)/4'
+.meas tran charge_down_code0_fc param='-charge_code0_fc'
 
 * one unit is the lsb weight, half the swing between codes 0 and 1
 .meas tran unit_charge_fc param='(charge_code1_fc-charge_code0_fc)/2'

@@ -506,7 +506,7 @@ N 1300 470 1300 490 {}
 C {devices/lab_pin.sym} 1300 470 0 1 {name=l70 sig_type=std_logic lab=latch_switch}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 150 0 1 {name=M18
 W=1
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -520,7 +520,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1360 150 0 0 {name=M19
 W=1
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -662,8 +662,10 @@ T {M15 latch switch, on while fire is high} 1060 800 0 0 0.2 0.2 {}
 T {M26 latch tail 4 ua from the bias mirror, so the latch integrates over several ns and} 1060 825 0 0 0.2 0.2 {}
 T {regenerates slowly enough for the simulator to follow} 1060 850 0 0 0.2 0.2 {}
 T {M16 M17 latch inputs, lvt for inputs near 1.1 v, sigma about 3.5 mv before the preamplifier gain} 1060 880 0 0 0.2 0.2 {}
-T {M18 to M21 cross pairs, minimum length for fast regeneration} 1060 910 0 0 0.2 0.2 {}
-T {M22 to M25 precharge} 1060 940 0 0 0.2 0.2 {}
+T {M18 M19 cross pair at l=0.18, because the kit model at l=0.15 and w above 0.7 fails to converge} 1060 910 0 0 0.2 0.2 {}
+T {and a held decision flipped in one large time step (trim_core at tt)} 1060 935 0 0 0.2 0.2 {}
+T {M20 M21 cross pair, minimum length for fast regeneration} 1060 965 0 0 0.2 0.2 {}
+T {M22 to M25 precharge} 1060 995 0 0 0.2 0.2 {}
 T {bias} -1140 760 0 0 0.3 0.3 {}
 N -1100 840 -980 840 {}
 N -980 840 -980 870 {}
