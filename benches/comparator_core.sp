@@ -5,9 +5,10 @@ mazelin comparator threshold in the switching core, OUT ramped through VCM and b
 vsupply vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
-* IN from 4 mV below mid-rail up to 16 mV above it and down to 16 mV below, through 1 kOhm.
-* OUT follows with a lag of about 0.46 ms, so it crosses VCM once each way.
-vramp source 0 pwl(0 '0.5*vdd-4m' 20u '0.5*vdd-4m' 480u '0.5*vdd+16m' 960u '0.5*vdd-16m')
+* IN held 8 mV below mid-rail, then up to 16 mV above it and down to 16 mV below, through
+* 1 kOhm. OUT leaves VCM downwards after the release, then follows the ramp with a lag of about
+* 0.46 ms and crosses VCM once each way.
+vramp source 0 pwl(0 '0.5*vdd-8m' 40u '0.5*vdd-8m' 480u '0.5*vdd+16m' 960u '0.5*vdd-16m')
 rsource source in 1k
 
 * 128 kHz clock through a kit buffer, high in the first half of each period

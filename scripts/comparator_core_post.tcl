@@ -74,13 +74,35 @@ if {[catch {
     exit 1
 }
 
+# comp_out must agree with the sign of OUT - VCM wherever the difference exceeds 1 mV
+set wrong 0
+set high_above 0
+set low_below 0
+foreach entry $decided {
+    lassign $entry t x d
+    if {$x > 1e-3} {
+        if {$d} { incr high_above } else { incr wrong }
+    } elseif {$x < -1e-3} {
+        if {$d} { incr wrong } else { incr low_below }
+    }
+}
+
 if {$mode eq "threshold"} {
-    # thresholds halfway between the samples on either side of each flip
+    # OUT leaves VCM after the release, so the search starts once OUT is 2 mV below it.
+    # Thresholds are halfway between the samples on either side of each flip.
     set flips {}
     set previous {}
+    set started 0
     foreach entry $decided {
         lassign $entry t x d
-        if {$previous ne "" && $d != [lindex $previous 2]} {
+        if {!$started} {
+            if {$x < -2e-3} {
+                set started 1
+                set previous $entry
+            }
+            continue
+        }
+        if {$d != [lindex $previous 2]} {
             set middle [expr {0.5 * ($x + [lindex $previous 1])}]
             set step [expr {abs($x - [lindex $previous 1])}]
             lappend flips [list $d $middle $step $t]
@@ -89,7 +111,7 @@ if {$mode eq "threshold"} {
     }
     if {[llength $flips] < 2 || [lindex $flips 0 0] != 1 || [lindex $flips 1 0] != 0} {
         puts stderr "comparator_core_post: no rise and fall of the decision in that order\
-            ([llength $flips] flips)"
+            ([llength $flips] flips after OUT was 2 mV below VCM)"
         exit 1
     }
     lassign [lindex $flips 0] - up up_step up_time
@@ -103,21 +125,10 @@ if {$mode eq "threshold"} {
     puts [format "flip_up_us = %.2f" [expr {1e6 * $up_time}]]
     puts [format "flip_down_us = %.2f" [expr {1e6 * $down_time}]]
     puts "extra_flips = [expr {[llength $flips] - 2}]"
+    puts "sign_errors = $wrong"
     exit 0
 }
 
-# trim: comp_out must agree with the sign of OUT - VCM wherever the difference exceeds 1 mV
-set wrong 0
-set high_above 0
-set low_below 0
-foreach entry $decided {
-    lassign $entry t x d
-    if {$x > 1e-3} {
-        if {$d} { incr high_above } else { incr wrong }
-    } elseif {$x < -1e-3} {
-        if {$d} { incr wrong } else { incr low_below }
-    }
-}
 puts "sign_errors = $wrong"
 puts "decisions_high_above = $high_above"
 puts "decisions_low_below = $low_below"

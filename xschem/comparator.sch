@@ -38,12 +38,11 @@ C {devices/lab_pin.sym} -680 -900 0 1 {name=l10 sig_type=std_logic lab=track_on}
 C {devices/lab_pin.sym} -520 -900 0 1 {name=l11 sig_type=std_logic lab=track_onb}
 T {switches stay open while disabled} -860 -860 0 0 0.2 0.2 {}
 T {track_on complement for the pmos switches} -620 -840 0 0 0.2 0.2 {}
-C {sky130_stdcells/and3b_1.sym} -200 -900 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} -260 -940 0 0 {name=l12 sig_type=std_logic lab=track_on}
-C {devices/lab_pin.sym} -260 -900 0 0 {name=l13 sig_type=std_logic lab=strobe}
-C {devices/lab_pin.sym} -260 -860 0 0 {name=l14 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} -140 -900 0 1 {name=l15 sig_type=std_logic lab=fire}
-T {latch fires only on the held input and never while disabled} -260 -820 0 0 0.2 0.2 {}
+C {sky130_stdcells/and2_1.sym} -200 -900 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -260 -920 0 0 {name=l12 sig_type=std_logic lab=strobe}
+C {devices/lab_pin.sym} -260 -880 0 0 {name=l13 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -140 -900 0 1 {name=l14 sig_type=std_logic lab=fire}
+T {latch never fires while disabled} -260 -840 0 0 0.2 0.2 {}
 T {input sampling} -900 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 0 0 0 {name=M1
 W=1
@@ -59,8 +58,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -720 0 0 0 {name=l16 sig_type=std_logic lab=track_on}
-C {devices/lab_pin.sym} -680 0 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -720 0 0 0 {name=l15 sig_type=std_logic lab=track_on}
+C {devices/lab_pin.sym} -680 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 150 0 0 {name=M2
 W=1
 L=0.35
@@ -75,8 +74,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -720 150 0 0 {name=l18 sig_type=std_logic lab=track_onb}
-C {devices/lab_pin.sym} -680 150 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -720 150 0 0 {name=l17 sig_type=std_logic lab=track_onb}
+C {devices/lab_pin.sym} -680 150 0 1 {name=l18 sig_type=std_logic lab=vdd}
 N -680 30 -680 75 {}
 N -680 75 -680 120 {}
 N -900 75 -680 75 {}
@@ -86,7 +85,7 @@ N -600 -60 -600 100 {}
 N -600 100 -600 210 {}
 N -680 180 -680 210 {}
 N -680 210 -600 210 {}
-C {devices/lab_pin.sym} -600 100 0 1 {name=l20 sig_type=std_logic lab=hold_p}
+C {devices/lab_pin.sym} -600 100 0 1 {name=l19 sig_type=std_logic lab=hold_p}
 T {M1 sampling switch, lvt for ron at 0.81 v and 1.62 v supply} -860 -110 0 0 0.2 0.2 {}
 T {M2 sampling switch, matched on both inputs so the injection is common mode} -860 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 400 0 0 {name=M3
@@ -103,8 +102,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -720 400 0 0 {name=l21 sig_type=std_logic lab=track_on}
-C {devices/lab_pin.sym} -680 400 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -720 400 0 0 {name=l20 sig_type=std_logic lab=track_on}
+C {devices/lab_pin.sym} -680 400 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 550 0 0 {name=M4
 W=1
 L=0.35
@@ -119,8 +118,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -720 550 0 0 {name=l23 sig_type=std_logic lab=track_onb}
-C {devices/lab_pin.sym} -680 550 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -720 550 0 0 {name=l22 sig_type=std_logic lab=track_onb}
+C {devices/lab_pin.sym} -680 550 0 1 {name=l23 sig_type=std_logic lab=vdd}
 N -680 430 -680 475 {}
 N -680 475 -680 520 {}
 N -900 475 -680 475 {}
@@ -129,7 +128,7 @@ N -680 340 -600 340 {}
 N -600 340 -600 610 {}
 N -680 580 -680 610 {}
 N -680 610 -600 610 {}
-C {devices/lab_pin.sym} -600 340 0 1 {name=l25 sig_type=std_logic lab=hold_n}
+C {devices/lab_pin.sym} -600 340 0 1 {name=l24 sig_type=std_logic lab=hold_n}
 T {M3 sampling switch, lvt for ron at 0.81 v and 1.62 v supply} -860 300 0 0 0.2 0.2 {}
 T {M4 sampling switch, matched on both inputs so the injection is common mode} -860 640 0 0 0.2 0.2 {}
 T {preamplifier, first stage} -340 -200 0 0 0.3 0.3 {}
@@ -161,8 +160,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 100 0 1 {name=l26 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -180 100 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l26 sig_type=std_logic lab=vss}
 N -600 100 -220 100 {}
 N -600 340 60 340 {}
 N 60 340 60 100 {}
@@ -186,10 +185,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -140 220 0 0 {name=l28 sig_type=std_logic lab=bias_gate}
-C {devices/lab_pin.sym} -100 250 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -100 220 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -100 160 0 1 {name=l31 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -140 220 0 0 {name=l27 sig_type=std_logic lab=bias_gate}
+C {devices/lab_pin.sym} -100 250 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -100 220 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -100 160 0 1 {name=l30 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -50 0 0 {name=M11
 W=4
 L=8
@@ -246,16 +245,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -280 -50 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -280 -80 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -180 -50 0 1 {name=l34 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -180 -80 0 1 {name=l35 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 -50 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 -80 0 0 {name=l37 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 80 -50 0 0 {name=l38 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 80 -80 0 0 {name=l39 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -220 -50 0 0 {name=l40 sig_type=std_logic lab=pre_p}
-C {devices/lab_pin.sym} 20 -50 0 1 {name=l41 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} -280 -50 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -280 -80 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -180 -50 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -180 -80 0 1 {name=l34 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 -50 0 0 {name=l35 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 -80 0 0 {name=l36 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 -50 0 0 {name=l37 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 -80 0 0 {name=l38 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -220 -50 0 0 {name=l39 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 20 -50 0 1 {name=l40 sig_type=std_logic lab=pre_n}
 N -180 -20 -180 20 {}
 N -180 20 -180 70 {}
 N -280 -20 -280 20 {}
@@ -268,8 +267,8 @@ N 80 -20 80 20 {}
 N 120 -50 120 20 {}
 N 120 20 80 20 {}
 N 80 20 -20 20 {}
-C {devices/lab_pin.sym} -180 20 0 1 {name=l42 sig_type=std_logic lab=pre_n}
-C {devices/lab_pin.sym} -20 20 0 0 {name=l43 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} -180 20 0 1 {name=l41 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} -20 20 0 0 {name=l42 sig_type=std_logic lab=pre_p}
 T {M9 M10 input pair, wl=80 for 0.56 mv sigma, weak inversion for gm;} -420 420 0 0 0.2 0.2 {}
 T {their gate capacitance is the hold capacitor} -420 445 0 0 0.2 0.2 {}
 T {M8 first-stage tail 4 ua, w ratio 4 to the diode} -420 480 0 0 0.2 0.2 {}
@@ -305,8 +304,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 100 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 680 100 0 0 {name=l45 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 100 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 680 100 0 0 {name=l44 sig_type=std_logic lab=vss}
 N 120 20 160 20 {}
 N 160 20 160 100 {}
 N 160 100 480 100 {}
@@ -334,10 +333,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 560 220 0 0 {name=l46 sig_type=std_logic lab=bias_gate}
-C {devices/lab_pin.sym} 600 250 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 600 220 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 600 160 0 1 {name=l49 sig_type=std_logic lab=second_tail}
+C {devices/lab_pin.sym} 560 220 0 0 {name=l45 sig_type=std_logic lab=bias_gate}
+C {devices/lab_pin.sym} 600 250 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 220 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 160 0 1 {name=l48 sig_type=std_logic lab=second_tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -50 0 0 {name=M30
 W=1
 L=2
@@ -394,16 +393,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -50 0 1 {name=l50 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 420 -80 0 1 {name=l51 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 520 -50 0 1 {name=l52 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 520 -80 0 1 {name=l53 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 680 -50 0 0 {name=l54 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 680 -80 0 0 {name=l55 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 780 -50 0 0 {name=l56 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 780 -80 0 0 {name=l57 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 480 -50 0 0 {name=l58 sig_type=std_logic lab=second_p}
-C {devices/lab_pin.sym} 720 -50 0 1 {name=l59 sig_type=std_logic lab=second_n}
+C {devices/lab_pin.sym} 420 -50 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 -80 0 1 {name=l50 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 520 -50 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 520 -80 0 1 {name=l52 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 680 -50 0 0 {name=l53 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 680 -80 0 0 {name=l54 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 -50 0 0 {name=l55 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 -80 0 0 {name=l56 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 480 -50 0 0 {name=l57 sig_type=std_logic lab=second_p}
+C {devices/lab_pin.sym} 720 -50 0 1 {name=l58 sig_type=std_logic lab=second_n}
 N 520 -20 520 20 {}
 N 520 20 520 70 {}
 N 420 -20 420 20 {}
@@ -416,8 +415,8 @@ N 780 -20 780 20 {}
 N 820 -50 820 20 {}
 N 820 20 780 20 {}
 N 780 20 680 20 {}
-C {devices/lab_pin.sym} 520 20 0 1 {name=l60 sig_type=std_logic lab=second_n}
-C {devices/lab_pin.sym} 680 20 0 0 {name=l61 sig_type=std_logic lab=second_p}
+C {devices/lab_pin.sym} 520 20 0 1 {name=l59 sig_type=std_logic lab=second_n}
+C {devices/lab_pin.sym} 680 20 0 0 {name=l60 sig_type=std_logic lab=second_p}
 T {M28 M29 second pair, its offset divided by the first-stage gain;} 300 420 0 0 0.2 0.2 {}
 T {the gain of both stages puts the latch input far above the step error of the simulator} 300 445 0 0 0.2 0.2 {}
 T {M27 second-stage tail 4 ua} 300 480 0 0 0.2 0.2 {}
@@ -460,14 +459,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 300 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1380 300 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 300 0 1 {name=l61 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 300 0 0 {name=l62 sig_type=std_logic lab=vss}
 N 1220 330 1220 360 {}
 N 1220 360 1300 360 {}
 N 1380 330 1380 360 {}
 N 1380 360 1300 360 {}
 N 1300 360 1300 390 {}
-C {devices/lab_pin.sym} 1300 360 0 1 {name=l64 sig_type=std_logic lab=latch_tail}
+C {devices/lab_pin.sym} 1300 360 0 1 {name=l63 sig_type=std_logic lab=latch_tail}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 420 0 0 {name=M26
 W=8
 L=4
@@ -482,8 +481,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1260 420 0 0 {name=l65 sig_type=std_logic lab=bias_gate}
-C {devices/lab_pin.sym} 1300 420 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 420 0 0 {name=l64 sig_type=std_logic lab=bias_gate}
+C {devices/lab_pin.sym} 1300 420 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 520 0 0 {name=M15
 W=0.5
 L=0.5
@@ -498,12 +497,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1260 520 0 0 {name=l67 sig_type=std_logic lab=fire}
-C {devices/lab_pin.sym} 1300 520 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1300 550 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 520 0 0 {name=l66 sig_type=std_logic lab=fire}
+C {devices/lab_pin.sym} 1300 520 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1300 550 0 1 {name=l68 sig_type=std_logic lab=vss}
 N 1300 450 1300 470 {}
 N 1300 470 1300 490 {}
-C {devices/lab_pin.sym} 1300 470 0 1 {name=l70 sig_type=std_logic lab=latch_switch}
+C {devices/lab_pin.sym} 1300 470 0 1 {name=l69 sig_type=std_logic lab=latch_switch}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 150 0 1 {name=M18
 W=1
 L=0.18
@@ -532,8 +531,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 150 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1380 150 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 150 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 150 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 0 0 1 {name=M20
 W=1
 L=0.15
@@ -562,10 +561,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l73 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1380 0 0 1 {name=l74 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l75 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1380 -30 0 1 {name=l76 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l72 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 0 0 1 {name=l73 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l74 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 -30 0 1 {name=l75 sig_type=std_logic lab=vdd}
 N 1220 180 1220 225 {}
 N 1220 225 1220 270 {}
 N 1380 180 1380 225 {}
@@ -600,8 +599,8 @@ spiceprefix=X
 }
 N 1120 225 1220 225 {}
 N 1480 225 1380 225 {}
-C {devices/lab_pin.sym} 1220 225 0 1 {name=l77 sig_type=std_logic lab=latch_a}
-C {devices/lab_pin.sym} 1380 225 0 0 {name=l78 sig_type=std_logic lab=latch_b}
+C {devices/lab_pin.sym} 1220 225 0 1 {name=l76 sig_type=std_logic lab=latch_a}
+C {devices/lab_pin.sym} 1380 225 0 0 {name=l77 sig_type=std_logic lab=latch_b}
 N 1220 30 1220 60 {}
 N 1220 60 1220 75 {}
 N 1220 75 1220 120 {}
@@ -644,20 +643,20 @@ spiceprefix=X
 }
 N 1120 75 1220 75 {}
 N 1480 75 1380 75 {}
-C {devices/lab_pin.sym} 1220 120 0 0 {name=l79 sig_type=std_logic lab=decide_a}
-C {devices/lab_pin.sym} 1380 120 0 1 {name=l80 sig_type=std_logic lab=decide_b}
-C {devices/lab_pin.sym} 1120 45 0 1 {name=l81 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1120 15 0 1 {name=l82 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1080 45 0 0 {name=l83 sig_type=std_logic lab=fire}
-C {devices/lab_pin.sym} 1120 195 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1120 165 0 1 {name=l85 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1080 195 0 0 {name=l86 sig_type=std_logic lab=fire}
-C {devices/lab_pin.sym} 1480 45 0 0 {name=l87 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1480 15 0 0 {name=l88 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1520 45 0 1 {name=l89 sig_type=std_logic lab=fire}
-C {devices/lab_pin.sym} 1480 195 0 0 {name=l90 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1480 165 0 0 {name=l91 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1520 195 0 1 {name=l92 sig_type=std_logic lab=fire}
+C {devices/lab_pin.sym} 1220 120 0 0 {name=l78 sig_type=std_logic lab=decide_a}
+C {devices/lab_pin.sym} 1380 120 0 1 {name=l79 sig_type=std_logic lab=decide_b}
+C {devices/lab_pin.sym} 1120 45 0 1 {name=l80 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1120 15 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1080 45 0 0 {name=l82 sig_type=std_logic lab=fire}
+C {devices/lab_pin.sym} 1120 195 0 1 {name=l83 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1120 165 0 1 {name=l84 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1080 195 0 0 {name=l85 sig_type=std_logic lab=fire}
+C {devices/lab_pin.sym} 1480 45 0 0 {name=l86 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 15 0 0 {name=l87 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1520 45 0 1 {name=l88 sig_type=std_logic lab=fire}
+C {devices/lab_pin.sym} 1480 195 0 0 {name=l89 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 165 0 0 {name=l90 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1520 195 0 1 {name=l91 sig_type=std_logic lab=fire}
 T {M15 latch switch, on while fire is high} 1060 800 0 0 0.2 0.2 {}
 T {M26 latch tail 4 ua from the bias mirror, so the latch integrates over several ns and} 1060 825 0 0 0.2 0.2 {}
 T {regenerates slowly enough for the simulator to follow} 1060 850 0 0 0.2 0.2 {}
@@ -683,8 +682,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -1020 900 0 0 {name=l93 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} -980 900 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -1020 900 0 0 {name=l92 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -980 900 0 1 {name=l93 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 1050 0 0 {name=M6
 W=2
 L=4
@@ -699,8 +698,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -980 1050 0 1 {name=l95 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -980 1080 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -980 1050 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -980 1080 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -860 1050 0 0 {name=M7
 W=0.42
 L=0.5
@@ -715,9 +714,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -880 1050 0 0 {name=l97 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} -840 1050 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -840 1080 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -880 1050 0 0 {name=l96 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} -840 1050 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -840 1080 0 1 {name=l98 sig_type=std_logic lab=vss}
 N -980 930 -980 975 {}
 N -980 975 -980 1020 {}
 N -1020 1050 -1050 1050 {}
@@ -725,15 +724,15 @@ N -1050 1050 -1050 975 {}
 N -1050 975 -980 975 {}
 N -980 975 -840 975 {}
 N -840 975 -840 1020 {}
-C {devices/lab_pin.sym} -840 975 0 1 {name=l100 sig_type=std_logic lab=bias_gate}
+C {devices/lab_pin.sym} -840 975 0 1 {name=l99 sig_type=std_logic lab=bias_gate}
 T {M5 opens the ibias path while disabled} -1140 1120 0 0 0.2 0.2 {}
 T {M6 mirror diode for 1 ua, the gate of every tail} -1140 1145 0 0 0.2 0.2 {}
 T {M7 holds the mirror off while disabled} -1140 1170 0 0 0.2 0.2 {}
 T {decision held until the next strobe} 1640 -200 0 0 0.3 0.3 {}
 C {sky130_stdcells/inv_1.sym} 1700 0 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/inv_1.sym} 1700 220 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1660 0 0 0 {name=l101 sig_type=std_logic lab=decide_a}
-C {devices/lab_pin.sym} 1660 220 0 0 {name=l102 sig_type=std_logic lab=decide_b}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l100 sig_type=std_logic lab=decide_a}
+C {devices/lab_pin.sym} 1660 220 0 0 {name=l101 sig_type=std_logic lab=decide_b}
 C {sky130_stdcells/nor2_1.sym} 1900 0 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/nor3_1.sym} 1900 220 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 N 1740 0 1780 0 {}
@@ -742,8 +741,8 @@ N 1780 -20 1840 -20 {}
 N 1740 220 1780 220 {}
 N 1780 220 1780 180 {}
 N 1780 180 1840 180 {}
-C {devices/lab_pin.sym} 1740 0 0 1 {name=l103 sig_type=std_logic lab=set}
-C {devices/lab_pin.sym} 1740 220 0 1 {name=l104 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 1740 0 0 1 {name=l102 sig_type=std_logic lab=set}
+C {devices/lab_pin.sym} 1740 220 0 1 {name=l103 sig_type=std_logic lab=reset}
 N 1960 220 2000 220 {}
 N 2000 220 2000 60 {}
 N 2000 60 1820 60 {}
@@ -754,12 +753,12 @@ N 2020 0 2020 120 {}
 N 2020 120 1810 120 {}
 N 1810 120 1810 220 {}
 N 1810 220 1840 220 {}
-C {devices/lab_pin.sym} 1840 260 0 0 {name=l105 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 2020 0 0 1 {name=l106 sig_type=std_logic lab=state_b}
+C {devices/lab_pin.sym} 1840 260 0 0 {name=l104 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 2020 0 0 1 {name=l105 sig_type=std_logic lab=state_b}
 C {sky130_stdcells/and2_1.sym} 2150 240 0 0 {name=x9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 N 2000 220 2090 220 {}
-C {devices/lab_pin.sym} 2000 220 0 1 {name=l107 sig_type=std_logic lab=state}
-C {devices/lab_pin.sym} 2090 260 0 0 {name=l108 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2000 220 0 1 {name=l106 sig_type=std_logic lab=state}
+C {devices/lab_pin.sym} 2090 260 0 0 {name=l107 sig_type=std_logic lab=en}
 N 2210 240 2320 240 {}
 T {x5 set rises when inp > inn} 1640 320 0 0 0.2 0.2 {}
 T {x6 reset rises when inp < inn, same load as set} 1640 345 0 0 0.2 0.2 {}
