@@ -61,4 +61,7 @@ x31 vdd vdd vdd vdd vdd p1 p2 p1e p1eb p2ev p2evb clear clearb vtp vtn vcm sum_3
 .meas tran msb_over_lsb param='(charge_code16_fc-charge_code0_fc)/(charge_code1_fc-charge_code0_fc)'
 .meas tran full_scale_over_lsb param='(charge_code31_fc-charge_code0_fc)/(charge_code1_fc-charge_code0_fc)'
 
+* error of the step from code 15 to code 16 in units, the largest transition
+.meas tran msb_step_error param='abs(2*msb_over_lsb-full_scale_over_lsb-1)'
+
 .end

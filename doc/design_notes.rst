@@ -124,10 +124,35 @@ Comparator
 Regular-Vt PMOS loads pulled the preamplifier outputs to 0.31 V at ss_cold and the latch
 never fired. LVT loads at W/L = 0.5 hold the outputs at 0.64 to 0.79 V there.
 
-With the default time step the latch decided against a 23 mV preamplifier difference at the
-fast corners. Equal loads on both decision nodes and a weak clock tail were added, and the
-comparator deck runs with a 0.1 ns maximum step. It is not yet shown whether the step
-sensitivity is the simulator's alone.
+With the default time step the latch decided against a 22 mV preamplifier difference
+(comparator deck at ff_cold, -1 mV decided high), and a 0.1 ns maximum step in that deck hid
+it. The clock switch alone was the latch tail, and the whole decision took about 0.2 ns, one
+time step. An implicit integrator that steps over a regenerative mode much faster than its
+step damps that mode and can reverse it, so the step and not the input chose the outcome. The
+tail now carries 4 uA from the bias mirror in series with the clock switch, which stretches
+the decision to about 20 ns, and the deck then decided +-1 mV correctly at every corner with
+its default step.
+
+A bisection of the threshold still moved with the step (comparator_offset at tt). It read
+0.60 mV with the default 5 ns maximum step and within 4 uV of zero with 0.2 ns and 0.05 ns,
+and inputs of +0.2 and +0.4 mV decided low while -0.2 mV decided high. The latch regenerated
+from about 4 mV at its inputs, which the simulator's error on the full swing of the latch nodes
+can outweigh. A second preamplifier stage of 4 uA now drives the latch, and the two stages put
+about 1 V on the latch inputs at 10 mV of input. The threshold then read within 0.011 mV of
+zero at tt, ss_cold and ff_cold with the default step, 0.2 ns and 0.05 ns, and the comparator
+deck gives the same decisions at every corner with its maximum step removed and with 0.05 ns.
+
+In the switching core a held decision flipped in one step of about 3.5 ns just before p1 rose,
+50 ns after the strobe (trim_core at tt, OUT 11 and 15 mV above VCM decided low). With a 0.5 ns
+maximum step the same decision held. The latch clock was then gated by the sampling phase, and
+the cross pair was nfet_01v8 at L = 0.15 and W = 1, the size at which the kit model fails to
+converge at fast and cold. A keeper that strengthened the tail once either side had decided
+made the flips more frequent (trim_core at tt, 7 and 13 mV decided low) and was removed. The
+cross pair at L = 0.18 and a latch clocked by the strobe alone still flipped once at tt
+(comparator_core, 13 mV decided low at 531 us). With reltol = 1e-4 the same clock held, so both
+core benches run with it. The strobe follows the CLK edge that opens the input switches, and
+OUT stays held until p2 falls 11 ns later, so the latch decides on the same input whether it
+fires just before or just after the switches open.
 
 The power-down current of the whole core read 60 uA at ff_hot (powerdown bench). The
 set-reset latch that holds the decision had both inputs low while disabled, so the operating

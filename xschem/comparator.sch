@@ -661,8 +661,8 @@ T {M15 latch switch, on while fire is high} 1060 800 0 0 0.2 0.2 {}
 T {M26 latch tail 4 ua from the bias mirror, so the latch integrates over several ns and} 1060 825 0 0 0.2 0.2 {}
 T {regenerates slowly enough for the simulator to follow} 1060 850 0 0 0.2 0.2 {}
 T {M16 M17 latch inputs, lvt for inputs near 1.1 v, sigma about 3.5 mv before the preamplifier gain} 1060 880 0 0 0.2 0.2 {}
-T {M18 M19 cross pair at l=0.18, because the kit model at l=0.15 and w above 0.7 fails to converge} 1060 910 0 0 0.2 0.2 {}
-T {and a held decision flipped in one large time step (trim_core at tt)} 1060 935 0 0 0.2 0.2 {}
+T {M18 M19 cross pair at l=0.18, because the kit model at l=0.15 and w above 0.7} 1060 910 0 0 0.2 0.2 {}
+T {fails to converge at fast and cold} 1060 935 0 0 0.2 0.2 {}
 T {M20 M21 cross pair, minimum length for fast regeneration} 1060 965 0 0 0.2 0.2 {}
 T {M22 to M25 precharge} 1060 995 0 0 0.2 0.2 {}
 T {bias} -1140 760 0 0 0.3 0.3 {}
