@@ -5,10 +5,10 @@ mazelin comparator threshold in the switching core, OUT ramped through VCM and b
 vsupply vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
-* IN held 8 mV below mid-rail, then up to 16 mV above it and down to 16 mV below, through
-* 1 kOhm. OUT leaves VCM downwards after the release, then follows the ramp with a lag of about
-* 0.46 ms and crosses VCM once each way.
-vramp source 0 pwl(0 '0.5*vdd-8m' 40u '0.5*vdd-8m' 480u '0.5*vdd+16m' 960u '0.5*vdd-16m')
+* IN held 8 mV below mid-rail, then up to 11.6 mV above it and back down, 0.43 mV a clock
+* either way, through 1 kOhm. OUT follows the ramp about 130 us late and crosses VCM once
+* each way.
+vramp source 0 pwl(0 '0.5*vdd-8m' 40u '0.5*vdd-8m' 400u '0.5*vdd+11.6m' 800u '0.5*vdd-10.2m')
 rsource source in 1k
 
 * 128 kHz clock through a kit buffer, high in the first half of each period
@@ -35,13 +35,13 @@ xcore in out vcm clk pd cal_short trim_low trim_low trim_low trim_low trim_high
 cout out 0 5p
 cvcm vcm 0 5p
 
+* Tightened reltol, because with the default a held latch decision flipped in the one time
+* step that crossed a p1 edge (design notes, Comparator).
 .options method=gear reltol=1e-4
-* With the default reltol of 1e-3 a held comparator decision flipped in one step of about 3.5 ns
-* as p1 rose, and a 0.5 ns step kept it, so the Newton and truncation limits are tightened.
 .save v(out) v(vcm) v(xcore.p2e) v(comp_out) v(xcore.xclock.run) v(vdd)
 .control
 set num_threads=1
-tran 0.2u 960u 0 0.2u
+tran 0.2u 800u 0 0.2u
 
 * falls of run after its first rise, counted on every time point
 let half = 0.5 * v(vdd)[0]

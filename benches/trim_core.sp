@@ -36,9 +36,9 @@ xcore in out vcm clk pd cal_short code code code code code
 cout out 0 5p
 cvcm vcm 0 5p
 
+* Tightened reltol, because with the default a held latch decision flipped in the one time
+* step that crossed a p1 edge (design notes, Comparator).
 .options method=gear reltol=1e-4
-* With the default reltol of 1e-3 a held comparator decision flipped in one step of about 3.5 ns
-* as p1 rose, and a 0.5 ns step kept it, so the Newton and truncation limits are tightened.
 .save v(out) v(vcm) v(xcore.p2e) v(comp_out) v(xcore.xclock.run) v(vdd)
 .control
 set num_threads=1

@@ -152,17 +152,36 @@ about 1 V on the latch inputs at 10 mV of input. The threshold then read within 
 zero at tt, ss_cold and ff_cold with the default step, 0.2 ns and 0.05 ns, and the comparator
 deck gives the same decisions at every corner with its maximum step removed and with 0.05 ns.
 
-In the switching core a held decision flipped in one step of about 3.5 ns just before p1 rose,
-50 ns after the strobe (trim_core at tt, OUT 11 and 15 mV above VCM decided low). With a 0.5 ns
-maximum step the same decision held. The latch clock was then gated by the sampling phase, and
-the cross pair was nfet_01v8 at L = 0.15 and W = 1, the size at which the kit model fails to
-converge at fast and cold. A keeper that strengthened the tail once either side had decided
-made the flips more frequent (trim_core at tt, 7 and 13 mV decided low) and was removed. The
-cross pair at L = 0.18 and a latch clocked by the strobe alone still flipped once at tt
-(comparator_core, 13 mV decided low at 531 us). With reltol = 1e-4 the same clock held, so both
-core benches run with it. The strobe follows the CLK edge that opens the input switches, and
-OUT stays held until p2 falls 11 ns later, so the latch decides on the same input whether it
-fires just before or just after the switches open.
+In the switching core, decisions far from the threshold still came out wrong with the
+default tolerances, 2 of 122 at tt (comparator_core, 1.4 mV decided low and 2.5 mV decided
+high). The saved latch nodes show the cause. The latch decided correctly within 20 ns of the
+strobe, and about 35 ns later both decision nodes swapped in a single time step of 2.75 ns
+at the rising edge of p1. In trim_core at tt the same swap came in a step of 3 ns in which p1
+rose from 0 to 1.68 V. The clock generator times p1 with an RC delay, so the
+simulator does not see the edge coming and crosses it in one step, and the whole core moves in
+that step. Over a step of nanoseconds the few femtofarads of a decision node add well under a
+microsiemens to the Newton matrix, so the latch is solved as the DC problem of a bistable
+circuit, and Newton may end in either state. The charge on these nodes also lies below
+ngspice's chgtol, so the truncation check does not reject the step.
+
+The circuit was changed where it was weak, but no change made the latch hold through such a
+step with the default tolerances. The 4 uA tail let the tail node rise to 2.2 V as the clock
+switch closed, so regeneration started only 10 ns after the strobe, and the latch also fired
+before the sampling switches had opened. The latch now fires once the switches are open, and
+its tail is the clock switch alone, which decides within 1.4 ns at every corner and left the
+offset at 0.55 to 0.58 mV sigma. Variants that were tried and failed at tt with the default
+tolerances were a one-shot of 6 ns after which the set-reset latch alone held the decision
+(trim_core, 2 errors, and comparator_offset, where the swap came in the step in which the
+one-shot's own inverter switched), 18 fF on each decision node (trim_core, 1 error),
+chgtol = 1e-16 (trim_core, 1 error) and half the maximum step, 0.1 us (comparator_core, 5
+errors).
+reltol = 1e-4 held every decision in both core benches at tt, at about twice the run time, and
+the two core benches run with it. The filter, wake-up and power-down benches keep the default
+tolerances, because the comparator is disabled there.
+
+The input pair was W = 20, L = 4, for an offset of 1.10 mV sigma at tt (comparator_offset),
+almost all of it the pair's. At W = 40, L = 6 the offset reads 0.71 to 0.74 mV with the 4 uA
+latch tail and 0.55 to 0.58 mV without it, at the five corners.
 
 The power-down current of the whole core read 60 uA at ff_hot (powerdown bench). The
 set-reset latch that holds the decision had both inputs low while disabled, so the operating

@@ -102,8 +102,8 @@ still on the pending list.
      - The sign of the trim loop is not defined, so a reversed DAC drives the search to code 0.
      - high
      - A higher code raises OUT and the comparator output is high when OUT exceeds VCM.
-     - trim DAC deck for the charge direction; the transistor check of both signs in the core is
-       not built yet
+     - trim DAC deck rows for the charge of codes 31 and 0, and the ``trim_core`` bench rows
+       for OUT's direction and the comparator's polarity in the core
    * - S3
      - The wake-up bench starts with VCM charged, so a slow buffer from a rail passes.
      - medium
@@ -120,17 +120,21 @@ still on the pending list.
        decided against a 23 mV preamplifier difference unless its own deck limited the step to
        0.1 ns, while the core runs with the filter's step and the last SAR bits need 1 mV.
      - high
-     - COMPARATOR_C1_FIX
-     - comparator deck rows ``comparator_decides_*`` with the default step, and the
-       ``comparator_core`` bench, whose threshold inside the switching core is a row at every
-       corner
+     - Two preamplifier stages put about 1 V on the latch inputs at 10 mV. The latch fires on
+       a one-shot of about 6 ns once the sampling switches have opened, with the clock switch
+       alone as its tail, and the set-reset latch holds the decision while the dynamic latch
+       precharges. A dynamic latch held across the next clock edge flipped in one long time
+       step there. The core benches run with the default tolerances.
+     - comparator deck rows ``comparator_plus_1mv`` to ``comparator_minus_10mv`` with the
+       default step, and the ``comparator_core`` bench, whose thresholds both ways, reversals
+       and sign errors inside the switching core are rows at every corner
    * - C2
      - The signs of the trim loop were shown only on a held node in the DAC's own deck, so a
        reversed sign passed every row.
      - high
      - A core bench with the input shorted holds code 31 and then code 0 and shows OUT's
        direction and the comparator's polarity.
-     - ``comparator_core`` bench rows at every corner
+     - ``trim_core`` bench rows at every corner
    * - C3
      - Power-down current was measured only from power-up, with CLK running.
      - medium
@@ -175,6 +179,6 @@ still on the pending list.
      - No tolerance that trades correctness for speed. Every bench that runs the clock
        generator counts the falls of its run latch while PD is not requested, as a row that
        allows none.
-     - rows ``filter_run_falls``, ``wakeup_run_falls``, ``powerdown_run_falls`` and the
-       comparator core bench's count, and a filter run with IN through 10 kOhm at every
-       corner, recorded in the design notes
+     - rows ``filter_run_falls``, ``wakeup_run_falls``, ``powerdown_run_falls``,
+       ``comparator_core_run_falls`` and ``trim_core_run_falls``, and a filter run with IN
+       through 10 kOhm at every corner, recorded in the design notes

@@ -125,3 +125,84 @@ test noise-post-missing {
         run_post noise_post.tcl $dir {SIGNOFF_TEMP=27}
     }
 }
+
+# synthetic comparator record: OUT - VCM ramps up and down by 0.4 mV a clock, p2e falls at
+# each CLK rise, and comp_out shows the decision on a sample from 0.03 of the period after it
+proc comparator_difference {clocks} {
+    if {$clocks < 50} {
+        return [expr {-6e-3 + 0.4e-3 * $clocks}]
+    }
+    return [expr {14e-3 - 0.4e-3 * ($clocks - 50)}]
+}
+
+proc write_comparator {path threshold {wrong_sample -1} {garble 0}} {
+    set period [expr {1.0 / 128000.0}]
+    set fd [open $path w]
+    for {set k 0} {$k <= 7800} {incr k} {
+        set t [expr {$k * 0.1e-6}]
+        set clocks [expr {$t / $period}]
+        set phase [expr {$clocks - floor($clocks)}]
+        set sample [expr {int(floor($clocks)) - ($phase < 0.03 ? 1 : 0)}]
+        set high [expr {[comparator_difference $sample] > $threshold}]
+        if {$sample == $wrong_sample} {
+            set high [expr {!$high}]
+        }
+        set values [list [comparator_difference $clocks] [expr {$phase > 0.5 ? 1.8 : 0.0}] \
+            [expr {$sample >= 0 && $high ? 1.8 : 0.0}]]
+        if {$garble && $k == 300} {
+            lset values 0 "0.1.2"
+        }
+        set line {}
+        foreach v $values {
+            lappend line [format %.9e $t] $v
+        }
+        puts $fd [join $line " "]
+    }
+    close $fd
+}
+
+proc run_comparator_post {dir mode} {
+    return [exec env SIGNOFF_DIR=$dir SIGNOFF_VDD=1.8 \
+        tclsh [file join $::root scripts comparator_core_post.tcl] $mode]
+}
+
+test comparator-post-threshold {
+    set dir [file join $root build tests comparator_post]
+    file mkdir $dir
+    write_comparator [file join $dir threshold.txt] 0.3e-3
+    set result [run_comparator_post $dir threshold]
+    regexp {signed_threshold_up_mv = (\S+)} $result -> up
+    regexp {signed_threshold_down_mv = (\S+)} $result -> down
+    expect_near "threshold rising" $up 0.2 0.01
+    expect_near "threshold falling" $down 0.2 0.01
+    expect_true "no extra flips" {[string match "*extra_flips = 0*" $result]}
+    expect_true "no sign errors" {[string match "*sign_errors = 0*" $result]}
+}
+
+test comparator-post-wrong-decision {
+    set dir [file join $root build tests comparator_post_wrong]
+    file mkdir $dir
+    write_comparator [file join $dir threshold.txt] 0.3e-3 30
+    set result [run_comparator_post $dir threshold]
+    expect_true "two extra flips" {[string match "*extra_flips = 2*" $result]}
+    expect_true "one sign error" {[string match "*sign_errors = 1*" $result]}
+    file copy -force [file join $dir threshold.txt] [file join $dir trim.txt]
+    set result [run_comparator_post $dir trim]
+    expect_true "one sign error in the trim record" {[string match "*sign_errors = 1*" $result]}
+}
+
+test comparator-post-garbled {
+    set dir [file join $root build tests comparator_post_garbled]
+    file mkdir $dir
+    write_comparator [file join $dir threshold.txt] 0.3e-3 -1 1
+    expect_error "garbled value" "*not numeric*" {
+        run_comparator_post $dir threshold
+    }
+    file delete [file join $dir threshold.txt]
+    expect_error "no record" "*threshold.txt*" {
+        run_comparator_post $dir threshold
+    }
+    expect_error "unknown mode" "*mode must be*" {
+        run_comparator_post $dir offset
+    }
+}

@@ -38,11 +38,12 @@ C {devices/lab_pin.sym} -680 -900 0 1 {name=l10 sig_type=std_logic lab=track_on}
 C {devices/lab_pin.sym} -520 -900 0 1 {name=l11 sig_type=std_logic lab=track_onb}
 T {switches stay open while disabled} -860 -860 0 0 0.2 0.2 {}
 T {track_on complement for the pmos switches} -620 -840 0 0 0.2 0.2 {}
-C {sky130_stdcells/and2_1.sym} -200 -900 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} -260 -920 0 0 {name=l12 sig_type=std_logic lab=strobe}
-C {devices/lab_pin.sym} -260 -880 0 0 {name=l13 sig_type=std_logic lab=en}
+C {sky130_stdcells/and3_1.sym} -200 -900 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -260 -940 0 0 {name=l12 sig_type=std_logic lab=strobe}
+C {devices/lab_pin.sym} -260 -900 0 0 {name=l13 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -260 -860 0 0 {name=l120 sig_type=std_logic lab=track_onb}
 C {devices/lab_pin.sym} -140 -900 0 1 {name=l14 sig_type=std_logic lab=fire}
-T {latch never fires while disabled} -260 -840 0 0 0.2 0.2 {}
+T {latch fires once the sampling switches have opened, never while disabled} -260 -820 0 0 0.2 0.2 {}
 T {input sampling} -900 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 0 0 0 {name=M1
 W=1
@@ -133,9 +134,9 @@ T {M3 sampling switch, lvt for ron at 0.81 v and 1.62 v supply} -860 300 0 0 0.2
 T {M4 sampling switch, matched on both inputs so the injection is common mode} -860 640 0 0 0.2 0.2 {}
 T {preamplifier, first stage} -340 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 100 0 0 {name=M9
-W=20
-L=4
-nf=4
+W=40
+L=6
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -147,9 +148,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 1 {name=M10
-W=20
-L=4
-nf=4
+W=40
+L=6
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -269,7 +270,7 @@ N 120 20 80 20 {}
 N 80 20 -20 20 {}
 C {devices/lab_pin.sym} -180 20 0 1 {name=l41 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} -20 20 0 0 {name=l42 sig_type=std_logic lab=pre_p}
-T {M9 M10 input pair, wl=80 for 0.56 mv sigma, weak inversion for gm;} -420 420 0 0 0.2 0.2 {}
+T {M9 M10 input pair, wl=240 for a comparator offset sigma of 0.71 mv, weak inversion for gm;} -420 420 0 0 0.2 0.2 {}
 T {their gate capacitance is the hold capacitor} -420 445 0 0 0.2 0.2 {}
 T {M8 first-stage tail 4 ua, w ratio 4 to the diode} -420 480 0 0 0.2 0.2 {}
 T {M11 M12 diode loads, lvt keeps pre_n above 0.7 v at ss_cold,} -420 -160 0 0 0.2 0.2 {}
@@ -467,22 +468,6 @@ N 1380 330 1380 360 {}
 N 1380 360 1300 360 {}
 N 1300 360 1300 390 {}
 C {devices/lab_pin.sym} 1300 360 0 1 {name=l63 sig_type=std_logic lab=latch_tail}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 420 0 0 {name=M26
-W=8
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1260 420 0 0 {name=l64 sig_type=std_logic lab=bias_gate}
-C {devices/lab_pin.sym} 1300 420 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 520 0 0 {name=M15
 W=0.5
 L=0.5
@@ -500,9 +485,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1260 520 0 0 {name=l66 sig_type=std_logic lab=fire}
 C {devices/lab_pin.sym} 1300 520 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 550 0 1 {name=l68 sig_type=std_logic lab=vss}
-N 1300 450 1300 470 {}
+N 1300 390 1300 470 {}
 N 1300 470 1300 490 {}
-C {devices/lab_pin.sym} 1300 470 0 1 {name=l69 sig_type=std_logic lab=latch_switch}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 150 0 1 {name=M18
 W=1
 L=0.18
@@ -657,9 +641,7 @@ C {devices/lab_pin.sym} 1520 45 0 1 {name=l88 sig_type=std_logic lab=fire}
 C {devices/lab_pin.sym} 1480 195 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 165 0 0 {name=l90 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 195 0 1 {name=l91 sig_type=std_logic lab=fire}
-T {M15 latch switch, on while fire is high} 1060 800 0 0 0.2 0.2 {}
-T {M26 latch tail 4 ua from the bias mirror, so the latch integrates over several ns and} 1060 825 0 0 0.2 0.2 {}
-T {regenerates slowly enough for the simulator to follow} 1060 850 0 0 0.2 0.2 {}
+T {M15 latch tail, the switch alone, w=0.5 l=0.5 for a decision within 1.4 ns at every corner} 1060 800 0 0 0.2 0.2 {}
 T {M16 M17 latch inputs, lvt for inputs near 1.1 v, sigma about 3.5 mv before the preamplifier gain} 1060 880 0 0 0.2 0.2 {}
 T {M18 M19 cross pair at l=0.18, because the kit model at l=0.15 and w above 0.7} 1060 910 0 0 0.2 0.2 {}
 T {fails to converge at fast and cold} 1060 935 0 0 0.2 0.2 {}
