@@ -139,7 +139,7 @@ With the default time step the latch decided against a 22 mV preamplifier differ
 it. The clock switch alone was the latch tail, and the whole decision took about 0.2 ns, one
 time step. An implicit integrator that steps over a regenerative mode much faster than its
 step damps that mode and can reverse it, so the step and not the input chose the outcome. The
-tail now carries 4 uA from the bias mirror in series with the clock switch, which stretches
+tail then carried 4 uA from the bias mirror in series with the clock switch, which stretches
 the decision to about 20 ns, and the deck then decided +-1 mV correctly at every corner with
 its default step.
 
@@ -157,9 +157,8 @@ default tolerances, 2 of 122 at tt (comparator_core, 1.4 mV decided low and 2.5 
 high). The saved latch nodes show the cause. The latch decided correctly within 20 ns of the
 strobe, and about 35 ns later both decision nodes swapped in a single time step of 2.75 ns
 at the rising edge of p1. In trim_core at tt the same swap came in a step of 3 ns in which p1
-rose from 0 to 1.68 V. The clock generator times p1 with an RC delay, so the
-simulator does not see the edge coming and crosses it in one step, and the whole core moves in
-that step. Over a step of nanoseconds the few femtofarads of a decision node add well under a
+rose from 0 to 1.68 V. The clock generator times p1 with an RC delay, so the simulator does
+not see the edge coming and crosses it in one step, and the whole core moves in that step. Over a step of nanoseconds the few femtofarads of a decision node add well under a
 microsiemens to the Newton matrix, so the latch is solved as the DC problem of a bistable
 circuit, and Newton may end in either state. The charge on these nodes also lies below
 ngspice's chgtol, so the truncation check does not reject the step.
@@ -174,9 +173,8 @@ tolerances were a one-shot of 6 ns after which the set-reset latch alone held th
 (trim_core, 2 errors, and comparator_offset, where the swap came in the step in which the
 one-shot's own inverter switched), 18 fF on each decision node (trim_core, 1 error),
 chgtol = 1e-16 (trim_core, 1 error) and half the maximum step, 0.1 us (comparator_core, 5
-errors).
-reltol = 1e-4 held every decision in both core benches at tt, at about twice the run time, and
-the two core benches run with it. The filter, wake-up and power-down benches keep the default
+errors). reltol = 1e-4 held every decision in both core benches at tt, at about twice the run
+time, and the two core benches run with it. The filter, wake-up and power-down benches keep the default
 tolerances, because the comparator is disabled there.
 
 The input pair was W = 20, L = 4, for an offset of 1.10 mV sigma at tt (comparator_offset),
