@@ -33,7 +33,9 @@ xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xdut inp inn en track strobe out ibias vdd_dut 0 comparator
 cout out 0 10f
 
-.options method=gear
+* Tightened reltol, because with the default the set-reset latch lost its state in the step
+* where the strobe buffer switched (design notes, Comparator).
+.options method=gear reltol=1e-4
 .save v(vdd) v(out) v(strobe) i(vdut)
 
 .control
@@ -58,6 +60,7 @@ meas tran delay_2 trig v(strobe) val=$&half rise=1 td=15.625u targ v(out) val=$&
 meas tran delay_3 trig v(strobe) val=$&half rise=1 td=23.4375u targ v(out) val=$&half cross=1 td=27.4375u
 meas tran delay_4 trig v(strobe) val=$&half rise=1 td=31.25u targ v(out) val=$&half cross=1 td=35.25u
 let decision_ns = 1e9 * max(vecmax(delay_1), max(delay_2, max(delay_3, delay_4)))
+let earliest_decision_ns = 1e9 * min(vecmin(delay_1), min(delay_2, min(delay_3, delay_4)))
 
 * supply current with the ibias current, enabled and disabled
 meas tran idd_on avg i(vdut) from=7.8125u to=39.0625u
@@ -68,7 +71,7 @@ let idd_disabled_ua = abs(1e6 * idd_off)
 let out_low_disabled = out_disabled lt 0.1 * vdd_level
 
 print decides_plus_1mv decides_minus_1mv decides_plus_10mv decides_minus_10mv
-print decision_ns idd_enabled_ua idd_disabled_ua out_low_disabled
+print decision_ns earliest_decision_ns idd_enabled_ua idd_disabled_ua out_low_disabled
 .endc
 
 .end

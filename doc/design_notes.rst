@@ -174,8 +174,17 @@ tolerances were a one-shot of 6 ns after which the set-reset latch alone held th
 one-shot's own inverter switched), 18 fF on each decision node (trim_core, 1 error),
 chgtol = 1e-16 (trim_core, 1 error) and half the maximum step, 0.1 us (comparator_core, 5
 errors). reltol = 1e-4 held every decision in both core benches at tt, at about twice the run
-time, and the two core benches run with it. The filter, wake-up and power-down benches keep the default
-tolerances, because the comparator is disabled there.
+time.
+
+The comparator deck showed the same with kit cells alone. Its fourth decision came 0.41 ns
+before the strobe at tt, because the set-reset latch of standard cells lost its state, with
+both of its inputs low, in the step where the strobe's buffer began to switch. With
+reltol = 1e-4 the state held and the decision came 0.75 ns after the strobe. Every bench in
+which the comparator decides (comparator, comparator_offset, comparator_core and trim_core)
+therefore runs with reltol = 1e-4, and the comparator deck's row
+comparator_decision_after_strobe catches a decision that comes before its strobe. The filter,
+wake-up and power-down benches keep the default tolerances, because the comparator is
+disabled there, and the run latch of the clock generator is counted in each of them.
 
 The input pair was W = 20, L = 4, for an offset of 1.10 mV sigma at tt (comparator_offset),
 almost all of it the pair's. At W = 40, L = 6 the offset reads 0.71 to 0.74 mV with the 4 uA
