@@ -120,14 +120,15 @@ still on the pending list.
        decided against a 23 mV preamplifier difference unless its own deck limited the step to
        0.1 ns, while the core runs with the filter's step and the last SAR bits need 1 mV.
      - high
-     - Two preamplifier stages put about 1 V on the latch inputs at 10 mV. The latch fires on
-       a one-shot of about 6 ns once the sampling switches have opened, with the clock switch
-       alone as its tail, and the set-reset latch holds the decision while the dynamic latch
-       precharges. A dynamic latch held across the next clock edge flipped in one long time
-       step there. The core benches run with the default tolerances.
-     - comparator deck rows ``comparator_plus_1mv`` to ``comparator_minus_10mv`` with the
-       default step, and the ``comparator_core`` bench, whose thresholds both ways, reversals
-       and sign errors inside the switching core are rows at every corner
+     - Two preamplifier stages put about 1 V on the latch inputs at 10 mV. The latch fires
+       once the sampling switches have opened, with the clock switch alone as its tail. The
+       remaining wrong decisions came from the simulator, which took a latch of the comparator
+       to its other state in one step across an edge elsewhere in the core. The benches in
+       which the comparator decides run with reltol = 1e-4, at which every decision held.
+     - comparator deck rows ``comparator_plus_1mv`` to ``comparator_minus_10mv`` and
+       ``comparator_decision_after_strobe``, and the ``comparator_core`` bench, whose
+       thresholds both ways, reversals and sign errors inside the switching core are rows at
+       every corner
    * - C2
      - The signs of the trim loop were shown only on a held node in the DAC's own deck, so a
        reversed sign passed every row.
