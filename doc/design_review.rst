@@ -83,8 +83,9 @@ still on the pending list.
    * - R10
      - The filter run and faults that rerun it overrun CI's time.
      - medium
-     - The filter bench has a 6-minute target and faults aim at short benches.
-     - filter bench run time in the design notes
+     - Each long bench's time-out is at least twice its run time with every corner running,
+       new core benches simulate 1 ms at most, and faults aim at short benches.
+     - run times and CI's wall time in the design notes
    * - R11
      - Eleven switched branches and the OTA noise gains bring the noise to 102 uVrms.
      - medium

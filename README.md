@@ -22,21 +22,7 @@ CLK --> clockgen (non-overlapping phases, early phases, power-down clear state) 
 
 ## Results
 
-Figures are from the `signoff run signoff/mazelin.toml` of CI on a clean clone, on the
-schematics with estimated wire loads, at the five corners of the locked limits. Rows without
-a figure are listed in `signoff/pending`.
-
-| row | limit | worst | corner | range over the corners |
-|---|---|---|---|---|
-| gain at 2 kHz | 0 +/- 0.5 dB | -0.024 dB | ff_cold | -0.024 to +0.010 dB |
-| attenuation at 5 kHz | at least 32 dB | 37.7 dB | ss_cold | 37.7 to 38.2 dB |
-| active supply current | at most 260 uA at tt | 194 uA | tt | |
-| wake-up | at most 20 us | 2.7 us | ss_cold | 1.4 to 2.7 us |
-| power-down current | at most 10 uA at ff_hot | 2.7 uA | ff_hot | |
-| OTA phase margin | at least 60 deg | 67.6 deg | ff_hot | 67.6 to 121 deg |
-| mid-rail buffer phase margin | at least 60 deg | 100.5 deg | ss_hot | 100.5 to 103.6 deg |
-| bias start-up | at most 20 us | 4.6 us | ff_cold | 0.17 to 4.6 us |
-| output noise, estimate from .noise (stretch) | at most 100 uVrms | 74.9 uVrms | ff_hot | 56 to 75 uVrms |
+RESULTS_TABLE
 
 The ideal response of the committed capacitor table, from `tclsh scripts/captable.tcl`, has
 0.078 dB of ripple from 100 to 3400 Hz, +0.029 dB at 2 kHz, 37.9 dB of attenuation at 5 kHz
@@ -45,35 +31,68 @@ correction has 0.163 dB of ripple.
 
 ![OUT over the fitted window at tt](doc/plots/filter_tt.png)
 
+## Output timing
+
+integ5 holds OUT while CLK is low and transfers while CLK is high. A next stage samples OUT
+while CLK is low. During the transfer OUT moves by up to about 90 mV at the peaks of a
+full-scale tone, and at the end of the transfer phase it stands within OUT_SETTLING of the
+level that it then holds (filter bench, figure `out_settling_mv`). The comparator samples
+OUT against VCM as CLK rises, at the end of the held phase.
+
+## Layout of integ5
+
+integ5, the last lossy integrator, is drawn by `layout/integ5.tcl`, one Magic script that
+places the kit's own device generators. Its area is 53,076 um2. The 143 cap_mim_m3_1 units of
+cint5, k5_w3, b5_i4 and b5_v5 form an 11 by 13 common-centroid array inside a ring of dummy
+units, with every group centred on the middle unit. The OTA's input pair and its mirror load
+are each interdigitated ABBA between dummies. Every port is labelled on metal3 at the
+bottom edge of the top cell.
+
+`make pex` runs Magic's DRC, netgen's LVS against the schematic and a capacitance-only
+extraction through `signoff run signoff/integ5.toml`. The filter, wake-up and OTA benches of
+`signoff/mazelin.toml` then simulate the extracted integ5 at every corner. Figures marked
+extracted in the table above come from those runs.
+
+![integ5 layout](doc/plots/integ5_layout.png)
+
 ## Sign-off
 
 The project is signed off by `signoff`, a tool that the project needs and does not contain.
-Only a run that ends in SIGNOFF PASS is signed off. `signoff run signoff/mazelin.toml` runs
-every bench at the five corners of `signoff/mazelin.limits.toml`, which is a copy of the
-locked limits and is never edited here. What is not met or not built yet is listed, with its
-reason, in `signoff/pending`, which CI prints.
+Only a run that ends in SIGNOFF PASS is signed off. There are two configurations.
+`signoff run signoff/mazelin.toml` runs every bench at the five corners of
+`signoff/mazelin.limits.toml`, and `signoff run signoff/integ5.toml` checks the drawn integ5
+(DRC, LVS, extraction and its loop's phase margin) against `signoff/integ5.limits.toml`. Both
+limits files are copies of the locked limits and are never edited here. What is not met or not
+built yet is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Use
 
 | command | what it does |
 |---|---|
+| `make test` | the script tests, then `signoff run` on both configurations |
 | `make typ` | the whole filter at transistor level at tt, two tones of 300 mV at 2 and 5 kHz for 512 clocks, the fit of the last 256 held samples, and `build/typ/filter_tt.png` |
-| `make test` | the script tests, then `signoff run` on every configuration in `signoff/` |
-| `make captable` | the capacitor table, its netlists and `doc/capacitor_table.rst` |
 | `make netlists` | the xschem netlists of the leaf cells into `build/xschem/` |
+| `make layout` | integ5's layout, `build/layout/integ5.gds`, with Magic's log beside it |
+| `make pex` | DRC, LVS and the extraction of integ5 |
+| `make layout-plot` | `doc/plots/integ5_layout.png` from the GDS, with KLayout |
+| `make captable` | the capacitor table, its netlists and `doc/capacitor_table.rst` |
+| `make crossings` | outside CI, one short bench of each block at the crossings of the specification's ranges that the corners leave out |
+| `make filter-10k` | outside CI, the filter with IN through 10 kOhm at every corner |
 
 The test command is `make test`. It needs tclsh 8.6 with tcllib, GNU make, xschem, ngspice 45,
-gnuplot for `make typ`, signoff, and sky130A under `PDK_ROOT`.
+Magic, netgen, KLayout, gnuplot for `make typ`, signoff, and sky130A under `PDK_ROOT`.
 
 ## Layout of the project
 
 | path | contents |
 |---|---|
 | `design/prototype.txt` | the doubly terminated prototype |
-| `scripts/` | capacitor table, netlisting, sine fit and bench scripts, in Tcl |
+| `scripts/` | capacitor table, netlisting, sine fit and bench scripts in Tcl, and the layout plot in Python, the language of KLayout's scripts |
 | `xschem/` | leaf-cell schematics, the sources of the leaf cells, with the reason for each size beside its device |
 | `netlist/` | integrators and core (hand-written SPICE), capacitor and load netlists (generated by `scripts/captable.tcl`) |
+| `layout/` | the Magic script of integ5 |
 | `benches/` | ngspice decks |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review, design notes, capacitor table |
-| `tests/` | script tests, with their inputs in `tests/cases/` |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `crossings/` | the configuration of the crossings, outside CI |
+| `doc/` | design review, design notes, capacitor table and plots |
+| `tests/` | script tests, with their inputs and the patches of the planted faults in `tests/cases/` |
