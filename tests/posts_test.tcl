@@ -1,3 +1,12 @@
+# one line of an ngspice wrdata record, the time before each value
+proc puts_record {fd t values} {
+    set line {}
+    foreach v $values {
+        lappend line [format %.9e $t] $v
+    }
+    puts $fd [join $line " "]
+}
+
 # synthetic wake-up record: five PD falls, release 5 us after each, the bias within 5% of its
 # reference 3 us after each fall, V5 held 20 mV high until 20 us after release, and I2 high
 # only around 0.9 of each period, where it is not held
@@ -30,11 +39,7 @@ proc write_wakeup {path {falls {2e-6 50e-6 631.953e-6 1213.906e-6 1795.859e-6}} 
         if {$garble && $k == 500} {
             lset values 4 "1.2.3"
         }
-        set line {}
-        foreach v $values {
-            lappend line [format %.9e $t] $v
-        }
-        puts $fd [join $line " "]
+        puts_record $fd $t $values
     }
     close $fd
 }
@@ -152,11 +157,7 @@ proc write_comparator {path threshold {wrong_sample -1} {garble 0}} {
         if {$garble && $k == 300} {
             lset values 0 "0.1.2"
         }
-        set line {}
-        foreach v $values {
-            lappend line [format %.9e $t] $v
-        }
-        puts $fd [join $line " "]
+        puts_record $fd $t $values
     }
     close $fd
 }
