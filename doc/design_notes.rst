@@ -320,8 +320,10 @@ specification's ranges that the five corners leave out: fast transistors at 125 
 passives (ss_cold_low_passives), and fast transistors at 125 C and 1.98 V with high passives
 (ff_hot_high_passives). Slow and cold with high passives is the ss_cold corner. The
 configuration is ``crossings/mazelin_crossings.toml``, which adds these corners to the
-project's own and is not run by CI. Every row held at every crossing in the run recorded
-below, and no block needed mending.
+project's own and is not run by CI. Every row held at every crossing in the runs recorded
+below, each a ``signoff sim`` of that configuration as ``make crossings`` runs it, and no block
+needed mending. The comparator and trim DAC rows are from their decks as they stand now, with
+the comparator fired after its sampling switches open.
 
 .. list-table::
    :header-rows: 1
@@ -362,3 +364,23 @@ below, and no block needed mending.
      - 1.12 and 1.12 mV
      - 1.16 and 1.19 mV
      - 1.14 and 1.15 mV
+   * - comparator decisions at +-1 and +-10 mV
+     - all right
+     - all right
+     - all right
+   * - comparator decision time, slowest and fastest
+     - 0.95 and 0.73 ns
+     - 1.49 and 0.94 ns
+     - 0.69 and 0.55 ns
+   * - comparator current, enabled
+     - 9.84 uA
+     - 10.69 uA
+     - 9.98 uA
+   * - trim DAC unit capacitance
+     - 46.5 fF
+     - 47.0 fF
+     - 61.3 fF
+   * - trim DAC MSB and full scale in units
+     - 16.13 and 31.29
+     - 15.98 and 30.96
+     - 16.21 and 31.46
