@@ -311,6 +311,51 @@ with reltol = 1e-4 kept it high until PD had risen. That fall is the one that PD
 taken a few time steps early. The count therefore starts from the PD request at the bench's
 own source, ahead of the kit inverter, so that this fall is not counted.
 
+Filter with IN through 10 kOhm
+------------------------------
+
+``make filter-10k`` runs the filter deck with IN driven through 10 kOhm instead of 1 kOhm, as
+in review case C9, at every corner, outside CI. On the circuit as it stands, with integ5
+extracted, every run was clean. Each took 16 to 19 minutes with the five corners and two
+other simulations running at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain at 2 kHz
+     - attenuation at 5 kHz
+     - falls of run
+     - OUT settling
+   * - tt
+     - +0.033 dB
+     - 37.79 dB
+     - 0
+     - 0.36 mV
+   * - ss_hot
+     - +0.029 dB
+     - 37.61 dB
+     - 0
+     - 0.50 mV
+   * - ss_cold
+     - +0.027 dB
+     - 37.63 dB
+     - 0
+     - 0.41 mV
+   * - ff_cold
+     - +0.036 dB
+     - 37.82 dB
+     - 0
+     - 0.37 mV
+   * - ff_hot
+     - +0.032 dB
+     - 37.83 dB
+     - 0
+     - 0.53 mV
+
+The supply current read 266 uA at ff_hot in this run, which ``signoff sim`` printed as a miss
+against 260 uA. That limit applies at tt, where the run read 194 uA.
+
 Crossings
 ---------
 
