@@ -35,9 +35,7 @@ xcore in out vcm clk pd cal_short trim_low trim_low trim_low trim_low trim_high
 cout out 0 5p
 cvcm vcm 0 5p
 
-* Tightened reltol, because with the default a held latch decision flipped in the one time
-* step that crossed a p1 edge (design notes, Comparator).
-.options method=gear reltol=1e-4
+.options method=gear
 .save v(out) v(vcm) v(xcore.p2e) v(comp_out) v(xcore.xclock.run) v(vdd)
 .control
 set num_threads=1

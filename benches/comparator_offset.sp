@@ -27,9 +27,7 @@ xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xdut inp inn en track strobe out ibias vdd 0 comparator
 cout out 0 10f
 
-* Tightened reltol, because with the default the set-reset latch lost its state in the step
-* where the strobe buffer switched (design notes, Comparator).
-.options method=gear reltol=1e-4
+.options method=gear
 .save v(out) v(vdd)
 
 .control

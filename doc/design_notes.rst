@@ -158,33 +158,35 @@ high). The saved latch nodes show the cause. The latch decided correctly within 
 strobe, and about 35 ns later both decision nodes swapped in a single time step of 2.75 ns
 at the rising edge of p1. In trim_core at tt the same swap came in a step of 3 ns in which p1
 rose from 0 to 1.68 V. The clock generator times p1 with an RC delay, so the simulator does
-not see the edge coming and crosses it in one step, and the whole core moves in that step. Over a step of nanoseconds the few femtofarads of a decision node add well under a
+not see the edge coming and crosses it in one step, and the whole core moves in that step.
+Over a step of nanoseconds the few femtofarads of a decision node add well under a
 microsiemens to the Newton matrix, so the latch is solved as the DC problem of a bistable
 circuit, and Newton may end in either state. The charge on these nodes also lies below
 ngspice's chgtol, so the truncation check does not reject the step.
 
-The circuit was changed where it was weak, but no change made the latch hold through such a
-step with the default tolerances. The 4 uA tail let the tail node rise to 2.2 V as the clock
-switch closed, so regeneration started only 10 ns after the strobe, and the latch also fired
-before the sampling switches had opened. The latch now fires once the switches are open, and
-its tail is the clock switch alone, which decides within 1.4 ns at every corner and left the
-offset at 0.55 to 0.58 mV sigma. Variants that were tried and failed at tt with the default
-tolerances were a one-shot of 6 ns after which the set-reset latch alone held the decision
-(trim_core, 2 errors, and comparator_offset, where the swap came in the step in which the
-one-shot's own inverter switched), 18 fF on each decision node (trim_core, 1 error),
-chgtol = 1e-16 (trim_core, 1 error) and half the maximum step, 0.1 us (comparator_core, 5
-errors). reltol = 1e-4 held every decision in both core benches at tt, at about twice the run
-time.
+The circuit was changed where it was weak first. The 4 uA tail let the tail node rise to
+2.2 V as the clock switch closed, so regeneration started only 10 ns after the strobe, and the
+latch also fired before the sampling switches had opened. The latch now fires once the
+switches are open, and its tail is the clock switch alone. It decides within 1.4 ns at every
+corner. Neither change stopped the flips, and neither did a one-shot of 6 ns after which the
+set-reset latch alone held the decision (trim_core, 2 errors, and comparator_offset, where
+the swap came in the step in which the one-shot's own inverter switched), 18 fF on each
+decision node (trim_core, 1 error), chgtol = 1e-16 (trim_core, 1 error), trtol = 1
+(comparator_core, 1 error), or reltol = 1e-4 with half the maximum step (comparator_core, 1
+wrong decision). The set-reset latch was no safer than the dynamic one. In the comparator deck at tt it
+lost its state with both inputs low, in the step where the strobe's buffer began to switch,
+and the fourth decision came 0.41 ns before its strobe. In trim_core it fell in the step of
+the rising edge of p2.
 
-The comparator deck showed the same with kit cells alone. Its fourth decision came 0.41 ns
-before the strobe at tt, because the set-reset latch of standard cells lost its state, with
-both of its inputs low, in the step where the strobe's buffer began to switch. With
-reltol = 1e-4 the state held and the decision came 0.75 ns after the strobe. Every bench in
-which the comparator decides (comparator, comparator_offset, comparator_core and trim_core)
-therefore runs with reltol = 1e-4, and the comparator deck's row
-comparator_decision_after_strobe catches a decision that comes before its strobe. The filter,
-wake-up and power-down benches keep the default tolerances, because the comparator is
-disabled there, and the run latch of the clock generator is counted in each of them.
+The decision is now held as charge and not by feedback. A capture window of about 6 ns,
+timed by an RC delay from the latch's fire, closes long before p1 rises. In it a pair of
+L = 0.5 switches copies the latch's set output onto 50 fF, an inverter reads that node, and
+the node is cleared while the comparator is disabled. Charge on a capacitor has one solution
+in each step, where a latch has two. With the default tolerances every decision then held in
+comparator_core and trim_core at tt, and comparator_core with half the maximum step, 0.1 us,
+gave the same thresholds within 0.5 uV and flipped at the same samples. The comparator deck's
+row comparator_decision_after_strobe catches a decision that comes before its strobe. Every
+bench runs Gear with the default tolerances.
 
 The input pair was W = 20, L = 4, for an offset of 1.10 mV sigma at tt (comparator_offset),
 almost all of it the pair's. At W = 40, L = 6 the offset reads 0.71 to 0.74 mV with the 4 uA
@@ -192,8 +194,9 @@ latch tail and 0.55 to 0.58 mV without it, at the five corners.
 
 The power-down current of the whole core read 60 uA at ff_hot (powerdown bench). The
 set-reset latch that holds the decision had both inputs low while disabled, so the operating
-point left it metastable at 0.86 V and its gates drew 29 uA each way. The latch is now
-cleared while the comparator is disabled, and the core draws 2.7 uA in power-down.
+point left it metastable at 0.86 V and its gates drew 29 uA each way. The latch was then
+cleared while the comparator was disabled, and the core drew 2.7 uA in power-down. The
+stored decision that replaced the latch is cleared the same way.
 
 Trim DAC
 --------

@@ -123,9 +123,10 @@ still on the pending list.
      - high
      - Two preamplifier stages put about 1 V on the latch inputs at 10 mV. The latch fires
        once the sampling switches have opened, with the clock switch alone as its tail. The
-       remaining wrong decisions came from the simulator, which took a latch of the comparator
-       to its other state in one step across an edge elsewhere in the core. The benches in
-       which the comparator decides run with reltol = 1e-4, at which every decision held.
+       remaining wrong decisions came from latches that the simulator took to their other
+       state in one step across a clock edge of the core. The decision is now copied in a
+       short capture window onto 50 fF and held as charge, which has one solution in each
+       step. With half the maximum step the thresholds in the core moved by less than 1 uV.
      - comparator deck rows ``comparator_plus_1mv`` to ``comparator_minus_10mv`` and
        ``comparator_decision_after_strobe``, and the ``comparator_core`` bench, whose
        thresholds both ways, reversals and sign errors inside the switching core are rows at

@@ -710,41 +710,108 @@ C {devices/lab_pin.sym} -840 975 0 1 {name=l99 sig_type=std_logic lab=bias_gate}
 T {M5 opens the ibias path while disabled} -1140 1120 0 0 0.2 0.2 {}
 T {M6 mirror diode for 1 ua, the gate of every tail} -1140 1145 0 0 0.2 0.2 {}
 T {M7 holds the mirror off while disabled} -1140 1170 0 0 0.2 0.2 {}
-T {decision held until the next strobe} 1640 -200 0 0 0.3 0.3 {}
+T {decision held until the next capture} 1640 -200 0 0 0.3 0.3 {}
 C {sky130_stdcells/inv_1.sym} 1700 0 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/inv_1.sym} 1700 220 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l100 sig_type=std_logic lab=decide_a}
 C {devices/lab_pin.sym} 1660 220 0 0 {name=l101 sig_type=std_logic lab=decide_b}
-C {sky130_stdcells/nor2_1.sym} 1900 0 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {sky130_stdcells/nor3_1.sym} 1900 220 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-N 1740 0 1780 0 {}
-N 1780 0 1780 -20 {}
-N 1780 -20 1840 -20 {}
-N 1740 220 1780 220 {}
-N 1780 220 1780 180 {}
-N 1780 180 1840 180 {}
 C {devices/lab_pin.sym} 1740 0 0 1 {name=l102 sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} 1740 220 0 1 {name=l103 sig_type=std_logic lab=reset}
-N 1960 220 2000 220 {}
-N 2000 220 2000 60 {}
-N 2000 60 1820 60 {}
-N 1820 60 1820 20 {}
-N 1820 20 1840 20 {}
-N 1960 0 2020 0 {}
-N 2020 0 2020 120 {}
-N 2020 120 1810 120 {}
-N 1810 120 1810 220 {}
-N 1810 220 1840 220 {}
-C {devices/lab_pin.sym} 1840 260 0 0 {name=l104 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 2020 0 0 1 {name=l105 sig_type=std_logic lab=state_b}
-C {sky130_stdcells/and2_1.sym} 2150 240 0 0 {name=x9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-N 2000 220 2090 220 {}
-C {devices/lab_pin.sym} 2000 220 0 1 {name=l106 sig_type=std_logic lab=state}
-C {devices/lab_pin.sym} 2090 260 0 0 {name=l107 sig_type=std_logic lab=en}
+C {sky130_fd_pr/res_high_po.sym} 1900 -100 0 0 {name=R10
+W=0.35
+L=150
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1900 -130 0 1 {name=l108 sig_type=std_logic lab=fire}
+C {devices/lab_pin.sym} 1900 -70 0 1 {name=l109 sig_type=std_logic lab=capture_ramp}
+C {devices/lab_pin.sym} 1880 -100 0 0 {name=l110 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -100 0 0 {name=C10 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 -130 0 1 {name=l111 sig_type=std_logic lab=capture_ramp}
+C {devices/lab_pin.sym} 2000 -70 0 1 {name=l112 sig_type=std_logic lab=vss}
+C {sky130_stdcells/inv_1.sym} 2150 -100 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2110 -100 0 0 {name=l113 sig_type=std_logic lab=capture_ramp}
+C {devices/lab_pin.sym} 2190 -100 0 1 {name=l114 sig_type=std_logic lab=capture_late_b}
+C {sky130_stdcells/and2_1.sym} 2350 -100 0 0 {name=x11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2290 -120 0 0 {name=l115 sig_type=std_logic lab=fire}
+C {devices/lab_pin.sym} 2290 -80 0 0 {name=l116 sig_type=std_logic lab=capture_late_b}
+C {sky130_stdcells/inv_1.sym} 2550 -100 0 0 {name=x12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+N 2410 -100 2510 -100 {}
+C {devices/lab_pin.sym} 2460 -100 0 1 {name=l117 sig_type=std_logic lab=capture}
+C {devices/lab_pin.sym} 2590 -100 0 1 {name=l118 sig_type=std_logic lab=capture_b}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 500 0 0 {name=M40
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 470 0 1 {name=l119 sig_type=std_logic lab=held}
+C {devices/lab_pin.sym} 1880 500 0 0 {name=l131 sig_type=std_logic lab=capture}
+C {devices/lab_pin.sym} 1920 530 0 1 {name=l132 sig_type=std_logic lab=set}
+C {devices/lab_pin.sym} 1920 500 0 1 {name=l133 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 500 0 0 {name=M41
+W=0.84
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 470 0 1 {name=l134 sig_type=std_logic lab=set}
+C {devices/lab_pin.sym} 2080 500 0 0 {name=l135 sig_type=std_logic lab=capture_b}
+C {devices/lab_pin.sym} 2120 530 0 1 {name=l136 sig_type=std_logic lab=held}
+C {devices/lab_pin.sym} 2120 500 0 1 {name=l137 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 500 0 0 {name=M42
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 470 0 1 {name=l138 sig_type=std_logic lab=held}
+C {devices/lab_pin.sym} 2280 500 0 0 {name=l139 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 2320 530 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2320 500 0 1 {name=l141 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2450 500 0 0 {name=C11 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2450 470 0 1 {name=l142 sig_type=std_logic lab=held}
+C {devices/lab_pin.sym} 2450 530 0 1 {name=l143 sig_type=std_logic lab=vss}
+C {sky130_stdcells/inv_1.sym} 2600 500 0 0 {name=x13 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2560 500 0 0 {name=l144 sig_type=std_logic lab=held}
+C {devices/lab_pin.sym} 2640 500 0 1 {name=l145 sig_type=std_logic lab=held_b}
+C {sky130_stdcells/nor2_1.sym} 2150 240 0 0 {name=x9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2090 220 0 0 {name=l106 sig_type=std_logic lab=held_b}
+C {devices/lab_pin.sym} 2090 260 0 0 {name=l107 sig_type=std_logic lab=enb}
 N 2210 240 2320 240 {}
 T {x5 set rises when inp > inn} 1640 320 0 0 0.2 0.2 {}
 T {x6 reset rises when inp < inn, same load as set} 1640 345 0 0 0.2 0.2 {}
-T {x7 x8 set-reset latch holds the decision, cleared while disabled so it never rests metastable} 1640 370 0 0 0.2 0.2 {}
-T {x9 out low while disabled} 1640 395 0 0 0.2 0.2 {}
+T {R10 C10 x10 x11 capture window of about 6 ns at tt from the latch's fire, closed} 1860 -30 0 0 0.2 0.2 {}
+T {long before p1 rises about 50 ns after the strobe} 1860 -5 0 0 0.2 0.2 {}
+T {M40 M41 capture switches, l=0.5 for leakage, about 1 ns with C11} 1860 580 0 0 0.2 0.2 {}
+T {C11 holds the decision on 50 fF until the next capture. A stored charge has one solution} 1860 605 0 0 0.2 0.2 {}
+T {where a set-reset latch has two, and the simulator flipped the latch in one step across a} 1860 630 0 0 0.2 0.2 {}
+T {clock edge of the core (comparator_core at tt).} 1860 655 0 0 0.2 0.2 {}
+T {M42 clears the held decision while disabled, so x13 never rests at mid-rail} 1860 680 0 0 0.2 0.2 {}
+T {x9 out low while disabled} 1860 705 0 0 0.2 0.2 {}
 T {Keep the inverter loads on both decide nodes equal. A latch load that depends on the stored} 1640 430 0 0 0.2 0.2 {}
 T {state biases the next decision.} 1640 455 0 0 0.2 0.2 {}
