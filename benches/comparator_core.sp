@@ -5,10 +5,11 @@ mazelin comparator threshold in the switching core, OUT ramped through VCM and b
 vsupply vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
-* IN held 8 mV below mid-rail, then up to 11.6 mV above it and back down, 0.43 mV a clock
-* either way, through 1 kOhm. OUT follows the ramp about 130 us late and crosses VCM once
-* each way.
-vramp source 0 pwl(0 '0.5*vdd-8m' 40u '0.5*vdd-8m' 400u '0.5*vdd+11.6m' 800u '0.5*vdd-10.2m')
+* IN held 12 mV below VCM, then up to 9.8 mV above it and back down, 0.43 mV a clock either
+* way, through 1 kOhm. OUT follows the ramp about 140 us late and crosses VCM once each way.
+* The ramp rides on VCM, so that the mid-rail buffer's own offset does not move the crossings.
+evcm ramp_base 0 vcm 0 1
+vramp source ramp_base pwl(0 -12m 40u -12m 440u 9.8m 900u -15.27m)
 rsource source in 1k
 
 * 128 kHz clock through a kit buffer, high in the first half of each period
@@ -39,7 +40,7 @@ cvcm vcm 0 5p
 .save v(out) v(vcm) v(xcore.p2e) v(comp_out) v(xcore.xclock.run) v(vdd)
 .control
 set num_threads=1
-tran 0.2u 800u 0 0.2u
+tran 0.2u 900u 0 0.2u
 
 * falls of run after its first rise, counted on every time point
 let half = 0.5 * v(vdd)[0]

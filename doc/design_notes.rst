@@ -188,6 +188,11 @@ gave the same thresholds within 0.5 uV and flipped at the same samples. The comp
 row comparator_decision_after_strobe catches a decision that comes before its strobe. Every
 bench runs Gear with the default tolerances.
 
+The first ramp of comparator_core was set on VDD/2 and started 8 mV below it. At ss_cold OUT
+came no lower than 1.8 mV below VCM, short of the 2 mV at which the search starts, and the
+bench gave no threshold. The ramp now rides on VCM and starts 12 mV below it, and at ss_cold
+the thresholds read 0.30 mV rising and 0.28 mV falling.
+
 The input pair was W = 20, L = 4, for an offset of 1.10 mV sigma at tt (comparator_offset),
 almost all of it the pair's. At W = 40, L = 6 the offset reads 0.71 to 0.74 mV with the 4 uA
 latch tail and 0.55 to 0.58 mV without it, at the five corners.
