@@ -173,8 +173,8 @@ set-reset latch alone held the decision (trim_core, 2 errors, and comparator_off
 the swap came in the step in which the one-shot's own inverter switched), 18 fF on each
 decision node (trim_core, 1 error), chgtol = 1e-16 (trim_core, 1 error), trtol = 1
 (comparator_core, 1 error), or reltol = 1e-4 with half the maximum step (comparator_core, 1
-wrong decision). The set-reset latch was no safer than the dynamic one. In the comparator deck at tt it
-lost its state with both inputs low, in the step where the strobe's buffer began to switch,
+wrong decision). The set-reset latch was no safer than the dynamic one. In the comparator
+deck at tt it lost its state with both inputs low, in the step where the strobe's buffer began to switch,
 and the fourth decision came 0.41 ns before its strobe. In trim_core it fell in the step of
 the rising edge of p2.
 
@@ -185,8 +185,8 @@ the node is cleared while the comparator is disabled. Charge on a capacitor has 
 in each step, where a latch has two. With the default tolerances every decision then held in
 comparator_core and trim_core at tt, and comparator_core with half the maximum step, 0.1 us,
 gave the same thresholds within 0.5 uV and flipped at the same samples. The comparator deck's
-row comparator_decision_after_strobe catches a decision that comes before its strobe. Every
-bench runs Gear with the default tolerances.
+row comparator_decision_after_strobe catches a decision that comes before its strobe. The
+comparator's benches and every bench of the whole core run Gear with the default tolerances.
 
 The first ramp of comparator_core was set on VDD/2 and started 8 mV below it. At ss_cold OUT
 came no lower than 1.8 mV below VCM, short of the 2 mV at which the search starts, and the
