@@ -157,8 +157,9 @@ default tolerances, 2 of 122 at tt (comparator_core, 1.4 mV decided low and 2.5 
 high). The saved latch nodes show the cause. The latch decided correctly within 20 ns of the
 strobe, and about 35 ns later both decision nodes swapped in a single time step of 2.75 ns
 at the rising edge of p1. In trim_core at tt the same swap came in a step of 3 ns in which p1
-rose from 0 to 1.68 V. The clock generator times p1 with an RC delay, so the simulator does
-not see the edge coming and crosses it in one step, and the whole core moves in that step.
+rose from 0 to 1.68 V. The clock generator times p1 with an RC delay, so the simulator need
+not see the edge coming, and in these runs it crossed the edge in one step in which the whole
+core moved.
 Over a step of nanoseconds the few femtofarads of a decision node add well under a
 microsiemens to the Newton matrix, so the latch is solved as the DC problem of a bistable
 circuit, and Newton may end in either state. The charge on these nodes also lies below
@@ -306,7 +307,8 @@ the solve 6%. The accepted points of one period cluster at the clock generator's
 steps of 0.05 to 0.1 ns for some 3 ns around each phase edge, and 20 to 80 ns apart between
 them. The trapezoidal run took 141 accepted points a period. The core holds 437 MOSFETs. The
 clock generator has 130 of them, the five OTAs 75, the 34 switches 68, the comparator 61, the
-trim DAC 50, the bias 39 and the mid-rail buffer 12.
+trim DAC 50, the bias 39 and the mid-rail buffer 12. The comparator that holds its decision
+as charge has 73, so the core now holds 449.
 
 Under load, with six to eight other simulations on the eight cores, the filter deck took
 14.0 minutes at tt with IN through 10 kOhm and 14.1 minutes at ff_cold, and the wake-up deck
