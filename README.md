@@ -22,7 +22,28 @@ CLK --> clockgen (non-overlapping phases, early phases, power-down clear state) 
 
 ## Results
 
-RESULTS_TABLE
+Figures are from one `.ci/run` on a clean clone, at the five corners of the locked limits.
+The filter, wake-up and OTA benches simulate integ5 extracted from its layout, and every other
+figure is on the schematics. Rows without a figure are listed in `signoff/pending`.
+
+| row | limit | worst | corner | range over the corners | netlist |
+|---|---|---|---|---|---|
+| gain at 2 kHz | 0 +/- 0.5 dB | -0.599 dB, not met | ss_hot | -0.599 to +0.036 dB | integ5 extracted |
+| attenuation at 5 kHz | at least 32 dB | 37.6 dB | ss_cold | 37.6 to 40.2 dB | integ5 extracted |
+| active supply current | at most 260 uA at tt | 194 uA | tt | | integ5 extracted |
+| wake-up | at most 20 us | 3.4 us | ss_cold | 1.7 to 3.4 us | integ5 extracted |
+| power-down current | at most 10 uA at ff_hot | 2.8 uA | ff_hot | | schematic |
+| OTA phase margin | at least 60 deg | 67.5 deg | ff_hot | 67.5 to 121 deg | integ5 extracted |
+| integ5 loop phase margin (`signoff/integ5.toml`) | at least 60 deg | 76.8 deg | ff_hot | 76.8 to 87.8 deg | extracted |
+| mid-rail buffer phase margin | at least 60 deg | 100.5 deg | ss_hot | 100.5 to 103.6 deg | schematic |
+| bias start-up | at most 20 us | 4.6 us | ff_cold | 0.17 to 4.6 us | schematic |
+| comparator offset, sigma of 20 samples | at most 1 mV | 0.58 mV | ss_cold | 0.55 to 0.58 mV | schematic |
+| comparator threshold in the core | within 1 mV | 0.49 mV | tt | 0.04 to 0.49 mV | integ5 extracted |
+| OTA offset of integ1, sigma of 20 samples | at most 1.2 mV | 1.12 mV | tt | | schematic |
+| output noise, estimate from .noise (stretch) | at most 100 uVrms | 80.3 uVrms | ff_hot | 59.9 to 80.3 uVrms | schematic |
+
+At ss_hot the clock generator restarted the filter once in that run, which is the gain miss
+above and is listed in `signoff/pending`.
 
 The ideal response of the committed capacitor table, from `tclsh scripts/captable.tcl`, has
 0.078 dB of ripple from 100 to 3400 Hz, +0.029 dB at 2 kHz, 37.9 dB of attenuation at 5 kHz
@@ -35,7 +56,7 @@ correction has 0.163 dB of ripple.
 
 integ5 holds OUT while CLK is low and transfers while CLK is high. A next stage samples OUT
 while CLK is low. During the transfer OUT moves by up to about 90 mV at the peaks of a
-full-scale tone, and at the end of the transfer phase it stands within OUT_SETTLING of the
+full-scale tone, and at the end of the transfer phase it stands within about 0.5 mV of the
 level that it then holds (filter bench, figure `out_settling_mv`). The comparator samples
 OUT against VCM as CLK rises, at the end of the held phase.
 
