@@ -32,7 +32,7 @@ figure is on the schematics. Rows without a figure are listed in `signoff/pendin
 | attenuation at 5 kHz | at least 32 dB | 37.6 dB | ss_cold | 37.6 to 40.2 dB | integ5 extracted |
 | active supply current | at most 260 uA at tt | 194 uA | tt | | integ5 extracted |
 | wake-up | at most 20 us | 3.4 us | ss_cold | 1.7 to 3.4 us | integ5 extracted |
-| power-down current | at most 10 uA at ff_hot | 2.8 uA | ff_hot | | schematic |
+| power-down current | at most 10 uA at ff_hot | 2.8 uA | ff_hot | | integ5 extracted |
 | OTA phase margin | at least 60 deg | 67.5 deg | ff_hot | 67.5 to 121 deg | integ5 extracted |
 | integ5 loop phase margin (`signoff/integ5.toml`) | at least 60 deg | 76.8 deg | ff_hot | 76.8 to 87.8 deg | extracted |
 | mid-rail buffer phase margin | at least 60 deg | 100.5 deg | ss_hot | 100.5 to 103.6 deg | schematic |
