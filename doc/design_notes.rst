@@ -128,6 +128,21 @@ A kit flip-flop with its input tied high lost its first capture after reset at s
 negative-edge flip-flop captured on the wrong edge at ff_cold. The synchroniser is made of
 reset latches with RC delays between them.
 
+In a CI run with integ5 extracted, the run latch fell once in the filter deck at ss_hot, at
+2.351 ms with IN through 1 kOhm, while PD was low. Every integrator was cleared and the filter
+restarted, so the fit read -0.599 dB at 2 kHz. The same deck, rerun to 2.4 ms with the clock
+generator's nodes saved, showed the second and third release stages, sync2 and run, both take
+their other state in one step of about 1 ns at a rising edge of p2. PD, BIAS_OK and the
+synchroniser's reset stayed steady and neither stage's set input was active. This is the
+comparator's failure again (see below). Over a step of nanoseconds the few femtofarads of a
+latch node barely enter the Newton matrix, so Newton solves the latch as a bistable DC problem
+and may end in either state. Each of the two stages now takes its hold input through
+res_high_po of 0.35/360 um and 200 fF of MIM, about 40 ns, so the hold input moves a few per
+cent at most in a step of nanoseconds and the latch has one solution until it is set or reset.
+Set and reset act on the other inputs and are not delayed. The filter deck at ss_hot then read
+no fall of run, +0.029 dB at 2 kHz and 37.61 dB at 5 kHz, and the wake-up deck at ss_hot
+2.37 us, each from ``signoff sim`` at ss_hot.
+
 Comparator
 ----------
 
@@ -312,7 +327,7 @@ as charge has 73, so the core now holds 449.
 
 Under load, with six to eight other simulations on the eight cores, the filter deck took
 14.0 minutes at tt with IN through 10 kOhm and 14.1 minutes at ff_cold, and the wake-up deck
-5.5 minutes at tt. The time-outs are 40 minutes for the filter and 25 for the wake-up.
+5.5 minutes at tt.
 
 Every bench that runs the clock generator counts the falls of its run latch while PD is not
 requested, and a row allows none. In a Gear run of the power-down bench at ff_hot, run fell
@@ -422,7 +437,7 @@ the comparator fired after its sampling switches open.
      - 58.5 ns
    * - clock generator early lead
      - 10.0 ns
-     - 11.0 ns
+     - 11.1 ns
      - 14.0 ns
    * - release after BIAS_OK, CLK high and low
      - 1.35 and 0.84 periods

@@ -179,9 +179,10 @@ still on the pending list.
      - With trtol = 20 a latch of the clock generator flipped in one time step, every
        integrator was reset and the filter restarted, with 28.7 dB at 5 kHz.
      - high
-     - No tolerance that trades correctness for speed. Every bench that runs the clock
-       generator counts the falls of its run latch while PD is not requested, as a row that
-       allows none.
+     - No tolerance that trades correctness for speed. The second and third release stages
+       of the clock generator hold through an RC of about 40 ns, so neither latch can take its
+       other state within a time step. Every bench that runs the clock generator counts the
+       falls of its run latch while PD is not requested, as a row that allows none.
      - rows ``filter_run_falls``, ``wakeup_run_falls``, ``powerdown_run_falls``,
        ``comparator_core_run_falls`` and ``trim_core_run_falls``, and a filter run with IN
        through 10 kOhm at every corner, recorded in the design notes
