@@ -358,8 +358,9 @@ Filter with IN through 10 kOhm
 
 ``make filter-10k`` runs the filter deck with IN driven through 10 kOhm instead of 1 kOhm, as
 in review case C9, at every corner, outside CI. On the circuit as it stands, with integ5
-extracted, every run was clean. Each took 16 to 19 minutes with the five corners and two
-other simulations running at once.
+extracted and the release stages holding through their RCs, every run was clean. Each took 20
+to 25 minutes with the five corners running at once, each ``signoff sim`` in a clone of its
+own.
 
 .. list-table::
    :header-rows: 1
@@ -410,7 +411,8 @@ configuration is ``crossings/mazelin_crossings.toml``, which adds these corners 
 project's own and is not run by CI. Every row held at every crossing in the runs recorded
 below, each a ``signoff sim`` of that configuration as ``make crossings`` runs it, and no block
 needed mending. The comparator and trim DAC rows are from their decks as they stand now, with
-the comparator fired after its sampling switches open.
+the comparator fired after its sampling switches open, and the clock generator rows are from
+its deck with the release stages holding through their RCs.
 
 .. list-table::
    :header-rows: 1
