@@ -339,19 +339,18 @@ own source, ahead of the kit inverter, so that this fall is not counted.
 CI run time
 -----------
 
-A clean clone of the project ran ``.ci/run`` in 33.6 minutes on the eight cores of this
-machine, with eight simulations at a time. Under that load the filter deck took 21.5 to 23.9
-minutes a corner, the wake-up deck 12.8 to 15.5, comparator_core 5.7 to 6.2, trim_core 1.9 to
-2.9 and the power-down deck 0.4. The time-outs are 50 minutes for the filter, 40 for the
-wake-up and 30 for the two core comparator benches. On two cores the same runs, about 150
+A clean clone of the project ran ``.ci/run`` in 37.7 minutes on the eight cores of this
+machine, with eight simulations at a time, above the aim of 30 minutes. Under that load the
+filter deck took 22.3 to 27.1 minutes a corner, the wake-up deck 13.1 to 18.0, comparator_core
+6.3 to 8.0, trim_core 2.1 to 2.7 and the power-down deck 0.6. The five filter runs start
+together and set the run's length, and the others fill the remaining three cores. The
+time-outs are 60 minutes for the filter, 40 for the wake-up and 30 for the two core comparator
+benches, each at least twice the longest of these times. On two cores the same runs, about 150
 minutes of simulation at the speed of a run alone, would take some 75 to 80 minutes.
 
-In that run the clock generator's run latch fell once in the filter deck at ss_hot, at
-2.351 ms, while PD was low. Every integrator was cleared, OUT stood at VCM for 4 us, and the
-filter restarted, so the fit read -0.599 dB at 2 kHz. The same deck run again alone gave the
-same fall at the same time. The filter deck with IN through 10 kOhm at ss_hot, and every
-other corner, were clean. The cause is not found yet, and filter_run_falls and gain_2k are
-listed as open in ``signoff/pending``.
+An earlier CI run, before the release stages held through their RCs, took 33.6 minutes, with
+21.5 to 23.9 minutes for the filter deck, and its run latch fell once at ss_hot (see Clock
+generator above).
 
 Filter with IN through 10 kOhm
 ------------------------------

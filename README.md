@@ -23,13 +23,14 @@ CLK --> clockgen (non-overlapping phases, early phases, power-down clear state) 
 ## Results
 
 Figures are from one `.ci/run` on a clean clone, at the five corners of the locked limits.
-The filter, wake-up and OTA benches simulate integ5 extracted from its layout, and every other
-figure is on the schematics. Rows without a figure are listed in `signoff/pending`.
+Every bench that holds integ5 (the filter, wake-up, power-down, OTA, OTA offset and core
+comparator benches) simulates it extracted from its layout, and every other figure is on the
+schematics. Rows without a figure are listed in `signoff/pending`.
 
 | row | limit | worst | corner | range over the corners | netlist |
 |---|---|---|---|---|---|
-| gain at 2 kHz | 0 +/- 0.5 dB | -0.599 dB, not met | ss_hot | -0.599 to +0.036 dB | integ5 extracted |
-| attenuation at 5 kHz | at least 32 dB | 37.6 dB | ss_cold | 37.6 to 40.2 dB | integ5 extracted |
+| gain at 2 kHz | 0 +/- 0.5 dB | +0.036 dB | ff_cold | +0.027 to +0.036 dB | integ5 extracted |
+| attenuation at 5 kHz | at least 32 dB | 37.6 dB | ss_hot | 37.6 to 37.8 dB | integ5 extracted |
 | active supply current | at most 260 uA at tt | 194 uA | tt | | integ5 extracted |
 | wake-up | at most 20 us | 3.4 us | ss_cold | 1.7 to 3.4 us | integ5 extracted |
 | power-down current | at most 10 uA at ff_hot | 2.8 uA | ff_hot | | integ5 extracted |
@@ -38,12 +39,10 @@ figure is on the schematics. Rows without a figure are listed in `signoff/pendin
 | mid-rail buffer phase margin | at least 60 deg | 100.5 deg | ss_hot | 100.5 to 103.6 deg | schematic |
 | bias start-up | at most 20 us | 4.6 us | ff_cold | 0.17 to 4.6 us | schematic |
 | comparator offset, sigma of 20 samples | at most 1 mV | 0.58 mV | ss_cold | 0.55 to 0.58 mV | schematic |
-| comparator threshold in the core | within 1 mV | 0.49 mV | tt | 0.04 to 0.49 mV | integ5 extracted |
-| OTA offset of integ1, sigma of 20 samples | at most 1.2 mV | 1.12 mV | tt | | schematic |
+| comparator threshold in the core | within 1 mV | 0.58 mV | ss_hot | 0.04 to 0.58 mV | integ5 extracted |
+| OTA offset of integ1, sigma of 20 samples | at most 1.2 mV | 1.18 mV | ss_cold | 1.11 to 1.18 mV | schematic |
+| OTA offset of integ2 to integ5, sigma of 20 samples | at most 1.5 mV | 0.94 mV | ss_cold | 0.60 to 0.94 mV | integ5 extracted |
 | output noise, estimate from .noise (stretch) | at most 100 uVrms | 80.3 uVrms | ff_hot | 59.9 to 80.3 uVrms | schematic |
-
-At ss_hot the clock generator restarted the filter once in that run, which is the gain miss
-above and is listed in `signoff/pending`.
 
 The ideal response of the committed capacitor table, from `tclsh scripts/captable.tcl`, has
 0.078 dB of ripple from 100 to 3400 Hz, +0.029 dB at 2 kHz, 37.9 dB of attenuation at 5 kHz
@@ -70,8 +69,8 @@ are each interdigitated ABBA between dummies. Every port is labelled on metal3 a
 bottom edge of the top cell.
 
 `make pex` runs Magic's DRC, netgen's LVS against the schematic and a capacitance-only
-extraction through `signoff run signoff/integ5.toml`. The filter, wake-up and OTA benches of
-`signoff/mazelin.toml` then simulate the extracted integ5 at every corner. Figures marked
+extraction through `signoff run signoff/integ5.toml`. Every bench of `signoff/mazelin.toml`
+that holds integ5 then simulates the extracted integ5 at every corner. Figures marked
 extracted in the table above come from those runs.
 
 ![integ5 layout](doc/plots/integ5_layout.png)
