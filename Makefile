@@ -1,5 +1,7 @@
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -7,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
 CROSSING_BENCHES := ota vcm_buffer bias clockgen comparator trim_dac ota_offset powerdown
 
-.PHONY: netlists captable layout layout-plot pex test scripts-test signoff typ crossings filter-10k clean
+.PHONY: netlists captable layout layout-plot pex test scripts-test signoff typ model cal datasheet crossings filter-10k clean
 
 netlists:
 	tclsh scripts/netlist.tcl
@@ -33,10 +35,18 @@ pex: layout build/lvs/integ5.spice
 	$(SIGNOFF) run signoff/integ5.toml --only drc,lvs
 	$(SIGNOFF) extract signoff/integ5.toml integ5
 
+.PHONY: flow
+
+flow:
+	tclsh scripts/flow.tcl build/flow
+
+build/flow/mazelin_cal.spice: scripts/flow.tcl rtl/mazelin_cal.sv $(wildcard flow/*)
+	tclsh scripts/flow.tcl build/flow
+
 scripts-test:
 	tclsh tests/run.tcl
 
-signoff: netlists layout build/lvs/integ5.spice
+signoff: netlists layout build/lvs/integ5.spice build/flow/mazelin_cal.spice
 	@cat signoff/pending
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
@@ -46,8 +56,21 @@ typ: netlists layout build/lvs/integ5.spice
 	$(SIGNOFF) sim signoff/mazelin.toml filter --corner tt
 	tclsh scripts/plot_filter.tcl build/signoff/mazelin.sim.filter/spec/filter/tt build/typ/filter_tt.png
 
+model: netlists layout build/lvs/integ5.spice
+	$(SIGNOFF) sim signoff/mazelin.toml model --corner tt
+
+cal: netlists layout build/lvs/integ5.spice
+	$(SIGNOFF) sim signoff/mazelin.toml calibration --corner tt
+	@for run in build/signoff/mazelin.sim.calibration/spec/calibration/tt_sample_*; do \
+		echo "$$(basename $$run): $$(grep -E '^(code|offset_(un)?trimmed_signed_mv) =' $$run/command.log | tr '\n' ' ')"; \
+	done
+
+# from the last signoff run of signoff/mazelin.toml
+datasheet:
+	tclsh scripts/datasheet.tcl build/signoff/mazelin
+
 # outside CI, one bench of each block at the crossings of the specification's ranges
-crossings: netlists layout build/lvs/integ5.spice
+crossings: netlists layout build/lvs/integ5.spice build/flow/mazelin_cal.spice
 	@mkdir -p build/crossings
 	@$(MAKE) --no-print-directory $(CROSSING_BENCHES:%=build/crossings/%.txt)
 	@cat $(CROSSING_BENCHES:%=build/crossings/%.txt)

@@ -1,5 +1,6 @@
 mazelin power-down current, entered from operation, clock running, stopped high and stopped low
 .include netlist/mazelin_core.spice
+.include build/flow/mazelin_cal.spice
 
 vsupply vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
@@ -18,13 +19,14 @@ xclock_buffer clock_raw 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__buf_2
 vpower_down pd_raw 0 pwl(0 0 2u 0 2.005u {vdd} 50u {vdd} 50.005u 0)
 xpd_inverter pd_raw 0 0 vdd_bench vdd_bench pd sky130_fd_sc_hd__inv_1
 
+* the calibration logic's gates on the core's supply, calibration enabled, trim input 10000
+vcal_en cal_en 0 {vdd}
 vtrim_low trim_low 0 0
 vtrim_high trim_high 0 {vdd}
-vcal cal_short 0 0
-vcomp_en comp_en 0 0
-vcomp_strobe comp_strobe 0 0
+xlogic clk pd bias_ok cal_en trim_low trim_low trim_low trim_low trim_high comp_out
++ trim0 trim1 trim2 trim3 trim4 cal_short comp_en comp_strobe ready vdd 0 mazelin_cal
 
-xcore in out vcm clk pd cal_short trim_low trim_low trim_low trim_low trim_high
+xcore in out vcm clk pd cal_short trim0 trim1 trim2 trim3 trim4
 + comp_en comp_strobe comp_out bias_ok vdd 0 mazelin_core
 
 cout out 0 5p

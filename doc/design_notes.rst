@@ -472,3 +472,441 @@ its deck with the release stages holding through their RCs.
      - 16.13 and 31.29
      - 15.98 and 30.96
      - 16.21 and 31.46
+
+Real-number model
+-----------------
+
+``model/mazelin_filter.sv`` is the ladder as charge balances, one for each integrator at the
+end of its transfer phase, in units of Cu/8 and volts from VCM. Each OTA has its DC gain, its
+settling error of the step and its input offset at its own summing node. integ1, integ3 and
+integ5 transfer together on p1 through the couplings, so their three balances are solved
+together by repeated substitution until they change by less than 1e-15 V. The trim DAC adds
+its charge per code into integ1's balance. ``model/mazelin_model.sv`` adds the delay of
+BIAS_OK, the clock generator's release at the falling edge of CLK after a rising edge that
+saw BIAS_OK, the comparator with its offset and the RTL of ``mazelin_cal``. The capacitor
+units are counted by instance from ``netlist/capacitors.spice``.
+
+``scripts/model.tcl`` is the command of three benches. Each writes its own decks from the
+corner's header, the hand-written levels and the cells that signoff gives it, runs them in its
+run folder, writes the parameters for Icarus and runs the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - parameters
+   * - ``benches/model_gain.sp``
+     - DC gain of each OTA, open loop at 1 Hz with its own bias line
+   * - ``benches/model_settling.sp``
+     - settling error of each integrator, with its real capacitors and its load in the core,
+       from steps of 0.2 V above and below VCM against the same balance with the DC gain alone
+   * - ``benches/model_trim.sp``
+     - trim charge per code, from V1 of integ1 with the trim DAC at codes 31 and 0, and the
+       delay of BIAS_OK
+   * - ``benches/ota_offset.sp``, ``benches/comparator_offset.sp``
+     - offsets of the OTAs and the comparator of the sample, for the calibration bench
+
+The model bench sweeps 120 tones from 100 to 3400 Hz and 66 more up to 10 kHz, each fitted
+with the project's sine fit over 512 clocks after 640, and runs a wake-up with calibration.
+The calibration bench runs one mismatch sample. It starts one model with the search and one
+at code 16, and reads OUT 1024 clocks after READY, averaged over 128. Settling is left at zero
+there, since an incomplete transfer does not move a DC offset. The agreement bench runs the
+whole core for 192 clocks with a 2 kHz tone of 300 mV and the model from the same release,
+and fits both over the same last 128 held samples, so the start transient that both carry
+cancels in the difference.
+
+Runs of ``signoff sim signoff/mazelin.toml model`` at the five corners gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - OTA DC gain
+     - largest settling error
+     - trim charge a code
+     - ripple
+     - gain at 2 kHz
+   * - tt
+     - 5549
+     - 2.3e-4
+     - 0.0220
+     - 0.0876 dB
+     - +0.019 dB
+   * - ss_hot
+     - 5485
+     - 2.0e-4
+     - 0.0198
+     - 0.0878 dB
+     - +0.019 dB
+   * - ss_cold
+     - 4687
+     - 2.0e-4
+     - 0.0201
+     - 0.0896 dB
+     - +0.017 dB
+   * - ff_cold
+     - 5464
+     - 2.8e-4
+     - 0.0241
+     - 0.0875 dB
+     - +0.019 dB
+   * - ff_hot
+     - 4234
+     - 3.0e-4
+     - 0.0237
+     - 0.0906 dB
+     - +0.016 dB
+
+The rounded table alone gives 0.078 dB, so finite gain and settling add about 0.01 dB. The
+wake-up with calibration took 13.017 ms at every corner, since BIAS_OK comes within 0.7 us.
+The trim charge is in units of Cu/8 times volts, and integ1 takes IN through 8 units, so one
+code moves OUT by 2.5 mV at 1.62 V and 3.0 mV at 1.98 V in the model, against the 2.0 and
+2.44 mV that the trim DAC was sized for. The calibration's residual is within one such step.
+
+``signoff sim signoff/mazelin.toml agreement --corner tt`` gave +0.0312 dB on transistors
+and +0.0198 dB in the model, a difference of 0.0115 dB against the 0.1 dB of the
+specification, in 11.5 minutes with two other simulations running.
+
+In the first calibration runs BIAS_OK never rose in one of 20 samples at tt, with the bias
+outputs that feed no block in the trim deck left open. The model decks now sink those
+outputs into diodes, as the core's blocks do.
+
+Calibration logic
+-----------------
+
+``mazelin_cal`` (``rtl/mazelin_cal.sv``) sets the 5-bit trim code of the filter. It is held in reset while PD is high
+or BIAS_OK is low, and the reset is released through two flops clocked by CLK. On leaving
+reset the logic takes CAL_EN once and keeps it until the next reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - entered
+     - length
+     - trim
+     - cal_short and comp_en
+     - comp_strobe
+     - READY
+   * - reset
+     - PD high or BIAS_OK low, and the first two rising edges of CLK after both clear
+     - while held, then two clocks
+     - TRIM_IN
+     - low
+     - low
+     - low
+   * - START
+     - the second rising edge after the release
+     - one clock
+     - TRIM_IN
+     - low
+     - low
+     - low
+   * - SEARCH
+     - CAL_EN high in START
+     - 5 times 320 clocks
+     - trial code, from 10000
+     - high
+     - high for the clock before each decision
+     - low
+   * - RECONNECT
+     - after the decision on bit 0
+     - 64 clocks
+     - result of the search
+     - low
+     - low
+     - low
+   * - DONE
+     - end of RECONNECT, or CAL_EN low in START
+     - until the next reset
+     - result of the search, or TRIM_IN if CAL_EN was low in START
+     - low
+     - low
+     - high
+
+On the last clock of each bit the trial bit is cleared if the comparator found OUT above VCM,
+and the next lower bit is set as the new trial. Code 31 raises OUT, so the search ends at the
+highest code at which OUT is not above VCM, and the residual offset lies within one step
+below VCM. Lowering CAL_EN after READY leaves the code as it is (review case S4). PD high or
+BIAS_OK low at any time returns every output to its reset state at once, and the next
+wake-up searches again.
+
+READY rises at the 1667th rising edge of CLK after BIAS_OK rises with CAL_EN high, and at the
+third with CAL_EN low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rising edges after BIAS_OK
+     - step
+   * - 1 and 2
+     - two-flop synchroniser
+   * - 3
+     - START, CAL_EN taken
+   * - 4 to 1603
+     - five bits of 320 clocks
+   * - 1604 to 1667
+     - reconnection, 64 clocks, READY at the last
+
+The clock generator releases the filter at the falling edge after the first of these edges,
+which adds nothing to the count. In the model BIAS_OK follows PD by 5 us, less than the
+7.8125 us period at 128 kHz. READY therefore comes at the 1667th rising edge after PD falls
+when no rising edge lies within those 5 us and at the 1668th otherwise, about 13.02 ms. READY
+does not rise without a clock.
+
+The logic bench, ``tests/logic/logic_bench.sv``, runs 36 instances of ``mazelin_model`` with
+the RTL inside in one Icarus simulation. Every instance has the default capacitor table,
+GAIN = 1e4 and SETTLING = 1e-4 for each OTA, TRIM_STEP = 0.016 units of Cu/8 times volts
+(2.4 fC) and BIAS_OK_DELAY_NS = 5000, and CLK runs at 128 kHz. IN carries 0.1 V until READY,
+so a search that sees IN ends at the wrong code. A monitor in each instance checks the
+outputs 1 ns after every rising edge against the sequence above. Each failed check prints a
+line, and the bench prints their number as ``failures``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cases
+     - checks
+   * - offset on integ1 alone, aimed at -45, -31, -20, -7.5, -1.5, 0, +1.5, +7.5, +20, +31 and
+       +45 mV of OUT
+     - code equal to that of a SAR of the model, residual within one step inside the trim
+       range, code 0 or 31 with OUT on the side of the offset beyond it, and codes falling as
+       the offset rises
+   * - offsets of mixed signs on all five integrators, aimed at -45, -31, -12, -4.5, 0, +4.5,
+       +12, +31 and +45 mV of OUT
+     - the same
+   * - CAL_EN lowered after READY (S4)
+     - code, READY and OUT unchanged for 640 clocks, and TRIM_IN after PD with CAL_EN low
+   * - PD raised in bit 2 of the search
+     - reset state at once, and a new search to the code of a new offset
+   * - BIAS_OK lowered with PD low in bit 3 of the search and after READY (R6)
+     - reset state at once, then a new search, or TRIM_IN with CAL_EN lowered meanwhile
+   * - CAL_EN low with TRIM_IN 21 changed to 6 after READY, and seven references
+     - code equal to TRIM_IN, input not shorted, comparator off, READY at the third edge
+   * - PD released 100 ns and 4 us after a rising edge of CLK
+     - READY at the 1667th and 1668th rising edge after PD falls
+   * - CLK stopped low and stopped high for 256 periods after BIAS_OK
+     - READY and cal_short low while stopped, and READY at the 1667th or third edge of the
+       running clock
+   * - every case at every edge
+     - reset state while held, cal_short and comp_en high from edge 3 to 1602, strobes at
+       edges 322 + 320k, at each bit's start its trial bit set and the bits below it clear,
+       READY high from its edge on and never between edges, code steady after READY
+
+The code that a SAR reaches comes from the model itself. Seven instances with CAL_EN low give
+OUT at codes 0 and 31 and with 10 mV on each summing node in turn. The model is linear, so
+these give OUT at every code for any set of offsets. A case whose offset lies within 2% of a
+step of a decision threshold counts as a failure, because the search's settling error could
+then decide either way.
+
+The reset test, ``tests/logic/reset_bench.sv``, runs four instances of ``mazelin_cal`` alone.
+Two hold PD high and two hold PD low with BIAS_OK low (review case R6), with CAL_EN high in
+one of each pair. The reset is held from time zero with CLK running. The test counts the
+output bits (trim, cal_short, comp_en, comp_strobe, READY) that are X or Z after four clocks
+of reset and again six clocks after the release, and prints the count as
+``reset_unknowns``.
+
+``tclsh scripts/logic.tcl`` runs both benches and prints both figures under the bench
+``logic``, and ``bench`` or ``reset`` runs one of them. It fails when compilation or
+simulation fails or a figure line is missing.
+
+``signoff sim signoff/mazelin.toml logic`` gave 0 failures and 0 unknown output bits, in 13 s
+in one run and 19 s in another, with other simulations sharing the machine. The references gave 2.010 mV of OUT a code,
+-31.157 mV at code 0, and gains of 3.392, 1.899, -2.666, 1.405 and 1.773 from the offsets of
+integ1 to integ5 to OUT. The gain of integ3 is negative because its state is W3 = -V3. The
+cases with the offset on integ1 alone ended as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - OUT offset
+     - code
+     - residual
+   * - -45.00 mV
+     - 31
+     - -13.84 mV
+   * - -31.00 mV
+     - 30
+     - -1.85 mV
+   * - -20.00 mV
+     - 25
+     - -0.90 mV
+   * - -7.50 mV
+     - 19
+     - -0.47 mV
+   * - -1.50 mV
+     - 16
+     - -0.50 mV
+   * - 0
+     - 15
+     - -1.01 mV
+   * - +1.50 mV
+     - 14
+     - -1.52 mV
+   * - +7.50 mV
+     - 11
+     - -1.55 mV
+   * - +20.00 mV
+     - 5
+     - -1.11 mV
+   * - +31.00 mV
+     - 0
+     - -0.16 mV
+   * - +45.00 mV
+     - 0
+     - +13.84 mV
+
+The planted fault ``logic_decision_sign`` inverts the decision, so the trial bit is cleared
+when OUT is below VCM. Applied to a copy of the project, it made the logic bench print 52
+failures while the reset test still printed 0. A faults run of a configuration that holds
+this fault alone passed, with the fault caught by ``logic_failures`` at 52. Other changes to
+a copy of the RTL, each run through the logic bench, gave these counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - failures
+   * - reconnection of 63 clocks
+     - 54
+   * - reset by PD alone
+     - 28
+   * - trim chosen by CAL_EN instead of the latched CAL_EN
+     - 57
+   * - strobe one clock early
+     - 29
+   * - bit 0 set with every trial
+     - 43
+   * - synchroniser of one flop
+     - 161
+
+With comp_strobe left out of the reset, the reset test counted 6 unknown bits, and with the
+reset taken from PD alone it counted 36.
+
+The first runs of the model took TRIM_STEP = 2.0, which moved OUT by 251 mV a code. TRIM_STEP is
+a charge in units of Cu/8 times volts, and integ1 takes IN through 8 units, so one unit volt
+acts like 125 mV at IN. The bench uses 0.016, 2.4 fC, for 2.010 mV a code.
+
+In the first of them CAL_EN was unknown in every instance and the logic went straight to DONE with
+an unknown code. Icarus 13 connects an expression of a genvar, such as ``k == 7``, to a port
+as X. The bench passes such values through local parameters.
+
+The bench first read OUT 320 clocks after READY. The step of IN at READY had not settled,
+OUT was still 46 uV from its final value, and the S4 case reported that OUT moved after
+CAL_EN fell. OUT is now read 640 clocks after READY, and it agrees with the model's settled
+output within 1% of a step.
+
+In Icarus a reset request that is high from time zero through initialised variables brings
+no edge to the flops, so their outputs stay unknown until the first rising edge of CLK, where
+the asynchronous branch sees the level. Both benches therefore hold the reset for several
+clocks with CLK running before they read or release anything.
+
+Calibration logic flow
+----------------------
+
+``scripts/flow.tcl`` runs the stock OpenROAD-flow-scripts flow for sky130hd on
+``mazelin_cal`` from ``flow/config.mk`` and ``flow/constraint.sdc``, with one thread and every
+output in the work folder that it is given (``build/flow`` for ``make flow``, the run folder
+for the flow bench). It then times the routed layout at each corner in a session of its own,
+writes the gate netlist as SPICE and prints the figures.
+
+The flow repairs timing at the slow corner (ss, 100 C, 1.60 V) and the fast corner (ff, -40 C,
+1.95 V) at once, with 0.1 ns of setup and hold margin. The SDC sets a clock of 7812.5 ns,
+derates of 0.95 early and 1.05 late, a buf_2 driver at each input and 10 fF at each output.
+Port budgets count from the mean clock arrival at the registers, so the flow repairs timing
+after the clock tree in ``flow/post_cts.tcl``, which reads the SDC again once the tree is
+built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ports
+     - constraint
+   * - CAL_EN, TRIM_IN, COMP_OUT
+     - input delay of 2000 ns at most and 0 ns at least
+   * - TRIM, CAL_SHORT, COMP_EN, COMP_STROBE, READY
+     - output delay of 2000 ns at most and 0 ns at least
+   * - PD, BIAS_OK
+     - 20 ns at most to the release synchroniser's clear, no hold check
+
+PD and BIAS_OK are asynchronous and reach only the clear of the two release flops, so they
+keep a bound without a hold check. The timing of each corner reads ``6_final.odb``, extracts
+parasitics with OpenRCX from the kit's maximum rules at the slow corner and its minimum rules
+at the fast corner, and reads the same SDC. The route violations are the detailed router's
+final count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+   * - setup slack
+     - 19.089 ns
+     - 19.633 ns
+   * - hold slack
+     - 0.337 ns
+     - 0.125 ns
+   * - route violations
+     - 0
+     - 0
+
+These are the figures of ``signoff sim signoff/mazelin.toml flow``. The worst setup path is
+the 20 ns bound from BIAS_OK to the synchroniser's clear. The worst clocked path, from TRIM_IN
+through the output multiplexer to TRIM between the two 2000 ns budgets, has 3811 ns of slack
+at the slow corner. The worst hold path is the removal check of the search registers' clear
+from the second synchroniser flop at the fast corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layout
+     - value
+   * - die
+     - 76.9 by 76.9 um (core 68.5 by 65.3 um)
+   * - cells after synthesis
+     - 145
+   * - cells with transistors after routing
+     - 165, of them 26 flip-flops, 3 clock buffers and 24 repair and port buffers
+   * - cells without transistors
+     - 52 taps and 431 fill cells
+   * - cell area
+     - 1750 um2, 39% of the core
+   * - run time
+     - 93 s alone, 2.0 minutes beside one ngspice run (bench time-out 4 minutes)
+
+The flow writes ``mazelin_cal.spice`` from ``6_final.odb``, with each cell's pins in the order
+of the kit's subcircuit, VPWR and VPB on vdd, and VGND and VNB on vss. Tap and fill cells have
+no transistors in the kit's netlist and are left out. The power-down bench runs this netlist
+on the core's supply with CAL_EN high and TRIM_IN at 10000.
+
+.. list-table::
+   :header-rows: 1
+
+   * - power-down bench at ff_hot
+     - idd_pd_ua
+     - run time
+   * - core with the logic's outputs from sources
+     - 2.82 uA
+     - 29 s
+   * - core with the logic's gate netlist
+     - 3.14 uA
+     - 5.5 minutes
+
+The buffers that the flow puts at the ports are clkdlybuf4s15_1, of 0.3 to 0.5 ns each at the
+slow corner. At a clock of 128 kHz the delay does not matter, and the flow's choice is kept.
+
+The removal checks of the search registers' clear came to 0.09 ns before repair, under the
+0.1 ns margin, and the flow put three dlygate4sd3_1 cells after the second synchroniser flop.
+
+Synthesis ties the first synchroniser flop's input high and the START flag's input low with
+two conb_1 cells. conb_1 beside some cells breaks the nitride poly cut spacing (npc.2), so
+``flow/tie_padding.tcl`` keeps one site free on each side of it before each legalisation.
+
+In the power-down bench the gate netlist's flip-flops changed state in time steps in which
+none of their inputs moved, as the latches did in the clock generator and the comparator, so
+the search did not start between release and power-down. With a maximum step of 1 ns the
+same netlist released, took CAL_EN and raised CAL_SHORT on the third rising edge of CLK after
+BIAS_OK, as the RTL does, but 25 us took 14 minutes. The bench keeps its step. PD holds every
+flip-flop by its asynchronous clear in the three averaging windows, so the power-down current
+does not depend on the state reached before.
