@@ -102,6 +102,76 @@ width effect, so the units are of full width. At ff_cold a glitch on BIAS_OK nea
 supply came from the start-up step coupling through the replica, and a device now holds the
 sense node low while the start-up injects.
 
+With transistor mismatch, BIAS_OK never rose in 6 of 20 fixed-seed samples of the calibration
+bench at ss_cold, and the integrators were never released. A mismatch testbench of the bias cell
+alone, with every output loaded by an nfet_01v8 diode of W = 3, L = 3, forced NGATE down from
+its operating point and read the current of the detector's NMOS copy where BIAS_OK fell. Over
+20 samples this static trip point reached 139% of the final current at ss_cold and 107 to 113%
+at tt, ss_hot and ff_cold, and BIAS_OK stayed low after power-down release in 4 samples at
+ss_cold and in 1 at each of those three corners. A fit of the trip point against the threshold
+offsets of the samples gave these contributions at ss_cold, as sigma in percent of the final
+current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - role
+     - sigma before
+   * - M1 and M2
+     - PMOS mirror of the core, LVT
+     - 13.0%
+   * - M3 and M4
+     - NMOS pair of the core
+     - 7.4%
+   * - M50 and M54
+     - PMOS mirror of the detector
+     - 9.5%
+   * - M53 and M51
+     - NMOS copies in the detector
+     - 8.0%
+
+The margin of the detector was 15% of a current whose delta VGS across R1 is about 55 mV at
+ss_cold, so each millivolt of offset moved the trip point by 2 to 4%. The detector now runs at
+four times the current, with M53 and M51 as four parallel copies of M3 and M4 and R2 as four
+resistors in parallel, and M50 and M54 are W = 32, L = 8. The copies are parallel devices and
+not fingers, because fingers change the model bin, and a first version with fingers tripped
+well below its target. ngspice gives the copies of an m = 4 device one mismatch draw, so the
+figures below take no credit for their averaging. This cut the detector's own sigma to 3.4%. The offsets of M1 to M4 move
+the final current of the core itself, which no replica follows, so R2 was raised to 1.4 times
+a quarter of R1 for a nominal trip point of 72% at ss_cold, 63% at tt and 57% at ff_hot. The
+bias cell draws 16.2 uA at tt (bias bench), about 6 uA more than before, and BIAS_OK follows
+the release after 1.04 us at ss_cold, where it took 0.68 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - static trip point, 20 samples
+     - BIAS_OK after release
+   * - tt
+     - 49 to 80%, sigma 7.3%
+     - 20 of 20
+   * - ss_hot
+     - 52 to 79%, sigma 6.4%
+     - 20 of 20
+   * - ss_cold
+     - 51 to 98%, sigma 11.3%
+     - 20 of 20
+   * - ff_cold
+     - 45 to 79%, sigma 8.0%
+     - 20 of 20
+   * - ff_hot
+     - 48 to 68%, sigma 4.8%
+     - 20 of 20
+
+In the slow supply ramp BIAS_OK rises at 89 to 94% of the final current without mismatch (bias
+bench, ff_cold and ss_cold), because the regular-Vt mirror of the detector starves until the
+supply is near 1.1 to 1.4 V, and at 87 to 95% in every sample at all five corners. Near 0.6 V
+of supply BIAS_OK stood up to 6 mV above the half-supply line of the bias bench in 4 samples at
+ss_cold before the change and in 7 after it, and in 2 at ff_cold. The highest sample at ss_cold
+trips at 98%, so the margin there is thin while M1 and M2 keep their size.
+
 The divider was 0.8 mV off at ff_hot while its top PMOS switch had more resistance than the
 bottom NMOS switch. The PMOS switch is W = 16 with four fingers.
 
@@ -563,13 +633,71 @@ The trim charge is in units of Cu/8 times volts, and integ1 takes IN through 8 u
 code moves OUT by 2.5 mV at 1.62 V and 3.0 mV at 1.98 V in the model, against the 2.0 and
 2.44 mV that the trim DAC was sized for. The calibration's residual is within one such step.
 
-``signoff sim signoff/mazelin.toml agreement --corner tt`` gave +0.0312 dB on transistors
-and +0.0198 dB in the model, a difference of 0.0115 dB against the 0.1 dB of the
-specification, in 11.5 minutes with two other simulations running.
+``signoff sim signoff/mazelin.toml agreement`` at the five corners at once took 10.9 minutes
+and gave these figures, against the 0.1 dB of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistors
+     - model
+     - difference
+   * - tt
+     - +0.0312 dB
+     - +0.0198 dB
+     - 0.0115 dB
+   * - ss_hot
+     - +0.0266 dB
+     - +0.0197 dB
+     - 0.0069 dB
+   * - ss_cold
+     - +0.0249 dB
+     - +0.0179 dB
+     - 0.0070 dB
+   * - ff_cold
+     - +0.0336 dB
+     - +0.0197 dB
+     - 0.0139 dB
+   * - ff_hot
+     - +0.0306 dB
+     - +0.0166 dB
+     - 0.0139 dB
+
+``signoff sim signoff/mazelin.toml calibration`` ran the 100 samples of the five corners in
+4.5 minutes on eight cores, about 50 s a sample with eight running at once. Every sample
+released and ended with READY.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest offset after trim, 20 samples
+     - largest offset at code 16
+   * - tt
+     - 3.31 mV
+     - 11.86 mV
+   * - ss_hot
+     - 2.78 mV
+     - 12.13 mV
+   * - ss_cold
+     - 3.04 mV
+     - 11.95 mV
+   * - ff_cold
+     - 3.65 mV
+     - 11.98 mV
+   * - ff_hot
+     - 3.30 mV
+     - 12.24 mV
+
+The search ends at the highest code that leaves OUT at or below the comparator's threshold,
+so the residual is up to one step of 2.5 to 3.0 mV below it, shifted by the comparator's
+offset of up to 1.2 mV in these samples.
 
 In the first calibration runs BIAS_OK never rose in one of 20 samples at tt, with the bias
 outputs that feed no block in the trim deck left open. The model decks now sink those
-outputs into diodes, as the core's blocks do.
+outputs into diodes, as the core's blocks do. With them BIAS_OK still never rose in 6 of 20
+samples at ss_cold, a fault of the bias cell itself (see Bias and mid-rail buffer).
 
 Calibration logic
 -----------------

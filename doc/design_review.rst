@@ -62,19 +62,18 @@ still on the pending list.
      - A supply ramp with PD low leaves the calibration logic in an arbitrary state.
      - medium
      - The logic is reset while PD is high or BIAS_OK is low.
-     - not built yet
+     - logic bench, reset test with PD high and with BIAS_OK low from time zero
    * - R7
      - READY copied BIAS_OK, which rises before the 5% end condition and without a clock.
      - medium
      - READY comes from a register after the synchronous release.
-     - not built yet
+     - logic bench, READY timing and a clock stopped after BIAS_OK
    * - R8
      - The untrimmed offset at 3 sigma exceeds the trim range at 1.62 V.
      - high
      - Offset sigma of at most 1.2 mV on integ1 and 1.5 mV elsewhere, a 2.0 mV step at 1.62 V,
        and each offset injected at its own summing node in the model.
-     - ``ota_offset`` bench rows, 20 mismatch samples at every corner; the calibration bench
-       is not built yet
+     - ``ota_offset`` bench rows and the calibration bench, 20 mismatch samples at every corner
    * - R9
      - Rounding the scaled table to Cu/2 or Cu/8 ruins the ripple.
      - high
@@ -115,7 +114,7 @@ still on the pending list.
      - Lowering CAL_EN after calibration may switch the code to TRIM_IN.
      - medium
      - CAL_EN is latched when the logic leaves reset.
-     - not built yet
+     - logic bench, CAL_EN lowered after READY
    * - C1
      - The comparator's decision depended on the time step. At the fast corners the latch
        decided against a 23 mV preamplifier difference unless its own deck limited the step to

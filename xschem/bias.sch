@@ -404,7 +404,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1400 760 0 1 {name=M53
 W=2
 L=2
 nf=1 
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" 
@@ -415,8 +415,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1400 560 0 1 {name=M50
-W=4
-L=2
+W=32
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -429,8 +429,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1700 560 0 0 {name=M54
-W=4
-L=2
+W=32
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -446,7 +446,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1700 760 0 0 {name=M51
 W=16
 L=2
 nf=8 
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" 
@@ -458,10 +458,10 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1720 860 0 0 {name=R2
 W=1
-L=322
+L=392
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=4}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 760 0 0 {name=M52
 W=0.42
 L=0.5
@@ -719,15 +719,18 @@ N 1020 -700 1020 -670 {lab=vss}
 T {pmos diode of the detector,
 regular vt so the detector
 starves, and reads low,
-at low vdd} 1100 530 0 0 0.2 0.2 {}
-T {one unit of m3, so the
+at low vdd, long for matching} 1100 530 0 0 0.2 0.2 {}
+T {four units of m3, so the
 detector is a function
-of ngate alone} 1100 740 0 0 0.2 0.2 {}
-T {copy of m53 into sense} 1850 540 0 0 0.2 0.2 {}
-T {replica of m4} 1830 750 0 0 0.2 0.2 {}
-T {r1 and 15 percent more,
-m51 sinks less than m54
-above about 85 percent} 1840 840 0 0 0.2 0.2 {}
+of ngate alone, four for
+matching, as mult and not
+as fingers for the model bin} 1100 740 0 0 0.2 0.2 {}
+T {copy of m50 into sense} 1850 540 0 0 0.2 0.2 {}
+T {four replicas of m4} 1830 750 0 0 0.2 0.2 {}
+T {a quarter of r1 and 40
+percent more, trips near 70
+percent at ss_cold, low enough
+for the mismatch of m1 and m2} 1840 840 0 0 0.2 0.2 {}
 T {keeps sense low
 in power-down} 2040 800 0 0 0.2 0.2 {}
 T {holds sense low while
