@@ -409,18 +409,52 @@ own source, ahead of the kit inverter, so that this fall is not counted.
 CI run time
 -----------
 
-A clean clone of the project ran ``.ci/run`` in 37.7 minutes on the eight cores of this
-machine, with eight simulations at a time, above the aim of 30 minutes. Under that load the
-filter deck took 22.3 to 27.1 minutes a corner, the wake-up deck 13.1 to 18.0, comparator_core
-6.3 to 8.0, trim_core 2.1 to 2.7 and the power-down deck 0.6. The five filter runs start
-together and set the run's length, and the others fill the remaining three cores. The
-time-outs are 60 minutes for the filter, 40 for the wake-up and 30 for the two core comparator
-benches, each at least twice the longest of these times. On two cores the same runs, about 150
-minutes of simulation at the speed of a run alone, would take some 75 to 80 minutes.
+A clean clone of the project ran ``.ci/run`` in 53.1 minutes on the eight cores of this
+machine, with eight simulations at a time, against the aim of 30 minutes. Both
+configurations ended SIGNOFF PASS. Under that load the long benches took these times at one
+corner (a calibration sample is one mismatch sample).
 
-An earlier CI run, before the release stages held through their RCs, took 33.6 minutes, with
-21.5 to 23.9 minutes for the filter deck, and its run latch fell once at ss_hot (see Clock
-generator above).
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - time under load
+     - time-out
+   * - filter
+     - 21.3 to 24.1 minutes
+     - 60 minutes
+   * - wakeup
+     - 12.8 to 15.3 minutes
+     - 40 minutes
+   * - agreement
+     - 9.5 to 9.9 minutes
+     - 30 minutes
+   * - comparator_core
+     - 7.0 to 8.3 minutes
+     - 30 minutes
+   * - powerdown, with the logic's gate netlist
+     - 4.2 minutes
+     - 20 minutes
+   * - trim_core
+     - 2.4 to 2.8 minutes
+     - 30 minutes
+   * - flow
+     - 1.9 minutes
+     - 4 minutes
+   * - model
+     - 1.1 to 1.3 minutes
+     - 10 minutes
+   * - calibration, a sample
+     - 15 to 27 s
+     - 5 minutes
+
+The spec check took 46.6 minutes and the three faults 4.2 minutes. The five filter runs start
+together and set the length of the spec check, and the five agreement runs and 100
+calibration samples now fill the other three cores behind them. CI is therefore about 23
+minutes over its aim, and the filter deck's run time is what must come down to meet it.
+
+An earlier CI run, before the model, the logic and the flow, took 37.7 minutes, and one before
+the release stages held through their RCs 33.6 minutes.
 
 Filter with IN through 10 kOhm
 ------------------------------

@@ -108,7 +108,7 @@ proc datasheet::read_table {path} {
             error "line $number of [file tail $path] is not a row of 8 cells"
         }
         lassign [lrange $cells 1 8] about limit worst unit where least greatest status
-        if {![regexp {^(met|not met|not measured)\M} $status -> state]} {
+        if {![regexp {^(met|not met|not measured|measured)\M} $status -> state]} {
             error "line $number of [file tail $path] has an unknown status '$status'"
         }
         if {$state ne "not measured"} {
@@ -141,7 +141,7 @@ proc datasheet::read_values {path} {
         }
         lassign $fields row where value unit
         number $value "line $number of [file tail $path]"
-        set corner [string trim [lindex [split $where ,] 0]]
+        set corner [lindex [split [string trim [lindex [split $where ,] 0]]] 0]
         lappend values [dict create row $row where $where corner $corner value $value unit $unit]
     }
     return $values
@@ -546,7 +546,7 @@ proc datasheet::main {run output} {
         if {[dict get $row stretch]} {
             append status ", stretch"
         }
-        if {$state ne "met"} {
+        if {$state ni {met measured}} {
             lappend open $row
         }
         lappend doc "| [dict get $row about] | [dict get $row limit] | [dict get $row worst] |\

@@ -22,27 +22,38 @@ CLK --> clockgen (non-overlapping phases, early phases, power-down clear state) 
 
 ## Results
 
-Figures are from one `.ci/run` on a clean clone, at the five corners of the locked limits.
-Every bench that holds integ5 (the filter, wake-up, power-down, OTA, OTA offset and core
-comparator benches) simulates it extracted from its layout, and every other figure is on the
-schematics. Rows without a figure are listed in `signoff/pending`.
+Figures are from one `.ci/run` on a clean clone, at the five corners of the locked limits,
+in which both configurations ended SIGNOFF PASS. `doc/datasheet.md` is generated from the
+same run. Every bench that holds integ5 (the filter, wake-up, power-down, OTA, OTA offset,
+core comparator and agreement benches) simulates it extracted from its layout. Model rows
+come from the real-number model in `model/`, with the DC gain, settling, trim step and
+offsets that its block decks measure at the same corner, and every other figure is on the
+schematics.
 
 | row | limit | worst | corner | range over the corners | netlist |
 |---|---|---|---|---|---|
 | gain at 2 kHz | 0 +/- 0.5 dB | +0.036 dB | ff_cold | +0.027 to +0.036 dB | integ5 extracted |
 | attenuation at 5 kHz | at least 32 dB | 37.6 dB | ss_hot | 37.6 to 37.8 dB | integ5 extracted |
-| active supply current | at most 260 uA at tt | 194 uA | tt | | integ5 extracted |
-| wake-up | at most 20 us | 3.4 us | ss_cold | 1.7 to 3.4 us | integ5 extracted |
-| power-down current | at most 10 uA at ff_hot | 2.8 uA | ff_hot | | integ5 extracted |
+| passband ripple, model | at most 0.15 dB | 0.091 dB | ff_hot | 0.088 to 0.091 dB | model |
+| offset after trim, model, 20 samples a corner | at most 8 mV | 3.65 mV | ff_cold | 0.04 to 3.65 mV | model |
+| offset before trim, model (stretch) | printed | 12.2 mV | | 0.04 to 12.2 mV | model |
+| model against transistors, gain at 2 kHz | at most 0.1 dB | 0.014 dB | ff_cold | 0.007 to 0.014 dB | model, integ5 extracted |
+| wake-up with calibration, model (stretch) | at most 15 ms | 13.02 ms | | 13.02 ms at every corner | model |
+| active supply current | at most 260 uA at tt | 199 uA | tt | | integ5 extracted |
+| wake-up | at most 20 us | 3.4 us | ss_cold | 1.6 to 3.4 us | integ5 extracted |
+| power-down current, logic included | at most 10 uA at ff_hot | 3.1 uA | ff_hot | | integ5 extracted |
 | OTA phase margin | at least 60 deg | 67.5 deg | ff_hot | 67.5 to 121 deg | integ5 extracted |
 | integ5 loop phase margin (`signoff/integ5.toml`) | at least 60 deg | 76.8 deg | ff_hot | 76.8 to 87.8 deg | extracted |
 | mid-rail buffer phase margin | at least 60 deg | 100.5 deg | ss_hot | 100.5 to 103.6 deg | schematic |
-| bias start-up | at most 20 us | 4.6 us | ff_cold | 0.17 to 4.6 us | schematic |
+| bias start-up | at most 20 us | 4.6 us | ff_cold | 0.66 to 4.6 us | schematic |
 | comparator offset, sigma of 20 samples | at most 1 mV | 0.58 mV | ss_cold | 0.55 to 0.58 mV | schematic |
 | comparator threshold in the core | within 1 mV | 0.58 mV | ss_hot | 0.04 to 0.58 mV | integ5 extracted |
 | OTA offset of integ1, sigma of 20 samples | at most 1.2 mV | 1.18 mV | ss_cold | 1.11 to 1.18 mV | schematic |
 | OTA offset of integ2 to integ5, sigma of 20 samples | at most 1.5 mV | 0.94 mV | ss_cold | 0.60 to 0.94 mV | integ5 extracted |
 | output noise, estimate from .noise (stretch) | at most 100 uVrms | 80.3 uVrms | ff_hot | 59.9 to 80.3 uVrms | schematic |
+| calibration logic bench, failures and unknowns after reset | 0 | 0 and 0 | | | RTL in Icarus |
+| logic flow, setup and hold slack at slow and fast, 5% derate | at least 0 ns | 19.09 and 0.125 ns | | | OpenROAD |
+| logic flow, violations after routing | 0 | 0 | | | OpenROAD |
 
 The ideal response of the committed capacitor table, from `tclsh scripts/captable.tcl`, has
 0.078 dB of ripple from 100 to 3400 Hz, +0.029 dB at 2 kHz, 37.9 dB of attenuation at 5 kHz
