@@ -35,8 +35,8 @@ still on the pending list.
      - medium
      - The comparator samples OUT against VCM on switches opened by p2e and decides on the
        frozen input.
-     - comparator deck ``benches/comparator.sp``; the run inside the switching core is not
-       built yet
+     - comparator deck ``benches/comparator.sp``, and the ``comparator_core`` bench, which
+       ramps OUT through VCM inside the switching core at every corner
    * - R3
      - Charge held through power-down reaches the integrators, and released integrators drift
        without a clock.
