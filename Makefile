@@ -9,7 +9,21 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
 CROSSING_BENCHES := ota vcm_buffer bias clockgen comparator trim_dac ota_offset powerdown
 
-.PHONY: netlists captable layout layout-plot pex test scripts-test signoff typ model cal datasheet crossings filter-10k clean
+PACKAGES := tcl tcllib gnuplot-nox
+
+.PHONY: packages netlists captable layout layout-plot pex test scripts-test signoff typ model cal datasheet crossings filter-10k clean
+
+# the Debian packages that .ci/run installs beside make, each only where it is missing
+packages:
+	@missing=""; \
+	for package in $(PACKAGES); do \
+		dpkg-query -W -f='$${Status}' $$package 2>/dev/null | grep -q "install ok installed" || missing="$$missing $$package"; \
+	done; \
+	if [ -z "$$missing" ]; then echo "packages: $(PACKAGES) installed"; exit 0; fi; \
+	if [ "$$(id -u)" -ne 0 ]; then echo "packages: missing$$missing, run make packages as root"; exit 1; fi; \
+	echo "packages: installing$$missing"; \
+	DEBIAN_FRONTEND=noninteractive apt-get update -qq && \
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $$missing
 
 netlists:
 	tclsh scripts/netlist.tcl
@@ -50,9 +64,9 @@ signoff: netlists layout build/lvs/integ5.spice build/flow/mazelin_cal.spice
 	@cat signoff/pending
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-test: scripts-test signoff
+test: packages scripts-test signoff
 
-typ: netlists layout build/lvs/integ5.spice
+typ: packages netlists layout build/lvs/integ5.spice
 	$(SIGNOFF) sim signoff/mazelin.toml filter --corner tt
 	tclsh scripts/plot_filter.tcl build/signoff/mazelin.sim.filter/spec/filter/tt build/typ/filter_tt.png
 
@@ -66,7 +80,7 @@ cal: netlists layout build/lvs/integ5.spice
 	done
 
 # from the last signoff run of signoff/mazelin.toml
-datasheet:
+datasheet: packages
 	tclsh scripts/datasheet.tcl build/signoff/mazelin
 
 # outside CI, one bench of each block at the crossings of the specification's ranges

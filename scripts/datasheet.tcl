@@ -6,7 +6,69 @@ package require sha256
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-namespace eval datasheet {}
+namespace eval datasheet {
+    # The filter deck was run at these CLK duty cycles, in per cent, at ss_cold and ff_hot outside
+    # CI, as recorded in doc/design_notes.rst. Every bench of the signoff run drives CLK at 50%.
+    variable clock_duty {45 55}
+
+    # Rows of the specification whose figure is listed here are electrical characteristics, in
+    # this order. Every other row goes to the verification table. A figure with samples is taken
+    # from each sample's log, as its largest magnitude at each corner.
+    variable characteristics {
+        filter.gain_2k_db {
+            parameter "Gain at 2 kHz"
+            conditions "tones of 300 mV peak at 2 and 5 kHz together, IN through 1 kOhm, fit of 256 held samples"
+            columns {minimum typical maximum}
+        }
+        filter.atten_5k_db {
+            parameter "Attenuation at 5 kHz below the gain at 2 kHz"
+            conditions "the same tones and fit"
+            columns {minimum typical maximum}
+        }
+        model.ripple_db {
+            parameter "Passband ripple, 100 to 3400 Hz"
+            conditions "block parameters of the corner"
+            columns {minimum typical maximum}
+        }
+        calibration.offset_trimmed_mv {
+            parameter "Output offset after trim"
+            conditions "CAL_EN high, OTA and comparator offsets from mismatch"
+            samples offset_trimmed_signed_mv
+            columns {typical maximum}
+        }
+        calibration.offset_untrimmed_mv {
+            parameter "Output offset before trim"
+            conditions "the same samples before the search"
+            samples offset_untrimmed_signed_mv
+            columns {typical maximum}
+        }
+        noise.noise_uvrms {
+            parameter "Output noise, rms, 100 to 3400 Hz"
+            conditions "estimate from .noise of each integrator and kT/C"
+            columns {minimum typical maximum}
+        }
+        filter.idd_active_ua {
+            parameter "Supply current, active"
+            conditions "the tones of the gain row, CLK running"
+            columns {minimum typical maximum}
+        }
+        powerdown.idd_pd_ua {
+            parameter "Supply current, power-down"
+            conditions "PD high, logic included, the largest of CLK running, stopped high and stopped low"
+            columns {typical maximum}
+        }
+        wakeup.wakeup_us {
+            parameter "Wake-up time"
+            conditions "from the fall of PD to the bias within 5% and every integrator within 10 mV of mid-rail, no mismatch"
+            columns {minimum typical maximum}
+        }
+        model.wakeup_cal_ms {
+            parameter "Wake-up time with calibration"
+            conditions "CAL_EN high, from the fall of PD to READY"
+            columns {minimum typical maximum}
+        }
+    }
+}
 
 proc datasheet::read_text {path} {
     if {![file isfile $path]} {
@@ -30,6 +92,23 @@ proc datasheet::number {value where} {
         error "$where: '$value' is not numeric"
     }
     return $value
+}
+
+# three significant figures, never in exponent form
+proc datasheet::figure {value} {
+    if {$value == 0} {
+        return 0
+    }
+    set places [expr {max(0, 2 - int(floor(log10(abs($value)))))}]
+    return [format %.${places}f $value]
+}
+
+proc datasheet::table_row {cells} {
+    set line |
+    foreach cell $cells {
+        append line [expr {$cell eq "" ? " |" : " $cell |"}]
+    }
+    return $line
 }
 
 # Only the array tables and their plain keys are read. A value keeps its quotes stripped and a
@@ -68,12 +147,15 @@ proc datasheet::read_toml {path} {
     return $blocks
 }
 
+# Rows of an included file are the specification's, rows of the configuration itself the design's.
 proc datasheet::read_config {path} {
-    set blocks [read_toml $path]
-    foreach {kind block} $blocks {
+    set blocks {}
+    foreach {kind block} [read_toml $path] {
+        lappend blocks $kind [dict merge $block {origin design}]
         if {$kind eq "top" && [dict exists $block include]} {
-            set included [file join $::root [dict get $block include]]
-            lappend blocks {*}[read_toml $included]
+            foreach {kind included} [read_toml [file join $::root [dict get $block include]]] {
+                lappend blocks $kind [dict merge $included {origin specification}]
+            }
         }
     }
     set config [dict create spec {} corner {} bench {}]
@@ -89,6 +171,16 @@ proc datasheet::read_config {path} {
     }
     if {[llength [dict get $config spec]] == 0} {
         error "no \[\[spec\]\] rows in [file tail $path] or its include"
+    }
+    if {[llength [dict get $config corner]] == 0} {
+        error "no \[\[corner\]\] in [file tail $path] or its include"
+    }
+    foreach block [dict get $config corner] {
+        foreach key {process vdd temp} {
+            if {![dict exists $block $key]} {
+                error "corner [dict get $block name] has no $key"
+            }
+        }
     }
     return $config
 }
@@ -161,9 +253,9 @@ proc datasheet::read_pending {path} {
 proc datasheet::netlist_of {bench} {
     switch $bench {
         model - calibration {return "model"}
-        agreement {return "model against transistors, integ5 extracted"}
+        agreement {return "model against schematic with integ5 extracted"}
         filter - wakeup - powerdown - ota - ota_offset - comparator_core - trim_core {
-            return "schematic, integ5 extracted"
+            return "schematic with integ5 extracted"
         }
         bias - vcm_buffer - clockgen - comparator - comparator_offset - trim_dac - noise {
             return "schematic"
@@ -220,6 +312,279 @@ proc datasheet::calibration_sample {path} {
     return $sample
 }
 
+proc datasheet::largest_magnitude {numbers} {
+    if {[llength $numbers] == 0} {
+        error "no value to take the largest magnitude of"
+    }
+    return [tcl::mathfunc::max {*}[lmap value $numbers {expr {abs($value)}}]]
+}
+
+proc datasheet::corners_of {block corners} {
+    if {![dict exists $block corners]} {
+        return $corners
+    }
+    return [lmap {whole name} [regexp -all -inline {"([^"]*)"} [dict get $block corners]] {set name}]
+}
+
+proc datasheet::corner_words {names corners} {
+    if {[lsort $names] eq [lsort $corners]} {
+        return "at every corner"
+    }
+    return "at [join $names {, }] only"
+}
+
+# The commit names the run only if every input that git tracks is as the run read it.
+proc datasheet::run_commit {root inputs} {
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        error "the checkout has no commit to name the run by: $commit"
+    }
+    set tracked [dict create]
+    foreach path [split [exec git -C $root ls-files] \n] {
+        dict set tracked $path 1
+    }
+    set changed {}
+    dict for {path hash} $inputs {
+        if {![dict exists $tracked $path]} continue
+        set file [file join $root $path]
+        if {![file isfile $file] || [sha2::sha256 -hex -file $file] ne $hash
+                || [exec git -C $root status --porcelain -- $path] ne ""} {
+            lappend changed $path
+        }
+    }
+    if {[llength $changed] > 0} {
+        error "the run read other versions of [join $changed {, }] than commit $commit holds"
+    }
+    return $commit
+}
+
+proc datasheet::run_date {report_path} {
+    return [clock format [file mtime $report_path] -format %Y-%m-%d -gmt 1]
+}
+
+# rows of the table with their configuration, classed
+proc datasheet::classify {config table} {
+    variable characteristics
+    set blocks [dict create]
+    foreach block [dict get $config spec] {
+        set about [expr {[dict exists $block about] ? [dict get $block about] : [dict get $block name]}]
+        if {[dict exists $blocks $about]} {
+            error "two rows of the configuration read '$about'"
+        }
+        dict set blocks $about $block
+    }
+    set rows {}
+    set found [dict create]
+    foreach row $table {
+        set about [dict get $row about]
+        if {![dict exists $blocks $about]} {
+            error "the row '$about' of table.md is not a row of the configuration"
+        }
+        set block [dict get $blocks $about]
+        set figure [dict get $block figure]
+        set class verification
+        if {[dict get $block origin] eq "specification" && [dict exists $characteristics $figure]} {
+            set class characteristic
+        }
+        dict set found $about 1
+        lappend rows [dict merge $row [dict create name [dict get $block name] figure $figure \
+            block $block class $class origin [dict get $block origin] \
+            source [netlist_of [lindex [split $figure .] 0]]]]
+    }
+    dict for {about block} $blocks {
+        if {![dict exists $found $about]} {
+            error "the row [dict get $block name] of the configuration is not in table.md"
+        }
+    }
+    return $rows
+}
+
+# figure of each characteristic by corner, the largest magnitude of its samples where it has them
+proc datasheet::characteristic_figures {rows values samples} {
+    variable characteristics
+    set figures [dict create]
+    dict for {figure characteristic} $characteristics {
+        set names [lmap row $rows {
+            if {[dict get $row figure] ne $figure || [dict get $row class] ne "characteristic"} continue
+            dict get $row name
+        }]
+        if {[llength $names] == 0} {
+            error "no row of the specification has the figure $figure"
+        }
+        set by_corner [dict create]
+        if {[dict exists $characteristic samples]} {
+            set key [dict get $characteristic samples]
+            if {[dict exists $samples $figure]} {
+                dict for {corner list} [dict get $samples $figure] {
+                    dict set by_corner $corner [largest_magnitude [lmap sample $list {dict get $sample $key}]]
+                }
+            }
+        } else {
+            foreach value $values {
+                if {[dict get $value row] in $names && ![dict exists $by_corner [dict get $value corner]]} {
+                    dict set by_corner [dict get $value corner] [dict get $value value]
+                }
+            }
+        }
+        dict set figures $figure $by_corner
+    }
+    return $figures
+}
+
+# the samples' logs of each characteristic with samples, at the corners that values.csv holds
+proc datasheet::read_samples {spec rows values} {
+    variable characteristics
+    set samples [dict create]
+    foreach row $rows {
+        set figure [dict get $row figure]
+        if {[dict get $row class] ne "characteristic" || [dict exists $samples $figure]
+                || ![dict exists $characteristics $figure samples]} continue
+        set block [dict get $row block]
+        if {![dict exists $block samples]} {
+            error "the row [dict get $row name] of $figure names no samples"
+        }
+        set count [number [dict get $block samples] "samples of [dict get $row name]"]
+        set bench [lindex [split $figure .] 0]
+        set by_corner [dict create]
+        foreach value $values {
+            set corner [dict get $value corner]
+            if {[dict get $value row] ne [dict get $row name] || [dict exists $by_corner $corner]} continue
+            for {set n 1} {$n <= $count} {incr n} {
+                dict lappend by_corner $corner \
+                    [calibration_sample [file join $spec $bench ${corner}_sample_$n command.log]]
+            }
+        }
+        dict set samples $figure $by_corner
+    }
+    return $samples
+}
+
+proc datasheet::characteristic_lines {rows figures corners} {
+    variable characteristics
+    set lines [list "| parameter | conditions | minimum | typical | maximum | unit |" "|---|---|---|---|---|---|"]
+    dict for {figure characteristic} $characteristics {
+        set own [lmap row $rows {
+            if {[dict get $row figure] ne $figure || [dict get $row class] ne "characteristic"} continue
+            set row
+        }]
+        set first [lindex $own 0]
+        set by_corner [dict get $figures $figure]
+        set columns [dict get $characteristic columns]
+        set conditions [dict get $characteristic conditions]
+        if {[dict exists $characteristic samples]} {
+            append conditions ", largest magnitude of [dict get $first block samples] mismatch samples a corner"
+        }
+        set cells [dict create minimum "" typical "" maximum ""]
+        set present [lmap corner $corners {
+            if {![dict exists $by_corner $corner]} continue
+            set corner
+        }]
+        if {[llength $present] == 0} {
+            append conditions ", not measured in this run"
+        } else {
+            if {[lsort $present] ne [lsort $corners]} {
+                append conditions ", [corner_words $present $corners]"
+            }
+            if {"tt" in $present} {
+                dict set cells typical [figure [dict get $by_corner tt]]
+            }
+            if {$present ne {tt}} {
+                set numbers [lmap corner $present {dict get $by_corner $corner}]
+                dict set cells minimum [figure [tcl::mathfunc::min {*}$numbers]]
+                dict set cells maximum [figure [tcl::mathfunc::max {*}$numbers]]
+            }
+        }
+        append conditions ", [dict get $first source]"
+        foreach column {minimum typical maximum} {
+            if {$column ni $columns} {
+                dict set cells $column ""
+            }
+        }
+        lappend lines [table_row [list [dict get $characteristic parameter] $conditions \
+            [dict get $cells minimum] [dict get $cells typical] [dict get $cells maximum] [dict get $first unit]]]
+
+        # one bound for each limit, at the union of the corners of its rows
+        set bounds [dict create]
+        foreach row $own {
+            set block [dict get $row block]
+            if {![dict exists $block min] && ![dict exists $block max]} continue
+            set low [expr {[dict exists $block min] ? [dict get $block min] : ""}]
+            set high [expr {[dict exists $block max] ? [dict get $block max] : ""}]
+            set key [list $low $high [dict get $row state] [dict get $row stretch]]
+            dict lappend bounds $key {*}[corners_of $block $corners]
+        }
+        dict for {key names} $bounds {
+            lassign $key low high state stretch
+            set names [lmap corner $corners {
+                if {$corner ni $names} continue
+                set corner
+            }]
+            set at [corner_words $names $corners]
+            switch -- $state {
+                met {
+                    set words [expr {$stretch ? "stretch target, met $at, not guaranteed" : "guaranteed bound, met $at"}]
+                }
+                "not met" {set words "limit of the specification, not met $at in this run"}
+                default {set words "limit of the specification, not measured in this run"}
+            }
+            lappend lines [table_row [list "" $words $low "" $high [dict get $first unit]]]
+        }
+    }
+    return $lines
+}
+
+proc datasheet::verification_lines {rows} {
+    set lines [list "| check | limit | worst | unit | where | simulated | limit set by | status |" \
+        "|---|---|---|---|---|---|---|---|"]
+    foreach row $rows {
+        if {[dict get $row class] ne "verification"} continue
+        set worst [dict get $row worst]
+        set where [dict get $row where]
+        if {[dict get $row limit] eq "no limit" && [dict get $row state] ne "not measured"} {
+            set worst "[dict get $row least] to [dict get $row greatest]"
+            set where "over the run"
+        }
+        set status [dict get $row state]
+        if {[dict get $row stretch]} {
+            append status ", stretch"
+        }
+        lappend lines [table_row [list [dict get $row about] [dict get $row limit] $worst [dict get $row unit] \
+            $where [dict get $row source] [dict get $row origin] $status]]
+    }
+    return $lines
+}
+
+proc datasheet::condition_lines {config} {
+    variable clock_duty
+    set lines [list "| parameter | minimum | typical | maximum | unit |" "|---|---|---|---|---|"]
+    set corners [dict get $config corner]
+    foreach {parameter key unit} {"Supply, VDD" vdd V "Temperature" temp C} {
+        set numbers {}
+        set middle ""
+        foreach block $corners {
+            lappend numbers [number [dict get $block $key] "$key of [dict get $block name]"]
+            if {[dict get $block name] eq "tt"} {
+                set middle [dict get $block $key]
+            }
+        }
+        lappend lines [table_row [list $parameter [tcl::mathfunc::min {*}$numbers] $middle \
+            [tcl::mathfunc::max {*}$numbers] $unit]]
+    }
+    lassign $clock_duty low high
+    lappend lines "| CLK frequency | | 128 | | kHz |"
+    lappend lines "| CLK duty cycle | $low | 50 | $high | % |"
+    lappend lines "| Load on OUT and on VCM | | 5 | | pF |"
+    return $lines
+}
+
+proc datasheet::corner_lines {config} {
+    set lines [list "| corner | process | VDD (V) | temperature (C) |" "|---|---|---|---|"]
+    foreach block [dict get $config corner] {
+        lappend lines [table_row [list [dict get $block name] [dict get $block process] [dict get $block vdd] \
+            [dict get $block temp]]]
+    }
+    return $lines
+}
+
 proc datasheet::gnuplot {commands} {
     variable work
     set path [file join $work plot.gp]
@@ -236,118 +601,37 @@ proc datasheet::png {path key} {
 
 set colours {tt #1f77b4 ss_hot #d62728 ss_cold #9467bd ff_cold #2ca02c ff_hot #ff7f0e}
 
-proc datasheet::main {run output} {
+# plots into the work folder, with what their captions need
+proc datasheet::plots {spec rows values samples corners} {
     variable work
-    global root colours
-    set spec [file join $run spec]
-    set report_path [file join $run report.json]
-    set report [json::json2dict [read_text $report_path]]
-    foreach key {name verdict} {
-        if {![dict exists $report $key]} {
-            error "$report_path holds no $key"
-        }
-    }
-    set name [dict get $report name]
-    set config_name signoff/$name.toml
-    set config [read_config [file join $root $config_name]]
-    set table [read_table [file join $spec table.md]]
-    set values [read_values [file join $spec values.csv]]
-    set pending [read_pending [file join $root signoff pending]]
-    set work [file join $root build datasheet]
-    file mkdir $work [file join $output plots]
-
-    # rows of the table by their words
-    set specs [dict create]
-    set by_figure [dict create]
-    foreach block [dict get $config spec] {
-        set about [expr {[dict exists $block about] ? [dict get $block about] : [dict get $block name]}]
-        if {[dict exists $specs $about]} {
-            error "two rows of $config_name read '$about'"
-        }
-        dict set specs $about $block
-        dict lappend by_figure [dict get $block figure] [dict get $block name]
-    }
-    set rows [dict create]
-    foreach row $table {
-        set about [dict get $row about]
-        if {![dict exists $specs $about]} {
-            error "the row '$about' of table.md is not a row of $config_name"
-        }
-        set block [dict get $specs $about]
-        set bench [lindex [split [dict get $block figure] .] 0]
-        dict set row name [dict get $block name]
-        dict set row figure [dict get $block figure]
-        dict set row source [netlist_of $bench]
-        dict set row restricted [dict exists $block corners]
-        dict set rows [dict get $block name] $row
-    }
-
-    # row of a figure, the one at every corner where there are two
+    global colours
+    set plots [dict create]
     set row_of {figure {
-        upvar 1 rows rows by_figure by_figure
-        if {![dict exists $by_figure $figure]} {
-            error "no row of the configuration has the figure $figure"
-        }
-        set names [dict get $by_figure $figure]
-        set chosen ""
-        foreach name $names {
-            if {![dict exists $rows $name]} {
-                error "the row $name of $figure is not in table.md"
-            }
-            if {$chosen eq "" || ![dict get $rows $name restricted]} {
-                set chosen $name
+        upvar 1 rows rows
+        foreach row $rows {
+            if {[dict get $row figure] eq $figure && [dict get $row class] eq "characteristic"} {
+                return $row
             }
         }
-        return [dict get $rows $chosen]
+        error "no row of the specification has the figure $figure"
     }}
-    set measured {row {expr {[dict get $row state] ne "not measured"}}}
-    set values_at {{values names} {
-        set found [dict create]
-        foreach value $values {
-            if {[dict get $value row] in $names && ![dict exists $found [dict get $value corner]]} {
-                dict set found [dict get $value corner] [dict get $value value]
+    set measured {figure {
+        upvar 1 rows rows
+        set found 0
+        foreach row $rows {
+            if {[dict get $row figure] eq $figure && [dict get $row class] eq "characteristic"} {
+                if {[dict get $row state] eq "not measured"} {return 0}
+                set found 1
             }
         }
         return $found
     }}
+    set figures [characteristic_figures $rows $values $samples]
 
-    set corners [lmap block [dict get $config corner] {dict get $block name}]
-    if {[llength $corners] == 0} {
-        error "$config_name has no \[\[corner\]\]"
-    }
-    set run_name [relative $run $root]
-    if {[string match ../* $run_name]} {
-        set run_name [file normalize $run]
-    }
-    set run_words "the signoff run in `$run_name`"
-
-    # the run's inputs against the checkout
-    set commit ""
-    catch {set commit [exec git -C $root rev-parse HEAD]}
-    set inputs [expr {[dict exists $report inputs] ? [dict get $report inputs] : {}}]
-    set changed {}
-    dict for {path hash} $inputs {
-        set file [file join $root $path]
-        if {![file isfile $file] || [sha2::sha256 -hex -file $file] ne $hash} {
-            lappend changed $path
-        }
-    }
-
-    # Plots of an earlier run are removed first, so that a row not measured now leaves none behind.
-    foreach plot {model_response model_passband model_wakeup_tt calibration_offsets} {
-        file delete [file join $output plots $plot.png]
-    }
-    set plots [dict create]
-    set ripple [apply $row_of model.ripple_db]
-    if {[apply $measured $ripple]} {
-        set gain_names [dict get $by_figure filter.gain_2k_db]
-        set atten_names [dict get $by_figure filter.atten_5k_db]
-        set gains [apply $values_at $values $gain_names]
-        set attens [apply $values_at $values $atten_names]
-        set transistors [apply $measured [apply $row_of filter.gain_2k_db]]
-        if {$transistors && ![apply $measured [apply $row_of filter.atten_5k_db]]} {
-            set transistors 0
-        }
+    if {[apply $measured model.ripple_db]} {
+        set transistors [expr {[apply $measured filter.gain_2k_db] && [apply $measured filter.atten_5k_db]}]
+        set gains [dict get $figures filter.gain_2k_db]
+        set attens [dict get $figures filter.atten_5k_db]
         set data [file join $work response.dat]
         set fd [open $data w]
         foreach corner $corners {
@@ -371,7 +655,7 @@ proc datasheet::main {run output} {
         }
         close $fd
 
-        set limit [dict get [dict get $specs [dict get $ripple about]] max]
+        set limit [dict get [apply $row_of model.ripple_db] block max]
         set plot {}
         set detail {}
         foreach corner $corners k [lsearch -all $corners *] {
@@ -383,10 +667,9 @@ proc datasheet::main {run output} {
                 lappend plot "'$data' index $index with points pt 6 ps 1.2 lw 1.5 lc rgb '$colour' notitle"
             }
         }
-        set png [file join $output plots model_response.png]
-        gnuplot [concat [png $png {inside top right}] [list "set xlabel 'frequency (Hz)'" "set ylabel 'gain (dB)'" \
+        gnuplot [concat [png [file join $work model_response.png] {inside top right}] \
+            [list "set xlabel 'frequency (Hz)'" "set ylabel 'gain (dB)'" \
             {set xrange [0:10000]} {set yrange [-80:5]} "plot [join $plot {, }]"]]
-        dict set plots response $png
 
         # ripple band below the highest passband gain
         set peak -1e9
@@ -398,18 +681,17 @@ proc datasheet::main {run output} {
                 }
             }
         }
-        set png [file join $output plots model_passband.png]
-        gnuplot [concat [png $png {inside bottom center horizontal}] [list "set xlabel 'frequency (Hz)'" "set ylabel 'gain (dB)'" \
+        gnuplot [concat [png [file join $work model_passband.png] {inside bottom center horizontal}] \
+            [list "set xlabel 'frequency (Hz)'" "set ylabel 'gain (dB)'" \
             {set xrange [100:3400]} \
             "set arrow from 100,$peak to 3400,$peak nohead dt 2 lc rgb '#606060'" \
             "set arrow from 100,[expr {$peak - $limit}] to 3400,[expr {$peak - $limit}] nohead dt 2 lc rgb '#606060'" \
             "set yrange \[[expr {$peak - $limit - 0.05}]:[expr {$peak + 0.05}]\]" \
             "plot [join $detail {, }]"]]
-        dict set plots passband [list $png $peak $limit $transistors]
+        dict set plots response [list $transistors $peak $limit]
     }
 
-    set wakeup_cal [apply $row_of model.wakeup_cal_ms]
-    if {[apply $measured $wakeup_cal]} {
+    if {[apply $measured model.wakeup_cal_ms]} {
         set data [file join $work wakeup.dat]
         set fd [open $data w]
         foreach row [read_columns [file join $spec model tt model_wakeup.txt] 3] {
@@ -417,244 +699,121 @@ proc datasheet::main {run output} {
             puts $fd [format "%.6f %.4f %s" [expr {$t * 1e3}] [expr {$out * 1e3}] $code]
         }
         close $fd
-        set png [file join $output plots model_wakeup_tt.png]
-        gnuplot [concat [png $png {inside bottom right}] [list "set xlabel 'time after PD falls (ms)'" \
+        gnuplot [concat [png [file join $work model_wakeup_tt.png] {inside bottom right}] \
+            [list "set xlabel 'time after PD falls (ms)'" \
             "set ylabel 'OUT - VCM (mV)'" "set y2label 'CODE'" {set y2range [0:31]} \
             "set y2tics 0,4,31" "set ytics nomirror" \
             "plot '$data' using 1:2 with lines lw 1.5 lc rgb '#1f77b4' title 'OUT - VCM', '$data' using 1:3 axes x1y2 with steps lw 1.5 lc rgb '#d62728' title 'CODE'"]]
-        dict set plots wakeup $png
+        dict set plots wakeup {}
     }
 
-    set trimmed [apply $row_of calibration.offset_trimmed_mv]
-    set untrimmed [apply $row_of calibration.offset_untrimmed_mv]
-    if {[apply $measured $trimmed] && [apply $measured $untrimmed]} {
-        set block [dict get $specs [dict get $trimmed about]]
-        set count [number [dict get $block samples] "samples of [dict get $block name]"]
-        set sampled [apply $values_at $values [list [dict get $trimmed name]]]
+    if {[apply $measured calibration.offset_trimmed_mv] && [dict exists $samples calibration.offset_trimmed_mv]} {
         set data [file join $work calibration.dat]
         set fd [open $data w]
         set plot {}
         set codes {}
-        set found_corners {}
+        set sampled {}
         set k 0
         foreach corner $corners {
-            if {![dict exists $sampled $corner]} continue
-            for {set n 1} {$n <= $count} {incr n} {
-                set log [file join $spec calibration ${corner}_sample_$n command.log]
-                set sample [calibration_sample $log]
+            if {![dict exists $samples calibration.offset_trimmed_mv $corner]} continue
+            set list [dict get $samples calibration.offset_trimmed_mv $corner]
+            foreach sample $list {
                 lappend codes [dict get $sample code]
                 puts $fd "[dict get $sample offset_untrimmed_signed_mv] [dict get $sample offset_trimmed_signed_mv]"
             }
             puts $fd "\n"
-            lappend found_corners $corner
+            lappend sampled $corner
             lappend plot "'$data' index $k with points pt 7 ps 0.7 lc rgb '[dict get $colours $corner]' title '$corner'"
             incr k
         }
         close $fd
         if {$k == 0} {
-            error "values.csv has no [dict get $trimmed name] at any corner"
+            error "values.csv has no output offset after trim at any corner"
         }
-        set png [file join $output plots calibration_offsets.png]
-        gnuplot [concat [png $png {outside right top vertical}] [list "set xlabel 'OUT - VCM before trim (mV)'" \
+        gnuplot [concat [png [file join $work calibration_offsets.png] {outside right top vertical}] \
+            [list "set xlabel 'OUT - VCM before trim (mV)'" \
             "set ylabel 'OUT - VCM after trim (mV)'" "plot [join $plot {, }]"]]
-        dict set plots calibration [list $png $count $found_corners [tcl::mathfunc::min {*}$codes] [tcl::mathfunc::max {*}$codes]]
+        dict set plots calibration [list [llength $list] $sampled \
+            [tcl::mathfunc::min {*}$codes] [tcl::mathfunc::max {*}$codes]]
     }
+    return $plots
+}
 
-    set layout [file join $root doc plots integ5_layout.png]
-    if {![file isfile $layout]} {
-        error "no file $layout"
+proc datasheet::pins {} {
+    variable clock_duty
+    lassign $clock_duty low high
+    set lines [list "| pin | direction | description |" "|---|---|---|"]
+    foreach {pin direction description} [list \
+        VDD supply "supply, 1.62 to 1.98 V, shared by the analog blocks and the logic" \
+        VSS supply "ground" \
+        IN "analog in" "signal about mid-rail" \
+        OUT "analog out" "filter output, held while CLK is low" \
+        VCM "analog out" "buffered mid-rail for the next stage" \
+        CLK "digital in" "clock, 128 kHz, $low% to $high% duty cycle" \
+        PD "digital in" "power-down and logic reset, active high" \
+        CAL_EN "digital in" "runs the offset calibration at wake-up when high" \
+        TRIM_IN\[4:0\] "digital in" "trim code used when CAL_EN is low" \
+        CODE\[4:0\] "digital out" "trim code in use" \
+        READY "digital out" "wake-up, and the calibration where enabled, is done" \
+    ] {
+        lappend lines "| $pin | $direction | $description |"
     }
+    return $lines
+}
 
-    # document
-    set figure_words {{row bench} {
-        upvar 1 run_words run_words
-        if {[dict get $row state] eq "not measured"} {
-            return "The row [dict get $row name] is not measured in this run."
-        }
-        set text "[dict get $row worst] [dict get $row unit] at worst ([dict get $row where])"
-        if {[dict get $row least] ne [dict get $row greatest]} {
-            append text ", [dict get $row least] to [dict get $row greatest] [dict get $row unit] over the corners"
-        }
-        if {[dict get $row limit] eq "no limit"} {
-            return "In $run_words the $bench gave $text, with no limit."
-        }
-        return "In $run_words the $bench gave $text, against a limit of [dict get $row limit] [dict get $row unit]."
-    }}
+proc datasheet::document {config rows figures plots run layout_link} {
+    variable clock_duty
+    set corners [lmap block [dict get $config corner] {dict get $block name}]
+    set run_words "the signoff run of `signoff/mazelin.toml` at commit `[dict get $run commit]`,\
+        which finished on [dict get $run date] with the verdict [dict get $run verdict]"
+    lassign $clock_duty low high
+
     set doc {}
     lappend doc "# mazelin datasheet" ""
-    set intro "This document is generated by `scripts/datasheet.tcl` (`make datasheet`) from the\
-        signoff run of `$config_name` whose report is `$run_name/report.json`. The run's verdict is\
-        [dict get $report verdict]"
-    if {[dict get $report verdict] ne "PASS"} {
-        append intro ", so this run does not sign the block off"
-    }
-    append intro ". Every figure, table row and curve below comes from that run."
-    if {$commit ne ""} {
-        append intro " The checkout was at commit `$commit` when the document was generated."
-    }
-    if {[dict size $inputs] > 0 && [llength $changed] == 0} {
-        append intro " Every input file listed in the report has the same SHA-256 in the checkout."
-    } elseif {[dict size $inputs] > 0} {
-        append intro " Of the [dict size $inputs] input files listed in the report,\
-            [llength $changed] differ from the checkout: [join [lmap path $changed {string cat `$path`}] {, }]."
-    } else {
-        append intro " The report lists no input files, so the run cannot be compared with the checkout."
-    }
-    lappend doc $intro ""
-
-    lappend doc "## Description" ""
     lappend doc "mazelin is a fifth-order elliptic switched-capacitor low-pass filter, the voice-band\
-        anti-alias filter of an automotive hands-free audio chip. It is a single-ended LDI ladder of\
-        five integrators, derived from a doubly terminated prototype, in which the two lossy\
-        integrators lose half a unit capacitor to correct the damping error of the LDI transform.\
-        The ladder is clocked at 128 kHz and has a 3400 Hz passband. The block has a power-down\
-        input, a self-timed wake-up and a 5-bit offset calibration at wake-up, which searches the\
-        code of a trim DAC into the first integrator. It runs from one supply of 1.62 to 1.98 V\
-        over -40 to 125 C and is designed at transistor level on sky130A." ""
-    lappend doc "### Pins" ""
-    lappend doc "| pin | direction | description |" "|---|---|---|"
-    foreach {pin direction description} {
-        VDD supply "supply, 1.62 to 1.98 V, shared by the analog blocks and the logic"
-        VSS supply "ground"
-        IN "analog in" "signal about mid-rail, driven through 1 kOhm in the testbenches"
-        OUT "analog out" "filter output, held while integ5 does not transfer, 5 pF load"
-        VCM "analog out" "buffered mid-rail for the next stage, 5 pF load"
-        CLK "digital in" "clock, 128 kHz, 50% duty cycle"
-        PD "digital in" "power-down and logic reset, active high"
-        CAL_EN "digital in" "runs the offset calibration at wake-up when high"
-        TRIM_IN\[4:0\] "digital in" "trim code used when CAL_EN is low"
-        CODE\[4:0\] "digital out" "trim code in use"
-        READY "digital out" "wake-up, and the calibration where enabled, is done"
-    } {
-        lappend doc "| $pin | $direction | $description |"
-    }
-    lappend doc ""
+        anti-alias filter of an automotive hands-free audio chip. It passes 100 to 3400 Hz and\
+        attenuates 5 kHz by at least 32 dB, from one supply of 1.62 to 1.98 V over -40 to 125 C. It\
+        is a hard macro for sky130A, designed at transistor level, with a power-down input, a\
+        self-timed wake-up and a 5-bit offset calibration at wake-up." ""
+    lappend doc "The signal path is a single-ended LDI ladder of five integrators, integ1 to integ5,\
+        clocked at 128 kHz and derived from a doubly terminated prototype. IN is sampled into\
+        integ1 and integ5 drives OUT. integ1 and integ5 are the lossy integrators of the two\
+        terminations, and each has half a unit capacitor less integrating capacitance, which\
+        corrects the damping error of the LDI transform. The integrators alternate between the\
+        two clock phases, so that the half-period delays of the ladder cancel. The blocks around\
+        the ladder are listed below." ""
+    lappend doc "| block | function |" "|---|---|"
+    lappend doc "| bias | beta multiplier with start-up and power-down, biases every OTA, the mid-rail buffer and the comparator, and raises BIAS_OK |"
+    lappend doc "| mid-rail buffer | drives VCM, the reference of every switch, the trim DAC, the comparator and the next stage |"
+    lappend doc "| clock generator | two non-overlapping phases and their early phases from CLK, the integrators' reset until the first phase boundary after BIAS_OK |"
+    lappend doc "| trim DAC | 5-bit capacitive charge into integ1, code 31 raises OUT |"
+    lappend doc "| comparator | compares OUT with VCM during calibration |"
+    lappend doc "| calibration logic | `mazelin_cal`, searches the trim code at wake-up and drives CODE and READY |" ""
+    lappend doc "In use, IN is driven about mid-rail and CLK runs at 128 kHz. The next stage takes its\
+        mid-rail from VCM and samples OUT while CLK is low. PD is lowered to wake the macro, with\
+        CAL_EN high to calibrate the output offset or low to apply TRIM_IN, and OUT carries the\
+        filtered input once READY is high." ""
 
-    lappend doc "## Electrical characteristics" ""
-    lappend doc "The table holds every row of `spec/table.md` of $run_words, at the five corners\
-        [join $corners {, }] unless a row names fewer. The worst value is the one closest to its\
-        limit, at the corner given. The last column but one says what was simulated. A model row\
-        comes from the real-number SystemVerilog model with the block parameters of its corner, a\
-        schematic row from the transistor netlists, and a row marked integ5 extracted from a bench\
-        that holds integ5 extracted from its layout. Stretch rows are printed and gate nothing." ""
-    lappend doc "| row | limit | worst | unit | corner | from | status |" "|---|---|---|---|---|---|---|"
-    set open {}
-    foreach row $table {
-        set row [dict get $rows [dict get [dict get $specs [dict get $row about]] name]]
-        set state [dict get $row state]
-        set status $state
-        if {[dict get $row stretch]} {
-            append status ", stretch"
-        }
-        if {$state ni {met measured}} {
-            lappend open $row
-        }
-        lappend doc "| [dict get $row about] | [dict get $row limit] | [dict get $row worst] |\
-            [dict get $row unit] | [dict get $row where] | [dict get $row source] | $status |"
-    }
-    lappend doc ""
-    if {[llength $open] == 0} {
-        lappend doc "Every row is met in this run." ""
-    } else {
-        lappend doc "The rows below are not met or not measured in this run. Those that gate the\
-            sign-off are listed with their reasons in `signoff/pending`." ""
-        lappend doc "| row | status | reason in signoff/pending |" "|---|---|---|"
-        foreach row $open {
-            set reason [expr {[dict exists $pending [dict get $row name]] \
-                ? [dict get $pending [dict get $row name]] : "not listed"}]
-            set status [dict get $row state]
-            if {[dict get $row stretch]} {
-                append status ", stretch"
-            }
-            lappend doc "| [dict get $row name] | $status | $reason |"
-        }
-        lappend doc ""
-    }
+    lappend doc "## Pins" ""
+    lappend doc {*}[pins] ""
 
-    lappend doc "## Characteristic curves" ""
-    if {[dict exists $plots response]} {
-        lappend doc "!\[magnitude response of the model\](plots/model_response.png)" ""
-        set caption "Magnitude response of the model at [join $corners {, }], from\
-            `spec/model/CORNER/response.txt` of $run_words"
-        if {[lindex [dict get $plots passband] 3]} {
-            append caption ". The open circles are the transistor filter bench, integ5 extracted,\
-                at 2 kHz (gain_2k_db) and 5 kHz (gain_2k_db less atten_5k_db) at each corner, from\
-                `spec/values.csv`."
-        } else {
-            append caption ". The transistor filter rows are not measured in this run, so no\
-                transistor points are shown."
-        }
-        lappend doc "*$caption*" ""
-        lassign [dict get $plots passband] png peak limit
-        lappend doc "!\[passband of the model\](plots/model_passband.png)" ""
-        lappend doc "*Passband of the model from 100 to 3400 Hz at each corner, from the same files\
-            of $run_words. The dashed lines are the highest passband gain, [format %.3f $peak] dB,\
-            and $limit dB below it, the ripple limit.*" ""
-    } else {
-        lappend doc "The ripple row of the model is not measured in this run, so the model's\
-            magnitude response and passband are not shown." ""
-    }
-    if {[dict exists $plots wakeup]} {
-        lappend doc "!\[wake-up with calibration in the model at tt\](plots/model_wakeup_tt.png)" ""
-        lappend doc "*Wake-up with calibration in the model at tt, OUT from VCM and CODE against the\
-            time after PD falls, from `spec/model/tt/model_wakeup.txt` of $run_words.*" ""
-    } else {
-        lappend doc "The wake-up with calibration of the model is not measured in this run, so it\
-            is not shown." ""
-    }
-    if {[dict exists $plots calibration]} {
-        lassign [dict get $plots calibration] png count sampled low high
-        lappend doc "!\[offsets of the calibration samples\](plots/calibration_offsets.png)" ""
-        lappend doc "*Output offset after trim against the offset before trim, $count mismatch\
-            samples at each of [join $sampled {, }], from `spec/calibration/CORNER_sample_N/command.log`\
-            of $run_words. The codes found range from $low to $high.*" ""
-    } else {
-        lappend doc "The calibration rows are not measured in this run, so the offsets of the\
-            calibration samples are not shown." ""
-    }
-    lappend doc "!\[layout of integ5\]([relative $layout $output])" ""
-    lappend doc "*Layout of integ5, drawn by `layout/integ5.tcl` and plotted by `make layout-plot`.\
-        This plot is committed and is not made by the signoff run.*" ""
-
-    lappend doc "## Output timing" ""
-    lappend doc "integ5 holds OUT while CLK is low and transfers while CLK is high. A next stage\
-        samples OUT while CLK is low. During calibration the comparator samples OUT against VCM as\
-        CLK rises, at the end of the held phase." ""
-    lappend doc "| CLK | integ5 | OUT |" "|---|---|---|"
-    lappend doc "| low | holds | valid, to be sampled by the next stage |"
-    lappend doc "| rising | ends the held phase | sampled against VCM by the comparator during calibration |"
-    lappend doc "| high | transfers | moving, not to be sampled |" ""
-
-    lappend doc "## Power-down and wake-up" ""
+    lappend doc "## Operation" ""
+    lappend doc "### Power-down and wake-up" ""
     lappend doc "While PD is high every bias line is held at its off rail, the phases are stopped\
         with both plates of every branch capacitor on VCM, and the integrators are held in reset.\
         The calibration logic is held in reset as well. When PD falls the bias starts and raises\
         BIAS_OK. The clock generator releases the integrators at the first phase boundary after\
-        BIAS_OK, synchronised to CLK. Without a clock the integrators stay in reset. The\
-        specification allows at most 20 us from the fall of PD until the bias is within 5% of its\
-        final value and every integrator is within 10 mV of mid-rail." ""
+        BIAS_OK, synchronised to CLK. Without a clock the integrators stay in reset. Wake-up ends\
+        when the bias is within 5% of its final value and every integrator is within 10 mV of\
+        mid-rail." ""
     lappend doc "| step | event |" "|---|---|"
     lappend doc "| PD high | biases off, phases stopped, branch capacitors on VCM, integrators and logic in reset |"
     lappend doc "| PD falls | bias starts, the mid-rail buffer follows, each OTA tracks VCM in reset |"
     lappend doc "| BIAS_OK rises | the clock generator waits for the next phase boundary of CLK |"
     lappend doc "| first phase boundary after BIAS_OK | integrators released, phases start |"
     lappend doc "| wake-up done | bias within 5%, every integrator within 10 mV of mid-rail |" ""
-    lappend doc [apply $figure_words [apply $row_of wakeup.wakeup_us] "wake-up bench (row wakeup, [dict get [apply $row_of wakeup.wakeup_us] source])"]
-    set release [apply $row_of clockgen.release_periods]
-    set release_low [apply $row_of clockgen.release_low_periods]
-    if {[apply $measured $release] && [apply $measured $release_low]} {
-        lappend doc "" "The clock generator bench released the integrators\
-            [dict get $release least] to [dict get $release greatest] clock periods after BIAS_OK\
-            when BIAS_OK rose while CLK was high, and [dict get $release_low least] to\
-            [dict get $release_low greatest] periods when it rose while CLK was low (rows\
-            [dict get $release name] and [dict get $release_low name], schematic, $run_words)."
-    } else {
-        lappend doc "" "The release rows of the clock generator are not measured in this run."
-    }
-    set powerdown [apply $row_of powerdown.idd_pd_ua]
-    lappend doc "" [apply $figure_words $powerdown "power-down bench (row [dict get $powerdown name], [dict get $powerdown source])"] ""
 
-    lappend doc "## Calibration" ""
+    lappend doc "### Calibration" ""
     lappend doc "The calibration logic, `mazelin_cal`, sets CODE. It is held in reset while PD is\
         high or BIAS_OK is low, and leaves reset through a two-flop synchroniser clocked by CLK. On\
         leaving reset it latches CAL_EN and keeps it until the next reset. With CAL_EN high it\
@@ -679,12 +838,156 @@ proc datasheet::main {run output} {
     lappend doc "| 1604 to 1667 | reconnection, 64 clocks, READY at the last |" ""
     lappend doc "Lowering CAL_EN after READY leaves CODE as it is. PD high or BIAS_OK low returns\
         every output of the logic to its reset state at once, and the next wake-up searches again." ""
-    lappend doc [apply $figure_words $wakeup_cal "model bench (row [dict get $wakeup_cal name], stretch, wake-up including calibration)"]
-    lappend doc "" [apply $figure_words $trimmed "calibration bench (row [dict get $trimmed name], model with mismatch offsets)"]
-    lappend doc "" [apply $figure_words $untrimmed "calibration bench (row [dict get $untrimmed name], stretch, the same samples before trim)"]
 
-    set text [join $doc \n]
-    write_text [file join $output datasheet.md] $text\n
+    lappend doc "### Output timing" ""
+    lappend doc "integ5 holds OUT while CLK is low and transfers while CLK is high, so OUT is valid\
+        while CLK is low and a next stage samples it then. During calibration the comparator\
+        samples OUT against VCM as CLK rises, at the end of the held phase." ""
+    lappend doc "| CLK | integ5 | OUT |" "|---|---|---|"
+    lappend doc "| low | holds | valid, to be sampled by the next stage |"
+    lappend doc "| rising | ends the held phase | sampled against VCM by the comparator during calibration |"
+    lappend doc "| high | transfers | moving, not to be sampled |" ""
+
+    lappend doc "## Operating conditions" ""
+    lappend doc {*}[condition_lines $config] ""
+    lappend doc "Every bench of the signoff run drives CLK at 50% duty through a kit buffer, IN\
+        through 1 kOhm, and OUT and VCM each into 5 pF. The filter deck was also run at $low% and\
+        $high% duty at ss_cold and ff_hot outside CI, as recorded in the design notes." ""
+
+    lappend doc "## Electrical characteristics" ""
+    lappend doc "The figures come from $run_words. Typical figures are at tt, and minimum and maximum\
+        are over the corners below unless the conditions name fewer. Where a limit of the\
+        specification bounds a figure, the line under it gives that bound and the corners at\
+        which the run met it. A stretch target is printed and gates no sign-off. The conditions\
+        end with what was simulated: the real-number model with the block parameters of its\
+        corner, the schematic, or the schematic with integ5 extracted from its layout." ""
+    lappend doc {*}[corner_lines $config] ""
+    lappend doc {*}[characteristic_lines $rows $figures $corners] ""
+
+    lappend doc "## Verification" ""
+    lappend doc "The same run checks the blocks, the model against the transistors and the\
+        calibration logic against the rows below. A limit set by the specification is one of\
+        its rows, and a limit set by the design is a check of `signoff/mazelin.toml` itself. The\
+        worst value is the one closest to its limit, at the corner given, and a row with no limit\
+        gives its range." ""
+    lappend doc {*}[verification_lines $rows] ""
+    set open [lmap row $rows {
+        if {[dict get $row state] in {met measured}} continue
+        set row
+    }]
+    if {[llength $open] == 0} {
+        lappend doc "Every row of both tables is met in this run." ""
+    } else {
+        lappend doc "The rows below are not met or not measured in this run. Those that gate the\
+            sign-off are listed with their reasons in `signoff/pending`." ""
+        lappend doc "| row | status | reason in signoff/pending |" "|---|---|---|"
+        foreach row $open {
+            set reason [expr {[dict exists $run pending [dict get $row name]] \
+                ? [dict get $run pending [dict get $row name]] : "not listed"}]
+            set status [dict get $row state]
+            if {[dict get $row stretch]} {
+                append status ", stretch"
+            }
+            lappend doc "| [dict get $row name] | $status | $reason |"
+        }
+        lappend doc ""
+    }
+
+    lappend doc "## Characteristic curves" ""
+    if {[dict exists $plots response]} {
+        lassign [dict get $plots response] transistors peak limit
+        lappend doc "!\[magnitude response of the model\](plots/model_response.png)" ""
+        set caption "Magnitude response of the model at [join $corners {, }]"
+        if {$transistors} {
+            append caption ". The open circles are the filter bench on the schematic with integ5\
+                extracted, at 2 kHz and 5 kHz at each corner."
+        } else {
+            append caption ". The filter bench is not measured in this run, so no transistor points\
+                are shown."
+        }
+        lappend doc "*$caption*" ""
+        lappend doc "!\[passband of the model\](plots/model_passband.png)" ""
+        lappend doc "*Passband of the model from 100 to 3400 Hz at each corner. The dashed lines are\
+            the highest passband gain, [format %.3f $peak] dB, and $limit dB below it, the ripple\
+            limit.*" ""
+    } else {
+        lappend doc "The ripple of the model is not measured in this run, so the model's magnitude\
+            response and passband are not shown." ""
+    }
+    if {[dict exists $plots wakeup]} {
+        lappend doc "!\[wake-up with calibration in the model at tt\](plots/model_wakeup_tt.png)" ""
+        lappend doc "*Wake-up with calibration in the model at tt, OUT from VCM and CODE against the\
+            time after PD falls.*" ""
+    } else {
+        lappend doc "The wake-up with calibration of the model is not measured in this run, so it\
+            is not shown." ""
+    }
+    if {[dict exists $plots calibration]} {
+        lassign [dict get $plots calibration] count sampled lowest highest
+        lappend doc "!\[offsets of the calibration samples\](plots/calibration_offsets.png)" ""
+        lappend doc "*Output offset after trim against the offset before trim in the model, $count\
+            mismatch samples at each of [join $sampled {, }]. The codes found range from $lowest to\
+            $highest.*" ""
+    } else {
+        lappend doc "The output offset after trim is not measured in this run, so the offsets of the\
+            calibration samples are not shown." ""
+    }
+    lappend doc "!\[layout of integ5\]($layout_link)" ""
+    lappend doc "*Layout of integ5, drawn by `layout/integ5.tcl` and plotted by `make layout-plot`.*" ""
+
+    lappend doc "## Source of the figures" ""
+    set source "This datasheet is generated by `scripts/datasheet.tcl` (`make datasheet`) from\
+        $run_words"
+    if {[dict get $run verdict] ne "PASS"} {
+        append source ", so the run does not sign the block off"
+    }
+    append source ". Every figure, table row and curve comes from that run, except the layout\
+        plot, which is committed and not made by the run."
+    lappend doc $source
+    return [join $doc \n]\n
+}
+
+proc datasheet::main {run_folder output} {
+    variable work
+    global root
+    set spec [file join $run_folder spec]
+    set report_path [file join $run_folder report.json]
+    set report [json::json2dict [read_text $report_path]]
+    foreach key {name verdict inputs} {
+        if {![dict exists $report $key]} {
+            error "$report_path holds no $key"
+        }
+    }
+    set config [read_config [file join $root signoff [dict get $report name].toml]]
+    set corners [lmap block [dict get $config corner] {dict get $block name}]
+    set table [read_table [file join $spec table.md]]
+    set values [read_values [file join $spec values.csv]]
+    set rows [classify $config $table]
+    set samples [read_samples $spec $rows $values]
+    set figures [characteristic_figures $rows $values $samples]
+    set run [dict create commit [run_commit $root [dict get $report inputs]] \
+        date [run_date $report_path] verdict [dict get $report verdict] \
+        pending [read_pending [file join $root signoff pending]]]
+    set layout [file join $root doc plots integ5_layout.png]
+    if {![file isfile $layout]} {
+        error "no file $layout"
+    }
+
+    set work [file join $root build datasheet]
+    file delete -force $work
+    file mkdir $work
+    set plots [plots $spec $rows $values $samples $corners]
+    set text [document $config $rows $figures $plots $run [relative $layout $output]]
+
+    # Plots of an earlier run are removed, so that a row not measured now leaves none behind.
+    file mkdir [file join $output plots]
+    foreach plot {model_response model_passband model_wakeup_tt calibration_offsets} {
+        file delete [file join $output plots $plot.png]
+        if {[file exists [file join $work $plot.png]]} {
+            file copy [file join $work $plot.png] [file join $output plots $plot.png]
+        }
+    }
+    write_text [file join $output datasheet.md] $text
     puts "wrote [file join $output datasheet.md]"
 }
 

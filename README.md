@@ -20,6 +20,19 @@ bias (beta multiplier, res_high_po) --> OTAs, vcm_buffer, comparator; BIAS_OK --
 CLK --> clockgen (non-overlapping phases, early phases, power-down clear state) --> every switch
 ```
 
+## Getting started
+
+```
+make typ
+make test
+```
+
+`make typ` runs the whole filter at transistor level at tt and plots its output into
+`build/typ/filter_tt.png`. `make test` runs the script tests and then `signoff run` on both
+configurations. Both first run `make packages`, which installs tcl, tcllib and gnuplot-nox
+with apt-get where one is missing. Installing needs root, so on a fresh machine the first of
+them is run as root. The other tools that the tests need are listed under Use.
+
 ## Results
 
 Figures are from one `.ci/run` on a clean clone, at the five corners of the locked limits,
@@ -100,6 +113,7 @@ built yet is listed, with its reason, in `signoff/pending`, which CI prints.
 
 | command | what it does |
 |---|---|
+| `make packages` | tcl, tcllib and gnuplot-nox with apt-get, as root, each only where it is missing |
 | `make test` | the script tests, then `signoff run` on both configurations |
 | `make typ` | the whole filter at transistor level at tt, two tones of 300 mV at 2 and 5 kHz for 512 clocks, the fit of the last 256 held samples, and `build/typ/filter_tt.png` |
 | `make netlists` | the xschem netlists of the leaf cells into `build/xschem/` |
@@ -112,11 +126,13 @@ built yet is listed, with its reason, in `signoff/pending`, which CI prints.
 | `make model` | the model bench at tt: its block decks, then the real-number model's ripple, gain at 2 kHz and wake-up with calibration |
 | `make cal` | the calibration bench at tt, 20 mismatch samples, and each sample's code and offsets |
 | `make flow` | the stock OpenROAD flow of `mazelin_cal` into `build/flow`, with its gate netlist as SPICE |
-| `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run signoff/mazelin.toml` |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run signoff/mazelin.toml`, named by the commit of the checkout, which must hold the files that the run read |
 
 The test command is `make test`. It needs tclsh 8.6 with tcllib, GNU make, xschem, ngspice 45,
 Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under
 `FLOW_HOME`, gnuplot for `make typ` and `make datasheet`, signoff, and sky130A under `PDK_ROOT`.
+`make packages`, on which `make typ`, `make test` and `make datasheet` depend, installs tclsh,
+tcllib and gnuplot from Debian packages. The other tools must already be installed.
 
 ## Layout of the project
 
