@@ -33,12 +33,29 @@ xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xdut inp inn en track strobe out ibias vdd_dut 0 comparator
 cout out 0 10f
 
+* Two more comparators decide once, high and low, and are strobed no more, as with CLK
+* stopped after a strobe. Each holds its decision as charge until it is read ten periods later.
+vhold_plus hold_plus_source cm_source 10m
+rhold_plus hold_plus_source hold_plus 1k
+vhold_minus hold_minus_source cm_source -10m
+rhold_minus hold_minus_source hold_minus 1k
+vstrobe_once strobe_once_source 0 pwl(0 0 4.3u 0 4.302u {vdd} 5.3u {vdd} 5.302u 0)
+rstrobe_once strobe_once_source strobe_once_in 1k
+xstrobe_once strobe_once_in 0 0 vdd vdd strobe_once sky130_fd_sc_hd__buf_2
+vhold_en hold_en 0 {vdd}
+xhold_high hold_plus inn hold_en track strobe_once out_high ibias_high vdd 0 comparator
+xhold_low hold_minus inn hold_en track strobe_once out_low ibias_low vdd 0 comparator
+xref_high ibias_high bias_ref vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xref_low ibias_low bias_ref vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+cout_high out_high 0 10f
+cout_low out_low 0 10f
+
 .options method=gear
-.save v(vdd) v(out) v(strobe) i(vdut)
+.save v(vdd) v(out) v(strobe) i(vdut) v(xhold_high.held) v(xhold_low.held) v(out_high) v(out_low)
 
 .control
 set num_threads=1
-tran 5n 54.6875u
+tran 5n 85u
 let vdd_level = v(vdd)[0]
 let half = 0.5 * vdd_level
 
@@ -68,8 +85,23 @@ let idd_enabled_ua = -1e6 * idd_on
 let idd_disabled_ua = abs(1e6 * idd_off)
 let out_low_disabled = out_disabled lt 0.1 * vdd_level
 
+* held decisions ten periods after the single strobe, against the threshold of the reading gate
+meas tran held_high_start find v(xhold_high.held) at=5.2u
+meas tran held_low_start find v(xhold_low.held) at=5.2u
+meas tran held_high_end find v(xhold_high.held) at=83.325u
+meas tran held_low_end find v(xhold_low.held) at=83.325u
+meas tran out_high_end find v(out_high) at=83.325u
+meas tran out_low_end find v(out_low) at=83.325u
+let held_high_margin_v = held_high_end - half
+let held_low_margin_v = half - held_low_end
+let held_high_droop_mv = 1e3 * (held_high_start - held_high_end)
+let held_low_rise_mv = 1e3 * (held_low_end - held_low_start)
+let holds_high = out_high_end gt half
+let holds_low = out_low_end lt half
+
 print decides_plus_1mv decides_minus_1mv decides_plus_10mv decides_minus_10mv
 print decision_ns earliest_decision_ns idd_enabled_ua idd_disabled_ua out_low_disabled
+print held_high_margin_v held_low_margin_v held_high_droop_mv held_low_rise_mv holds_high holds_low
 .endc
 
 .end

@@ -32,7 +32,7 @@ xcode_buffer code_raw 0 0 vdd vdd code sky130_fd_sc_hd__buf_2
 xinteg1 vcm vcm vcm v1 s1 s1 vcm p1 p1b p2 p2b p1e p1eb p2e p2eb p1v p1vb p2v p2vb p1ev p1evb
 + p2ev p2evb high low rst rstb pd ibias1 vdd 0 integ1
 xload1 v1 vcm load_v1_p1
-xtrim code code code code code p1 p2 p1e p1eb p2ev p2evb clear clearb vtp vtn vcm s1 vdd 0 trim_dac
+xtrim code code code code code low p1 p2 p1e p1eb p2ev p2evb clear clearb vtp vtn vcm s1 vdd 0 trim_dac
 
 .options method=gear
 .save v(v1) v(vcm) v(rst) v(bias_ok) v(vdd)

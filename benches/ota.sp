@@ -21,14 +21,14 @@ xinteg1p1 mid mid mid out1p1 sum1p1 inn1p1 mid hi lo lo hi hi lo lo hi hi lo lo 
 vprobe1p1 inn1p1 sum1p1 dc 0 ac 1
 rdc1p1 out1p1 sum1p1 1g
 xload1p1 out1p1 mid load_v1_p1
-xtrim1p1 lo lo lo lo hi hi lo hi lo lo hi lo hi mid mid mid sum1p1 vdd 0 trim_dac
+xtrim1p1 lo lo lo lo hi lo hi lo hi lo lo hi lo hi mid mid mid sum1p1 vdd 0 trim_dac
 
 * integ1 held in p2, loop broken between its summing node and the OTA
 xinteg1p2 mid mid mid out1p2 sum1p2 inn1p2 mid lo hi hi lo lo hi hi lo lo hi hi lo lo hi hi lo lo hi lo hi lo ib1p2 vdd 0 integ1
 vprobe1p2 inn1p2 sum1p2 dc 0 ac 1
 rdc1p2 out1p2 sum1p2 1g
 xload1p2 out1p2 mid load_v1_p2
-xtrim1p2 lo lo lo lo hi lo hi lo hi hi lo lo hi mid mid mid sum1p2 vdd 0 trim_dac
+xtrim1p2 lo lo lo lo hi lo lo hi lo hi hi lo lo hi mid mid mid sum1p2 vdd 0 trim_dac
 
 * integ2 held in p1, loop broken between its summing node and the OTA
 xinteg2p1 mid mid out2p1 sum2p1 inn2p1 mid hi lo lo hi hi lo lo hi hi lo lo hi hi lo lo hi lo hi lo ib2p1 vdd 0 integ2

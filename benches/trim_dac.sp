@@ -6,12 +6,13 @@ trim_dac testbench
 .param hold=100p
 vsupply vdd 0 {vdd}
 
-* references as from the vcm_buffer divider
+* references as from the vcm_buffer divider, VCM +- 0.0065 VDD
+.param fraction=0.0065
 vcm cm_source 0 {vdd/2}
 rcm cm_source vcm 1k
-vtp tp_source 0 {vdd/2+0.008*vdd}
+vtp tp_source 0 {vdd/2+fraction*vdd}
 rtp tp_source vtp 1k
-vtn tn_source 0 {vdd/2-0.008*vdd}
+vtn tn_source 0 {vdd/2-fraction*vdd}
 rtn tn_source vtn 1k
 
 * phases, clear for the first half period
@@ -26,17 +27,19 @@ vclearb clearb 0 pwl(0 0 '0.5*period' 0 '0.5*period+2n' {vdd})
 
 * summing nodes held at mid-rail on large capacitors
 vhold hold 0 {vdd/2}
-.ic v(sum_0)={vdd/2} v(sum_1)={vdd/2} v(sum_16)={vdd/2} v(sum_31)={vdd/2}
+.ic v(sum_0)={vdd/2} v(sum_1)={vdd/2} v(sum_16)={vdd/2} v(sum_31)={vdd/2} v(sum_16_search)={vdd/2}
 csum_0 sum_0 hold {hold}
 csum_1 sum_1 hold {hold}
 csum_16 sum_16 hold {hold}
 csum_31 sum_31 hold {hold}
+csum_16_search sum_16_search hold {hold}
 
-* codes 0, 1, 16 and 31
-x0 0 0 0 0 0 p1 p2 p1e p1eb p2ev p2evb clear clearb vtp vtn vcm sum_0 vdd 0 trim_dac
-x1 vdd 0 0 0 0 p1 p2 p1e p1eb p2ev p2evb clear clearb vtp vtn vcm sum_1 vdd 0 trim_dac
-x16 0 0 0 0 vdd p1 p2 p1e p1eb p2ev p2evb clear clearb vtp vtn vcm sum_16 vdd 0 trim_dac
-x31 vdd vdd vdd vdd vdd p1 p2 p1e p1eb p2ev p2evb clear clearb vtp vtn vcm sum_31 vdd 0 trim_dac
+* codes 0, 1, 16 and 31, and code 16 while searching
+x0 0 0 0 0 0 0 p1 p2 p1e p1eb p2ev p2evb clear clearb vtp vtn vcm sum_0 vdd 0 trim_dac
+x1 vdd 0 0 0 0 0 p1 p2 p1e p1eb p2ev p2evb clear clearb vtp vtn vcm sum_1 vdd 0 trim_dac
+x16 0 0 0 0 vdd 0 p1 p2 p1e p1eb p2ev p2evb clear clearb vtp vtn vcm sum_16 vdd 0 trim_dac
+x31 vdd vdd vdd vdd vdd 0 p1 p2 p1e p1eb p2ev p2evb clear clearb vtp vtn vcm sum_31 vdd 0 trim_dac
+x16_search 0 0 0 0 vdd vdd p1 p2 p1e p1eb p2ev p2evb clear clearb vtp vtn vcm sum_16_search vdd 0 trim_dac
 
 .tran 2n '6*period'
 
@@ -53,15 +56,21 @@ x31 vdd vdd vdd vdd vdd p1 p2 p1e p1eb p2ev p2evb clear clearb vtp vtn vcm sum_3
 .meas tran charge_code1_fc param='1e15*hold*(start_1-end_1)/4'
 .meas tran charge_code16_fc param='1e15*hold*(start_16-end_16)/4'
 .meas tran charge_code31_fc param='1e15*hold*(start_31-end_31)/4'
+.meas tran start_16_search find v(sum_16_search) at='1.75*period'
+.meas tran end_16_search find v(sum_16_search) at='5.75*period'
+.meas tran charge_code16_search_fc param='1e15*hold*(start_16_search-end_16_search)/4'
 .meas tran charge_down_code0_fc param='-charge_code0_fc'
 
 * one unit is the lsb weight, half the swing between codes 0 and 1
 .meas tran unit_charge_fc param='(charge_code1_fc-charge_code0_fc)/2'
-.meas tran unit_cap_ff param='unit_charge_fc/(0.016*vdd)'
+.meas tran unit_cap_ff param='unit_charge_fc/(2*fraction*vdd)'
 .meas tran msb_over_lsb param='(charge_code16_fc-charge_code0_fc)/(charge_code1_fc-charge_code0_fc)'
 .meas tran full_scale_over_lsb param='(charge_code31_fc-charge_code0_fc)/(charge_code1_fc-charge_code0_fc)'
 
 * error of the step from code 15 to code 16 in units, the largest transition
 .meas tran msb_step_error param='abs(2*msb_over_lsb-full_scale_over_lsb-1)'
+
+* shift of OUT while searching, in steps of one code, half a step down
+.meas tran search_shift_steps param='(charge_code16_fc-charge_code16_search_fc)/(charge_code1_fc-charge_code0_fc)'
 
 .end

@@ -289,12 +289,147 @@ point left it metastable at 0.86 V and its gates drew 29 uA each way. The latch 
 cleared while the comparator was disabled, and the core drew 2.7 uA in power-down. The
 stored decision that replaced the latch is cleared the same way.
 
+The logic reads the held decision one clock after the strobe, and longer if CLK stops in
+between, while the held node leaks through its capture and clear switches (review case C12).
+The comparator deck therefore runs two more comparators that decide once, at +10 and -10 mV,
+and are strobed no more, and reads the held node 10 periods (78.1 us) after the strobe. The
+rows comparator_held_high and comparator_held_low require the held level to stay at least
+0.4 V beyond half the supply, the threshold of the inverter that reads it, at every corner,
+and two more rows require the same in 20 mismatch samples at ff_hot. The node holds without
+a latch. A held high falls by 107 mV in 10 periods at ff_hot and by at most 126 mV over the
+20 samples, and a held low rises by 32 mV, each from the decision level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - held high, above half the supply
+     - held low, below half the supply
+   * - tt
+     - 0.914 V
+     - 0.916 V
+   * - ss_hot
+     - 0.772 V
+     - 0.806 V
+   * - ss_cold
+     - 0.789 V
+     - 0.822 V
+   * - ff_cold
+     - 1.025 V
+     - 1.009 V
+   * - ff_hot
+     - 0.932 V
+     - 0.983 V
+   * - ff_hot, 20 samples
+     - 0.894 to 0.949 V
+     - 0.983 to 0.984 V
+
+These are the figures of ``signoff sim signoff/mazelin.toml comparator``, which ran the five
+corners and the 20 samples at ff_hot. Every other comparator row held in the same run.
+
 Trim DAC
 --------
 
 The first DAC gated its left plates with ten kit multiplexers, 174 transistors in all, which
 slowed the whole filter run. Each bit now joins one of two shared plate nodes through a static
 switch set by its code bit, and only the two shared nodes switch, for 81 transistors.
+
+The step at OUT read 2.49 mV a code at ss_hot and 3.03 mV at ff_cold, 25% above the 2.0 and
+2.44 mV for which the DAC was sized (review case C11). The unit of 57 fF was sized when integ1
+took IN through 10 units. The capacitor table was later searched again with tcllib's
+Nelder-Mead, and the new table gives integ1 8 input units and changes the branches that set
+the DC gain from integ1's summing node to OUT. A charge at that node reaches OUT as a voltage
+at IN does, divided by the DC weight of the branches, and that weight fell from 9.94 to 7.95
+units, which is 8 units divided by the DC gain of 1.0057. The same charge therefore moves OUT
+by 10/8 as much, and the DAC was not sized again.
+
+The references VCM + Vt and VCM - Vt are taps of the mid-rail buffer's divider, so the step
+follows VDD, by 1.22 from 1.62 to 1.98 V. The window of 2.0 to 2.5 mV allows 1.25. A
+reference that does not follow VDD would need a bandgap, which the core does not have. The
+only supply-independent quantity in it is the bias current, set by the difference of two
+gate voltages near weak inversion across R1, close to proportional to absolute temperature. A
+step derived from it would move with the absolute temperature, by up to 1.7 times from -40 to
+125 C by that estimate. The divider is kept,
+and its Vt segments are set from the spread that the model bench measured. Each segment went
+from res_high_po W = 1, L = 4.37 (0.008 of the string) to W = 4, L = 16.75 (0.0065). The wider
+segment puts the contact heads at 6% of its resistance instead of 17%, and its mismatch sigma
+at about 0.4% instead of 1.8% by the kit's matching coefficients. The unit of 57 fF is unchanged, so
+the trim_dac rows keep their limits, and the deck's references are now VCM +- 0.0065 VDD as
+from the divider.
+
+The model bench prints the step at OUT as ``trim_step_out_mv``, read from the model at codes
+0 and 31 with CAL_EN low, and the row trim_step_out holds it between 2.0 and 2.5 mV at every
+corner. The figures before the change are the trim charge that the model bench printed then,
+times the 2.010 mV a code at 0.016 of the logic bench. The figures after it are from
+``signoff sim signoff/mazelin.toml model`` at the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - supply
+     - trim charge before
+     - step at OUT before
+     - trim charge after
+     - step at OUT after
+   * - tt
+     - 1.80 V
+     - 0.0220
+     - 2.76 mV
+     - 0.01793
+     - 2.252 mV
+   * - ss_hot
+     - 1.62 V
+     - 0.01984
+     - 2.49 mV
+     - 0.01643
+     - 2.063 mV
+   * - ss_cold
+     - 1.62 V
+     - 0.0201
+     - 2.53 mV
+     - 0.01650
+     - 2.072 mV
+   * - ff_cold
+     - 1.98 V
+     - 0.0241
+     - 3.03 mV
+     - 0.01935
+     - 2.430 mV
+   * - ff_hot
+     - 1.98 V
+     - 0.0237
+     - 2.98 mV
+     - 0.01925
+     - 2.417 mV
+
+The spread from ss_hot to ff_cold fell from 1.215 to 1.178, and the step a volt of supply now
+reads 1.273 mV at ss_hot and 1.220 mV at ff_hot. The geometric centre of the corners, 2.239
+mV, lies on that of the window, 2.236 mV, with 3.1% to spare at the bottom and 2.8% at the
+top. Fifteen and a half steps of 2.063 mV give a range of +-32.0 mV at the lowest supply.
+
+Extraction adds about 5% of fringe capacitance to every unit of integ1 while the DAC's units
+stay schematic, which would take the step at ss_hot to about 1.96 mV. The Vt segments must be
+set again from the extracted integ1. A setting 2.5% higher than the present one would hold
+the window on the schematic and after a 5% fall, but with less than 0.5% to spare at each
+end, so the step is centred on the window for the schematic integ1.
+
+The trim_dac deck with the smaller references read a unit of 46.2 to 62.2 fF, an MSB of
+15.97 to 16.18 units, a full scale of 30.94 to 31.44 units and an error of the step from code
+15 to 16 of 0.004 to 0.078 units (``signoff sim signoff/mazelin.toml trim_dac``). With
+references of 0.008 VDD the same figures were 15.98 to 16.17 and 30.95 to 31.39, so the full
+scale at ff_hot stands 0.06 units below its limit of 31.5, against 0.11 before.
+
+The search ended at the highest code that leaves OUT at or below the comparator's threshold,
+so the trimmed offset lay up to one step below VCM. The DAC now has one more unit, which sits
+on the negative node while CAL_SHORT is high and on VCM otherwise. While the logic searches
+it holds OUT half a step lower, so the search ends at the highest code that leaves OUT no more
+than half a step above the threshold, and the residual after the search lies within half a
+step of it on either side. With CAL_SHORT low the unit carries no charge, so a code set from
+TRIM_IN gives the same OUT as before. The unit and its two static switches and inverter add
+six transistors. The row trim_dac_search_shift holds the shift between 0.4 and 0.6 steps,
+and the trim_dac deck read 0.499 to 0.558 over the five corners. The model's trim charge is
+TRIM_STEP times the code less 15.5, and less 16 while CAL_SHORT is high.
 
 Power-down
 ----------
@@ -664,8 +799,11 @@ Runs of ``signoff sim signoff/mazelin.toml model`` at the five corners gave thes
 The rounded table alone gives 0.078 dB, so finite gain and settling add about 0.01 dB. The
 wake-up with calibration took 13.017 ms at every corner, since BIAS_OK comes within 0.7 us.
 The trim charge is in units of Cu/8 times volts, and integ1 takes IN through 8 units, so one
-code moves OUT by 2.5 mV at 1.62 V and 3.0 mV at 1.98 V in the model, against the 2.0 and
-2.44 mV that the trim DAC was sized for. The calibration's residual is within one such step.
+code moved OUT by 2.5 mV at 1.62 V and 3.0 mV at 1.98 V in these runs, against the 2.0 and
+2.44 mV that the trim DAC was sized for. The trim references were then lowered (see Trim DAC).
+``signoff sim signoff/mazelin.toml model`` at the five corners now gives a trim charge of
+0.0164 to 0.0194 and 2.063 to 2.430 mV of OUT a code, with the other figures of this table
+unchanged.
 
 ``signoff sim signoff/mazelin.toml agreement`` at the five corners at once took 10.9 minutes
 and gave these figures, against the 0.1 dB of the specification.
@@ -787,9 +925,10 @@ reset the logic takes CAL_EN once and keeps it until the next reset.
      - high
 
 On the last clock of each bit the trial bit is cleared if the comparator found OUT above VCM,
-and the next lower bit is set as the new trial. Code 31 raises OUT, so the search ends at the
-highest code at which OUT is not above VCM, and the residual offset lies within one step
-below VCM. Lowering CAL_EN after READY leaves the code as it is (review case S4). PD high or
+and the next lower bit is set as the new trial. Code 31 raises OUT, and while CAL_SHORT is
+high the trim DAC holds OUT half a step lower (see Trim DAC). The search therefore ends at the
+highest code at which OUT is not above VCM by more than half a step, and the residual offset
+lies within half a step of VCM on either side. Lowering CAL_EN after READY leaves the code as it is (review case S4). PD high or
 BIAS_OK low at any time returns every output to its reset state at once, and the next
 wake-up searches again.
 
@@ -829,13 +968,13 @@ line, and the bench prints their number as ``failures``.
 
    * - cases
      - checks
-   * - offset on integ1 alone, aimed at -45, -31, -20, -7.5, -1.5, 0, +1.5, +7.5, +20, +31 and
-       +45 mV of OUT
-     - code equal to that of a SAR of the model, residual within one step inside the trim
+   * - offset on integ1 alone, aimed at -45, -31, -20, -7.5, -1.5, +0.5, +1.5, +7.5, +21, +31
+       and +45 mV of OUT
+     - code equal to that of a SAR of the model, residual within half a step inside the trim
        range, code 0 or 31 with OUT on the side of the offset beyond it, and codes falling as
        the offset rises
-   * - offsets of mixed signs on all five integrators, aimed at -45, -31, -12, -4.5, 0, +4.5,
-       +12, +31 and +45 mV of OUT
+   * - offsets of mixed signs on all five integrators, aimed at -45, -31, -12, -4.5, -0.5, +4.5,
+       +13, +31 and +45 mV of OUT
      - the same
    * - CAL_EN lowered after READY (S4)
      - code, READY and OUT unchanged for 640 clocks, and TRIM_IN after PD with CAL_EN low
@@ -875,8 +1014,17 @@ simulation fails or a figure line is missing.
 ``signoff sim signoff/mazelin.toml logic`` gave 0 failures and 0 unknown output bits, in 13 s
 in one run and 19 s in another, with other simulations sharing the machine. The references gave 2.010 mV of OUT a code,
 -31.157 mV at code 0, and gains of 3.392, 1.899, -2.666, 1.405 and 1.773 from the offsets of
-integ1 to integ5 to OUT. The gain of integ3 is negative because its state is W3 = -V3. The
-cases with the offset on integ1 alone ended as follows.
+integ1 to integ5 to OUT. The gain of integ3 is negative because its state is W3 = -V3.
+
+Once the trim DAC held OUT half a step lower during the search, the bench's SAR of the model
+takes the decision threshold half a step higher, and a residual inside the trim range must
+lie within half a step of VCM. The thresholds then fall at whole steps of offset, so the
+cases aimed at 0 and +20 mV on integ1, at 0 and +12 mV on all five integrators, at +6 mV in
+the BIAS_OK case and with no offset in the late release lay on or within 2% of a step of a
+threshold. They are aimed at +0.5, +21, -0.5, +13, +5 and -1 mV. ``signoff sim
+signoff/mazelin.toml logic`` then gave 0 failures and 0 unknown output bits. The cases with
+the offset on integ1 alone ended as follows, from a run of the same bench with ``+details``,
+against the codes and residuals of the search before the centring.
 
 .. list-table::
    :header-rows: 1
@@ -884,45 +1032,59 @@ cases with the offset on integ1 alone ended as follows.
    * - OUT offset
      - code
      - residual
+     - before, OUT offset, code and residual
    * - -45.00 mV
      - 31
      - -13.84 mV
+     - -45.00 mV, 31, -13.84 mV
    * - -31.00 mV
-     - 30
-     - -1.85 mV
+     - 31
+     - +0.16 mV
+     - -31.00 mV, 30, -1.85 mV
    * - -20.00 mV
      - 25
      - -0.90 mV
+     - -20.00 mV, 25, -0.90 mV
    * - -7.50 mV
      - 19
      - -0.47 mV
+     - -7.50 mV, 19, -0.47 mV
    * - -1.50 mV
      - 16
      - -0.50 mV
-   * - 0
+     - -1.50 mV, 16, -0.50 mV
+   * - +0.50 mV
      - 15
-     - -1.01 mV
+     - -0.51 mV
+     - 0, 15, -1.01 mV
    * - +1.50 mV
-     - 14
-     - -1.52 mV
+     - 15
+     - +0.50 mV
+     - +1.50 mV, 14, -1.52 mV
    * - +7.50 mV
-     - 11
-     - -1.55 mV
-   * - +20.00 mV
+     - 12
+     - +0.47 mV
+     - +7.50 mV, 11, -1.55 mV
+   * - +21.00 mV
      - 5
-     - -1.11 mV
+     - -0.11 mV
+     - +20.00 mV, 5, -1.11 mV
    * - +31.00 mV
      - 0
      - -0.16 mV
+     - +31.00 mV, 0, -0.16 mV
    * - +45.00 mV
      - 0
      - +13.84 mV
+     - +45.00 mV, 0, +13.84 mV
 
 The planted fault ``logic_decision_sign`` inverts the decision, so the trial bit is cleared
 when OUT is below VCM. Applied to a copy of the project, it made the logic bench print 52
-failures while the reset test still printed 0. A faults run of a configuration that holds
+failures while the reset test still printed 0, before the search was centred and again
+after it. A faults run of a configuration that holds
 this fault alone passed, with the fault caught by ``logic_failures`` at 52. Other changes to
-a copy of the RTL, each run through the logic bench, gave these counts.
+a copy of the RTL, each run through the logic bench before the search was centred, gave these
+counts.
 
 .. list-table::
    :header-rows: 1

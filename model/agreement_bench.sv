@@ -24,7 +24,7 @@ module agreement_bench;
         in = AMPLITUDE * $sin(2.0 * PI * 2000.0 * ($realtime + PERIOD_NS / 2.0) * 1e-9);
 
     mazelin_filter #(`FILTER_PARAMETERS) filter (
-        .p1(clk & run), .run(run), .in(in), .trim(5'd16),
+        .p1(clk & run), .run(run), .in(in), .trim(5'd16), .search(1'b0),
         .offset1(0.0), .offset2(0.0), .offset3(0.0), .offset4(0.0), .offset5(0.0),
         .v1(v1), .i2(i2), .w3(w3), .i4(i4), .v5(v5)
     );

@@ -15,6 +15,7 @@ module mazelin_filter #(
     input  wire       run,
     input  real       in,
     input  wire [4:0] trim,
+    input  wire       search,
     input  real       offset1, offset2, offset3, offset4, offset5,
     output real       v1, i2, w3, i4, v5
 );
@@ -40,7 +41,9 @@ module mazelin_filter #(
     real trim_charge;
     real v1_next, w3_next, v5_next, v1_pass, w3_pass, v5_pass, change;
 
-    assign trim_charge = TRIM_STEP * ($itor(trim) - 15.5);
+    // one unit of the trim DAC moves from VCM to the negative node while the logic searches,
+    // half a step below the code, so that the search ends within half a step of VCM
+    assign trim_charge = TRIM_STEP * ($itor(trim) - (search ? 16.0 : 15.5));
 
     // in reset every OTA follows VCM with its offset and every branch is cleared
     always @(run or offset1 or offset2 or offset3 or offset4 or offset5) if (!run) begin

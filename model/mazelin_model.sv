@@ -60,7 +60,7 @@ module mazelin_model #(
         .SETTLING4(SETTLING4), .SETTLING5(SETTLING5),
         .TRIM_STEP(TRIM_STEP)
     ) filter (
-        .p1(clk & run), .run(run), .in(filter_in), .trim(code),
+        .p1(clk & run), .run(run), .in(filter_in), .trim(code), .search(cal_short),
         .offset1(offset1), .offset2(offset2), .offset3(offset3), .offset4(offset4), .offset5(offset5),
         .v1(v1), .i2(i2), .w3(w3), .i4(i4), .v5(v5)
     );

@@ -37,7 +37,7 @@ module model_bench;
                 $fdisplay(results, "%0d %.6f %.9e %.12e %.12e", k, frequency, $realtime * 1e-9, in, v5);
 
         mazelin_filter #(`FILTER_PARAMETERS) filter (
-            .p1(clk & sweeping), .run(1'b1), .in(in), .trim(5'd16),
+            .p1(clk & sweeping), .run(1'b1), .in(in), .trim(5'd16), .search(1'b0),
             .offset1(0.0), .offset2(0.0), .offset3(0.0), .offset4(0.0), .offset5(0.0),
             .v1(v1), .i2(i2), .w3(w3), .i4(i4), .v5(v5)
         );
@@ -55,6 +55,29 @@ module model_bench;
         .offset1(0.0), .offset2(0.0), .offset3(0.0), .offset4(0.0), .offset5(0.0),
         .comparator_offset(0.0), .out(out), .code(code), .ready(ready)
     );
+
+    // step at OUT a code, from codes 0 and 31 with CAL_EN low, averaged over the last 128 clocks
+    real out_code0, out_code31;
+    real sum_code0 = 0.0;
+    real sum_code31 = 0.0;
+
+    mazelin_model #(`MODEL_PARAMETERS) code0 (
+        .in(0.0), .clk(clk), .pd(pd), .cal_en(1'b0), .trim_in(5'd0),
+        .offset1(0.0), .offset2(0.0), .offset3(0.0), .offset4(0.0), .offset5(0.0),
+        .comparator_offset(0.0), .out(out_code0), .code(), .ready()
+    );
+
+    mazelin_model #(`MODEL_PARAMETERS) code31 (
+        .in(0.0), .clk(clk), .pd(pd), .cal_en(1'b0), .trim_in(5'd31),
+        .offset1(0.0), .offset2(0.0), .offset3(0.0), .offset4(0.0), .offset5(0.0),
+        .comparator_offset(0.0), .out(out_code31), .code(), .ready()
+    );
+
+    always @(posedge clk)
+        if (clocks >= SETTLE_CLOCKS + FIT_CLOCKS - 128 && sweeping) begin
+            sum_code0 += out_code0;
+            sum_code31 += out_code31;
+        end
 
     integer wakeup_trace;
     initial begin
@@ -81,6 +104,7 @@ module model_bench;
         join_any
         disable wait_ready;
         wait (!sweeping);
+        $display("trim_step_out_mv = %.4f", 1000.0 * (sum_code31 - sum_code0) / (128.0 * 31.0));
         $fclose(results);
         $fclose(wakeup_trace);
         $finish;

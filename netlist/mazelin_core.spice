@@ -26,7 +26,7 @@ xinteg5 i4 w3 out s5 s5 vcm p1 p1b p2 p2b p1e p1eb p2e p2eb p1v p1vb p2v p2vb p1
 + rst rstb pd ibias5 vdd vss integ5
 
 * offset trim into the first summing node
-xtrim trim0 trim1 trim2 trim3 trim4 p1 p2 p1e p1eb p2ev p2evb clear clearb vtp vtn vcm s1 vdd vss trim_dac
+xtrim trim0 trim1 trim2 trim3 trim4 cal_short p1 p2 p1e p1eb p2ev p2evb clear clearb vtp vtn vcm s1 vdd vss trim_dac
 xshort_inverter cal_short vss vss vdd vdd cal_shortb sky130_fd_sc_hd__inv_1
 
 * OUT is sampled against VCM while p2e holds it

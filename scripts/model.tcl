@@ -384,6 +384,7 @@ proc model_bench {} {
     puts [format "ripple_db = %.4f" [expr {[tcl::mathfunc::max {*}$levels] - [tcl::mathfunc::min {*}$levels]}]]
     puts [format "gain_2k_db = %.4f" [lindex $gains end 1]]
     puts [format "wakeup_cal_ms = %.3f" [figure $figures wakeup_cal_ms model_bench]]
+    puts [format "trim_step_out_mv = %.4f" [figure $figures trim_step_out_mv model_bench]]
 }
 
 # The offsets of this sample from the transistor offset benches. Settling is left at zero here,

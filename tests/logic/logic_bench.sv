@@ -225,10 +225,10 @@ module logic_bench;
             2: return -20.0;
             3: return -7.5;
             4: return -1.5;
-            5: return 0.0;
+            5: return 0.5;
             6: return 1.5;
             7: return 7.5;
-            8: return 20.0;
+            8: return 21.0;
             9: return 31.0;
             default: return 45.0;
         endcase
@@ -240,9 +240,9 @@ module logic_bench;
             1: return -31.0;
             2: return -12.0;
             3: return -4.5;
-            4: return 0.0;
+            4: return -0.5;
             5: return 4.5;
-            6: return 12.0;
+            6: return 13.0;
             7: return 31.0;
             default: return 45.0;
         endcase
@@ -431,14 +431,14 @@ module logic_bench;
     // review case R6 during the search, BIAS_OK low while PD stays low
     logic_case brownout (.clk(clk), .pd(pd), .cal_en(1'b1), .trim_in(5'd24));
     initial begin
-        brownout.label = "BIAS_OK lowered during the search, offset1 aimed at -6.0 mV";
-        brownout.offset1 = -6e-3 / AIM1;
+        brownout.label = "BIAS_OK lowered during the search, offset1 aimed at -5.0 mV";
+        brownout.offset1 = -5e-3 / AIM1;
         repeat (RELEASE_EDGE + 400) @(posedge clk);
         #1000 brownout.expect_searching("before BIAS_OK fell");
         force brownout.model.bias_ok = 1'b0;
         #1 brownout.expect_reset_now("at once after BIAS_OK fell in the trial of bit 3");
-        brownout.label = "BIAS_OK lowered during the search, then offset1 aimed at +6.0 mV";
-        brownout.offset1 = 6e-3 / AIM1;
+        brownout.label = "BIAS_OK lowered during the search, then offset1 aimed at +5.0 mV";
+        brownout.offset1 = 5e-3 / AIM1;
         repeat (16) @(posedge clk);
         #100 force brownout.model.bias_ok = 1'b1;
         release brownout.model.bias_ok;
@@ -476,7 +476,8 @@ module logic_bench;
     logic late_pd = 1'b1;
     logic_case late (.clk(clk), .pd(late_pd), .cal_en(1'b1), .trim_in(5'd0));
     initial begin
-        late.label = "PD released 4 us after a rising edge of CLK, no offset";
+        late.label = "PD released 4 us after a rising edge of CLK, offset1 aimed at -1.0 mV";
+        late.offset1 = -1e-3 / AIM1;
         repeat (RELEASE_EDGE) @(posedge clk);
         #4000 late_pd = 1'b0;
         late.wait_ready(WAIT_EDGES);
@@ -562,8 +563,9 @@ module logic_bench;
         finished++;
     end
 
-    // The model is linear, so OUT at code 0 follows from the references for any offsets, and
-    // the code of a SAR is the highest at which OUT is not above VCM.
+    // The model is linear, so OUT at code 0 follows from the references for any offsets. The
+    // trim DAC holds OUT half a step lower while the logic searches, so the code of a SAR is the
+    // highest at which OUT is not above VCM by more than half a step.
     real gain [1:5];
     real step;
     real out_code0;
@@ -594,7 +596,7 @@ module logic_bench;
         for (int r = 0; r < records; r++) begin
             out0 = out_code0 + gain[1] * record_offset1[r] + gain[2] * record_offset2[r]
                  + gain[3] * record_offset3[r] + gain[4] * record_offset4[r] + gain[5] * record_offset5[r];
-            position = -out0 / step;
+            position = 0.5 - out0 / step;
             expected = position < 0.0 ? 0 : position >= 31.0 ? 31 : $rtoi($floor(position));
             region = position < 0.0 ? ABOVE : position >= 32.0 ? BELOW : INSIDE;
             residual = record_out[r];
@@ -621,8 +623,8 @@ module logic_bench;
                         fail($sformatf("%s: residual %s at code %0d, OUT should stay below VCM",
                             record_label[r], signed_mv(residual * 1e3), record_code[r]));
                 default:
-                    if (!(residual * residual < step * step))
-                        fail($sformatf("%s: residual %s is more than one code step", record_label[r],
+                    if (!(residual * residual < (0.51 * step) ** 2))
+                        fail($sformatf("%s: residual %s is more than half a code step", record_label[r],
                             signed_mv(residual * 1e3)));
             endcase
             if (!((residual - predicted) ** 2 < (0.01 * step) ** 2))
