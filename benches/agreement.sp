@@ -31,7 +31,6 @@ xcore in out vcm clk pd cal_short trim_low trim_low trim_low trim_low trim_high
 cout out 0 5p
 cvcm vcm 0 5p
 
-.options method=gear
 .save v(out) v(source) v(vcm) v(xcore.rst) v(vdd) v(pd_raw) v(xcore.xclock.run)
 .control
 set num_threads=1

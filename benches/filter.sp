@@ -11,8 +11,9 @@ vtone2k tone 0 dc {vdd/2} sin({vdd/2} 0.3 2000)
 vtone5k source tone dc 0 sin(0 0.3 5000)
 rsource source in {source_resistance}
 
-* 128 kHz clock through a kit buffer, high in the first half of each period
-vclock clock_raw 0 pulse(0 {vdd} 0 5n 5n 3.8962u 7.8125u)
+* 128 kHz clock through a kit buffer, high for the duty cycle at the start of each period
+.param duty=0.5
+vclock clock_raw 0 pulse(0 {vdd} 0 5n 5n {duty * 7.8125u - 10.05n} 7.8125u)
 xclock_buffer clock_raw 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__buf_2
 
 * power-down released at 2 us, through a kit inverter
@@ -33,7 +34,6 @@ xcore in out vcm clk pd cal_short trim_low trim_low trim_low trim_low trim_high
 cout out 0 5p
 cvcm vcm 0 5p
 
-.options method=gear
 .save v(out) v(source) i(vsupply) v(bias_ok) v(vdd) v(pd_raw) v(pd) v(xcore.xclock.run)
 .control
 tran 0.2u 4.016m 0 0.2u
