@@ -16,8 +16,8 @@ C {devices/opin.sym} 2720 660 0 0 {name=p9 lab=bias_ok}
 C {devices/iopin.sym} 200 -380 0 1 {name=p10 lab=vdd}
 C {devices/iopin.sym} 200 300 0 1 {name=p11 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -300 0 1 {name=M1
-W=4
-L=2
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -30,8 +30,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -300 0 0 {name=M2
-W=4
-L=2
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -44,8 +44,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M3
-W=2
-L=2
+W=4
+L=4
 nf=1 
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -57,10 +57,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 1 {name=M4
-W=16
-L=2
-nf=8 
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 1 {name=M4[1:8]
+W=4
+L=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -73,13 +73,13 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1380 100 0 0 {name=R1
 W=1
-L=280
+L=264
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -300 0 0 {name=M10
-W=4
-L=2
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -92,8 +92,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -300 0 0 {name=M11
-W=4
-L=2
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -106,8 +106,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -300 0 0 {name=M12
-W=4
-L=2
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -120,8 +120,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -300 0 0 {name=M13
-W=4
-L=2
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -134,8 +134,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 -300 0 0 {name=M14
-W=4
-L=2
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -148,8 +148,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 -300 0 0 {name=M15
-W=4
-L=2
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -162,8 +162,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4100 -300 0 0 {name=M16
-W=4
-L=2
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -359,8 +359,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M41
-W=16
-L=2
+W=32
+L=4
 nf=8 
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -401,8 +401,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1400 760 0 1 {name=M53
-W=2
-L=2
+W=4
+L=4
 nf=1 
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -442,10 +442,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1700 760 0 0 {name=M51
-W=16
-L=2
-nf=8 
+C {sky130_fd_pr/nfet_01v8.sym} 1700 760 0 0 {name=M51[1:8]
+W=4
+L=4
+nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -458,7 +458,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1720 860 0 0 {name=R2
 W=1
-L=392
+L=475
 model=res_high_po
 spiceprefix=X
 mult=4}
@@ -553,15 +553,20 @@ N 1020 -180 1020 -220 {lab=pgate}
 N 1020 -220 1380 -220 {lab=pgate}
 T {pmos diode of the core,
 lvt for headroom at
-ss_cold and 1.62 v} 1130 -350 0 0 0.2 0.2 {}
+ss_cold and 1.62 v, 8/4
+has four times the area
+of 4/2 at the same w/l,
+for matching} 1130 -350 0 0 0.2 0.2 {}
 T {pmos mirror into the
 nmos diode, same as m1} 1850 -320 0 0 0.2 0.2 {}
 T {nmos diode, unit device
-near weak inversion at 1 ua} 1850 -20 0 0 0.2 0.2 {}
+in weak inversion at 1 ua,
+4/4 for matching} 1850 -20 0 0 0.2 0.2 {}
 T {eight units of m3, the
 ratio sets delta vgs
-across r1} 1130 -30 0 0 0.2 0.2 {}
-T {about 75 kohm,
+across r1, as instances
+and not fingers} 1130 -30 0 0 0.2 0.2 {}
+T {about 71 kohm,
 sets 1 ua at tt} 1130 90 0 0 0.2 0.2 {}
 N 1420 -300 1550 -300 {lab=pgate}
 N 1550 -300 1680 -300 {lab=pgate}
@@ -726,11 +731,14 @@ of ngate alone, four for
 matching, as mult and not
 as fingers for the model bin} 1100 740 0 0 0.2 0.2 {}
 T {copy of m50 into sense} 1850 540 0 0 0.2 0.2 {}
-T {four replicas of m4} 1830 750 0 0 0.2 0.2 {}
-T {a quarter of r1 and 40
-percent more, trips near 70
-percent at ss_cold, low enough
-for the mismatch of m1 and m2} 1840 840 0 0 0.2 0.2 {}
+T {four replicas of m4,
+eight instances of
+four units of m3} 1830 750 0 0 0.2 0.2 {}
+T {a quarter of r1 and 80
+percent more, trips near 50
+percent of the final current,
+midway in the mismatch of
+m1 to m4} 1840 840 0 0 0.2 0.2 {}
 T {keeps sense low
 in power-down} 2040 800 0 0 0.2 0.2 {}
 T {holds sense low while
