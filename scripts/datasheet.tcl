@@ -257,7 +257,7 @@ proc datasheet::netlist_of {bench} {
         filter - wakeup - powerdown - ota - ota_offset - comparator_core - trim_core {
             return "schematic with integ5 extracted"
         }
-        bias - vcm_buffer - clockgen - comparator - comparator_offset - trim_dac - noise {
+        bias - bias_trip - vcm_buffer - clockgen - comparator - comparator_offset - trim_dac - noise {
             return "schematic"
         }
         logic {return "RTL in Icarus"}
