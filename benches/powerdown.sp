@@ -32,7 +32,6 @@ xcore in out vcm clk pd cal_short trim0 trim1 trim2 trim3 trim4
 cout out 0 5p
 cvcm vcm 0 5p
 
-.options method=gear
 .save i(vsupply) v(vdd) v(pd_raw) v(pd) v(xcore.xclock.run)
 .control
 tran 0.1u 180u 0 0.1u

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and who got
 only the requirements and the plan. A second review of the plan and the specification added
-cases S1 to S4, and a review of the first whole circuit added cases C1 to C9. Each finding below gives the failing case, its severity, the fix that the
-design carries, and the test or run that covers it. "Not built yet" marks a fix whose part is
+cases S1 to S4, a review of the first whole circuit added cases C1 to C9, and a review of
+the finished specification added cases C10 to C15. Each finding below gives the failing case,
+its severity, the fix that the design carries, and the test or run that covers it. "Not built yet" marks a fix whose part is
 still on the pending list.
 
 .. list-table::
@@ -185,3 +186,52 @@ still on the pending list.
      - rows ``filter_run_falls``, ``wakeup_run_falls``, ``powerdown_run_falls``,
        ``comparator_core_run_falls`` and ``trim_core_run_falls``, and a filter run with IN
        through 10 kOhm at every corner, recorded in the design notes
+   * - C10
+     - The static trip point of BIAS_OK reached 98% of the final current at ss_cold over 20
+       mismatch samples, with a sigma of 11.3% about 72%, so about 0.6% of parts at slow and
+       cold would never raise BIAS_OK and never wake.
+     - high
+     - The mirrors of the bias core are four times the area at the same W/L and the
+       detector trips near half of the final current, far from it in sigma.
+     - row ``bias_ok_trip`` of the ``bias_trip`` bench, whose 3-sigma band over 20 samples
+       must lie between 20% and 80% of each sample's final current at every corner
+   * - C11
+     - The trim step at OUT was 2.5 mV at 1.62 V and 3.0 mV at 1.98 V against the specified
+       2 mV, and the search ended up to one step below VCM.
+     - medium
+     - The Vt taps of the mid-rail divider set a step of 2.06 to 2.43 mV at OUT, and one more
+       DAC unit shifts OUT by half a step while the logic searches, so the residual lies
+       within half a step of VCM on either side.
+     - rows ``trim_step_out`` (model bench) and ``trim_dac_search_shift``, and the calibration
+       rows at every corner
+   * - C12
+     - The comparator's decision is held as charge, which leakage at 125 C on the fast
+       corner, or CLK stopped between strobe and decision, can discharge.
+     - medium
+     - The held node keeps its level at least 0.4 V beyond half the supply for ten clock
+       periods after the strobe, at every corner and in 20 mismatch samples at ff_hot.
+     - rows ``comparator_held_high``, ``comparator_held_low`` and their mismatch rows in the
+       comparator deck
+   * - C13
+     - The datasheet read as a sign-off dump, named a temporary folder, gave no conditions or
+       typical values and gave CLK a 50% duty cycle with no tolerance.
+     - low
+     - Electrical characteristics with conditions, minimum, typical, maximum and unit, the
+       verification rows in a table of their own, the run named by commit and date, and the
+       CLK duty-cycle range over which the filter deck was run.
+     - tests ``datasheet-*``, and the filter deck at 45% and 55% duty recorded in the design
+       notes
+   * - C14
+     - CI took 53.1 minutes on eight cores and would need an estimated 100 to 195 minutes on
+       a two-core machine, past the 120 minutes after which a run does not land.
+     - high
+     - The long core benches integrate trapezoidally with the default tolerances, which
+       needs about half the time points of Gear, with the same figures within the measured
+       run-to-run noise.
+     - CI's wall time and CPU time on two and on eight cores in the design notes, with each
+       long bench's figures before and after at every corner
+   * - C15
+     - Row R2 still said that the comparator's run inside the switching core was not built.
+     - low
+     - R2 names the ``comparator_core`` bench.
+     - this table
