@@ -11,7 +11,7 @@ CROSSING_BENCHES := ota vcm_buffer bias clockgen comparator trim_dac ota_offset 
 
 PACKAGES := tcl tcllib gnuplot-nox
 
-.PHONY: packages netlists captable layout layout-plot pex test scripts-test signoff typ model cal datasheet crossings filter-10k clean
+.PHONY: packages netlists captable layout layout-plot pex test scripts-test signoff typ model cal datasheet crossings filter-10k filter-duty clean
 
 # the Debian packages that .ci/run installs beside make, each only where it is missing
 packages:
@@ -100,6 +100,11 @@ FORCE:
 filter-10k: netlists layout build/lvs/integ5.spice
 	@for corner in tt ss_hot ss_cold ff_cold ff_hot; do \
 		$(SIGNOFF) sim signoff/mazelin.toml filter --corner $$corner --at source_resistance=10k || exit 1; \
+	done
+
+filter-duty: netlists layout build/lvs/integ5.spice
+	@for corner in ss_cold ff_hot; do \
+		$(SIGNOFF) sim signoff/mazelin.toml filter --corner $$corner --at duty=0.45,0.55 || exit 1; \
 	done
 
 clean:

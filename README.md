@@ -123,6 +123,7 @@ built yet is listed, with its reason, in `signoff/pending`, which CI prints.
 | `make captable` | the capacitor table, its netlists and `doc/capacitor_table.rst` |
 | `make crossings` | outside CI, one short bench of each block at the crossings of the specification's ranges that the corners leave out |
 | `make filter-10k` | outside CI, the filter with IN through 10 kOhm at every corner |
+| `make filter-duty` | outside CI, the filter with CLK at 45% and 55% duty at ss_cold and ff_hot |
 | `make model` | the model bench at tt: its block decks, then the real-number model's ripple, gain at 2 kHz and wake-up with calibration |
 | `make cal` | the calibration bench at tt, 20 mismatch samples, and each sample's code and offsets |
 | `make flow` | the stock OpenROAD flow of `mazelin_cal` into `build/flow`, with its gate netlist as SPICE |
