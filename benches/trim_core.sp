@@ -36,6 +36,7 @@ xcore in out vcm clk pd cal_short code code code code code
 cout out 0 5p
 cvcm vcm 0 5p
 
+.options method=gear
 .save v(out) v(vcm) v(xcore.p2e) v(comp_out) v(xcore.xclock.run) v(vdd)
 .control
 set num_threads=1
