@@ -37,7 +37,7 @@ set i_start_value = "$&i_start"
 
 * ngate forced, the operating point where the forcing current crosses zero
 alter rforce = 1m
-dc vforce 0 $&vdd_level 0.2m
+dc vforce 0 $&vdd_level 1m
 let i_core = @m.xdut.xm3.msky130_fd_pr__nfet_01v8[id]
 let ok_level = v(ok) / vdd_level
 let i_force = i(vforce)

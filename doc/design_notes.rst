@@ -172,6 +172,41 @@ of supply BIAS_OK stood up to 6 mV above the half-supply line of the bias bench 
 ss_cold before the change and in 7 after it, and in 2 at ff_cold. The highest sample at ss_cold
 trips at 98%, so the margin there is thin while M1 and M2 keep their size.
 
+At ss_cold that trip point lay only 2.5 sigma below the final current, so about 0.6% of parts
+would never raise BIAS_OK and never wake (review case C10), which 20 samples cannot show. The
+``bias_trip`` bench now prints the static trip point of each sample as a percentage of that
+sample's own final current, and the row bias_ok_trip holds its 3-sigma band over 20 samples
+between 20% and 80% at every corner. The mirrors of the core and of the seven outputs went from
+W = 4, L = 2 to W = 8, L = 4, four times the area at the same W/L. M3 went from 2/2 to 4/4, and
+M4 from one device of eight fingers to eight separate 4/4 devices, which keeps the ratio of
+eight and gives each unit its own mismatch draw. The start-up device M41 and the detector's
+NMOS copies are built of the same 4/4 unit. R1 went from L = 280 to 264 to keep about 1 uA at
+tt with the longer devices, and R2 to 1.8 times a quarter of R1, which sets the nominal trip
+point near 50% of the final current, midway between the failure at 100% and the row's lower
+limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 3-sigma band of the trip point before
+     - 3-sigma band after
+   * - tt
+     - @TRIP_tt@
+   * - ss_hot
+     - @TRIP_ss_hot@
+   * - ss_cold
+     - @TRIP_ss_cold@
+   * - ff_cold
+     - @TRIP_ff_cold@
+   * - ff_hot
+     - @TRIP_ff_hot@
+
+The bands before are the mean and sigma of the table above, and the bands after are from
+the CI run named under CI run time. The bias start-up now reads @STARTUP@ over the five corners
+(bias bench), against 0.66 to 4.6 us before, and 1.37 to 1.84 us at the three crossings against
+0.32 to 0.51 us, far inside the 20 us of the row either way.
+
 The divider was 0.8 mV off at ff_hot while its top PMOS switch had more resistance than the
 bottom NMOS switch. The PMOS switch is W = 16 with four fingers.
 
@@ -595,10 +630,10 @@ Filter with IN through 10 kOhm
 ------------------------------
 
 ``make filter-10k`` runs the filter deck with IN driven through 10 kOhm instead of 1 kOhm, as
-in review case C9, at every corner, outside CI. On the circuit as it stands, with integ5
-extracted and the release stages holding through their RCs, every run was clean. Each took 20
-to 25 minutes with the five corners running at once, each ``signoff sim`` in a clone of its
-own.
+in review case C9, at every corner, outside CI. With trapezoidal integration, integ5 extracted
+and the release stages holding through their RCs, every run was clean. These are the figures of
+``signoff sim signoff/mazelin.toml filter --at source_resistance=10k`` at each corner, the five
+corners running at once beside six other simulations, 12 to 14 minutes each.
 
 .. list-table::
    :header-rows: 1
@@ -609,33 +644,81 @@ own.
      - falls of run
      - OUT settling
    * - tt
-     - +0.033 dB
-     - 37.79 dB
+     - +0.0318 dB
+     - 37.803 dB
      - 0
-     - 0.36 mV
+     - 0.41 mV
    * - ss_hot
-     - +0.029 dB
-     - 37.61 dB
+     - +0.0285 dB
+     - 37.637 dB
      - 0
      - 0.50 mV
    * - ss_cold
-     - +0.027 dB
-     - 37.63 dB
+     - +0.0312 dB
+     - 37.723 dB
      - 0
      - 0.41 mV
    * - ff_cold
-     - +0.036 dB
-     - 37.82 dB
+     - +0.0346 dB
+     - 37.835 dB
      - 0
-     - 0.37 mV
+     - 0.39 mV
    * - ff_hot
-     - +0.032 dB
-     - 37.83 dB
+     - +0.0314 dB
+     - 37.829 dB
      - 0
-     - 0.53 mV
+     - 0.57 mV
 
-The supply current read 266 uA at ff_hot in this run, which ``signoff sim`` printed as a miss
-against 260 uA. That limit applies at tt, where the run read 194 uA.
+The supply current read 275 uA at ff_hot in this run, which ``signoff sim`` printed as a miss
+against 260 uA. That limit applies at tt, where the run read 199.5 uA.
+
+Clock duty cycle
+----------------
+
+``make filter-duty`` runs the filter deck with CLK high for 45% and for 55% of each period,
+through the same kit buffer, at ss_cold and ff_hot, outside CI. Every run was clean. These are
+the figures of ``signoff sim signoff/mazelin.toml filter --at duty=0.45`` and ``duty=0.55`` at
+each of the two corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - duty
+     - gain at 2 kHz
+     - attenuation at 5 kHz
+     - falls of run
+     - OUT settling
+   * - ss_cold
+     - 45%
+     - +0.0312 dB
+     - 37.802 dB
+     - 0
+     - not read
+   * - ss_cold
+     - 55%
+     - +0.0308 dB
+     - 37.673 dB
+     - 0
+     - 0.55 mV
+   * - ff_hot
+     - 45%
+     - +0.0321 dB
+     - 37.837 dB
+     - 0
+     - not read
+   * - ff_hot
+     - 55%
+     - +0.0319 dB
+     - 37.823 dB
+     - 0
+     - 0.57 mV
+
+After each CLK edge OUT moves by about 40 mV for a tenth of a period and returns to its level,
+and the held samples are read at 0.9 of the period, far from either edge. The settling figure
+reads OUT at 0.49 of the period, which at 45% duty lies 0.04 of a period after CLK has fallen,
+inside that excursion, so it printed 87 mV at ss_cold and 46 mV at ff_hot and is not a
+settling figure there. At 50% and 55% duty the same point lies before the falling edge.
 
 Crossings
 ---------
@@ -646,11 +729,10 @@ specification's ranges that the five corners leave out: fast transistors at 125 
 passives (ss_cold_low_passives), and fast transistors at 125 C and 1.98 V with high passives
 (ff_hot_high_passives). Slow and cold with high passives is the ss_cold corner. The
 configuration is ``crossings/mazelin_crossings.toml``, which adds these corners to the
-project's own and is not run by CI. Every row held at every crossing in the runs recorded
-below, each a ``signoff sim`` of that configuration as ``make crossings`` runs it, and no block
-needed mending. The comparator and trim DAC rows are from their decks as they stand now, with
-the comparator fired after its sampling switches open, and the clock generator rows are from
-its deck with the release stages holding through their RCs.
+project's own and is not run by CI. Every row held at every crossing in the run recorded
+below, one ``make crossings`` on the circuit as it stands, with the mirrors of the bias cell
+four times larger, the trim step centred and the held decision rows in the comparator deck.
+No block needed mending. It took 32 minutes beside other simulations.
 
 .. list-table::
    :header-rows: 1
@@ -660,17 +742,17 @@ its deck with the release stages holding through their RCs.
      - ss_cold_low_passives
      - ff_hot_high_passives
    * - OTA phase margin, worst of ten loops
-     - 67.2 deg
-     - 73.8 deg
+     - 67.4 deg
      - 73.6 deg
+     - 73.4 deg
    * - mid-rail buffer phase margin
-     - 102.9 deg
+     - 103.2 deg
      - 103.6 deg
      - 100.6 deg
    * - bias start-up
-     - 0.33 us
-     - 0.51 us
-     - 0.32 us
+     - 1.42 us
+     - 1.84 us
+     - 1.37 us
    * - clock generator non-overlap
      - 34.9 ns
      - 33.5 ns
@@ -684,33 +766,41 @@ its deck with the release stages holding through their RCs.
      - 1.35 and 0.84 periods
      - 1.35 and 0.84 periods
    * - power-down current, worst of three clock states
-     - 2.54 uA
-     - 0.01 uA
-     - 2.86 uA
+     - 2.76 uA
+     - 0.15 uA
+     - 3.20 uA
    * - OTA offset sigma, integ1 and worst of the others
-     - 1.12 and 1.12 mV
-     - 1.16 and 1.19 mV
-     - 1.14 and 1.15 mV
+     - 1.05 and 0.95 mV
+     - 1.12 and 1.02 mV
+     - 1.09 and 0.98 mV
    * - comparator decisions at +-1 and +-10 mV
      - all right
      - all right
      - all right
-   * - comparator decision time, slowest and fastest
-     - 0.95 and 0.73 ns
-     - 1.49 and 0.94 ns
-     - 0.69 and 0.55 ns
+   * - comparator decision time, and its earliest decision after the strobe
+     - 2.01 and 0.90 ns
+     - 3.41 and 1.49 ns
+     - 1.61 and 0.90 ns
    * - comparator current, enabled
-     - 9.84 uA
-     - 10.69 uA
-     - 9.98 uA
+     - 9.87 uA
+     - 10.70 uA
+     - 10.08 uA
+   * - held decision beyond half the supply after ten periods, worst of 20 samples, high and low
+     - 0.69 and 0.80 V
+     - 0.61 and 0.82 V
+     - 0.94 and 0.99 V
    * - trim DAC unit capacitance
-     - 46.5 fF
+     - 46.3 fF
      - 47.0 fF
-     - 61.3 fF
+     - 61.2 fF
    * - trim DAC MSB and full scale in units
-     - 16.13 and 31.29
-     - 15.98 and 30.96
-     - 16.21 and 31.46
+     - 16.17 and 31.38
+     - 15.97 and 30.95
+     - 16.19 and 31.45
+   * - trim DAC search shift in steps
+     - 0.55
+     - 0.50
+     - 0.55
 
 Real-number model
 -----------------
