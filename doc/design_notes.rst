@@ -189,23 +189,30 @@ limit.
    :header-rows: 1
 
    * - corner
-     - 3-sigma band of the trip point before
-     - 3-sigma band after
+     - trip point before, 20 samples
+     - 3-sigma band after, 20 samples
    * - tt
-     - @TRIP_tt@
+     - 49 to 80%, sigma 7.3%
+     - 39.8 to 58.9%
    * - ss_hot
-     - @TRIP_ss_hot@
+     - 52 to 79%, sigma 6.4%
+     - 42.2 to 58.8%
    * - ss_cold
-     - @TRIP_ss_cold@
+     - 51 to 98%, sigma 11.3%
+     - 39.6 to 68.8%
    * - ff_cold
-     - @TRIP_ff_cold@
+     - 45 to 79%, sigma 8.0%
+     - 36.3 to 58.3%
    * - ff_hot
-     - @TRIP_ff_hot@
+     - 48 to 68%, sigma 4.8%
+     - 39.4 to 52.9%
 
-The bands before are the mean and sigma of the table above, and the bands after are from
-the CI run named under CI run time. The bias start-up now reads @STARTUP@ over the five corners
-(bias bench), against 0.66 to 4.6 us before, and 1.37 to 1.84 us at the three crossings against
-0.32 to 0.51 us, far inside the 20 us of the row either way.
+The figures before are those of the table above, and the bands after are from the CI run of
+commit 38cca83 on eight cores, named under CI run time. The bias start-up now reads 1.08 to
+2.04 us over the five corners (bias bench), against 0.66 to 4.6 us before, and 1.37 to 1.84 us
+at the three crossings against 0.32 to 0.51 us, far inside the 20 us of the row either way. The
+bias cell draws 15.9 uA at tt, and BIAS_OK follows the release after 0.62 us at tt and 1.34 us
+at ss_cold.
 
 The divider was 0.8 mV off at ff_hot while its top PMOS switch had more resistance than the
 bottom NMOS switch. The PMOS switch is W = 16 with four fingers.
@@ -553,7 +560,8 @@ ladder's slowest pole, so the fit of the last 256 samples left 4.6 mV rms of res
 40.3 dB at 5 kHz. A second trapezoidal run at tt, with integ5 extracted, was clean. Gear
 integration with the default tolerances gave clean runs at tt with IN through 1 kOhm and
 10 kOhm and at ff_cold, each with a residual of 0.13 mV rms, so every bench of the whole core
-now runs Gear with the default tolerances and no bypass.
+ran Gear with the default tolerances and no bypass until the trapezoidal runs described under
+Trapezoidal integration below.
 
 The Gear run of the filter deck at tt took 11.6 minutes alone (696 s of analysis). It took
 155,000 time points for 512 clocks, 225 accepted and 78 rejected in each clock period, with
@@ -576,52 +584,349 @@ with reltol = 1e-4 kept it high until PD had risen. That fall is the one that PD
 taken a few time steps early. The count therefore starts from the PD request at the bench's
 own source, ahead of the kit inverter, so that this fall is not counted.
 
+Trapezoidal integration
+-----------------------
+
+Once the release stages held through their RCs, a trapezoidal run of the filter deck no longer
+restarted. The filter, agreement and power-down benches now integrate trapezoidally with the
+default tolerances and no bypass, which takes 60 to 67% of the time points of Gear. The filter
+deck at tt took 118,628 accepted points under Gear and 79,375 trapezoidally. A filter run took
+11.6 to 14.4 minutes in the CI run of commit 0d321f0 and 13.7 to 15.7 minutes in that of
+commit 38cca83, against 20.0 to 22.4 minutes under Gear, each beside seven other simulations. The
+wake-up, comparator_core and trim_core benches, and the model's block decks, stay Gear for the
+reasons below.
+
+The run-to-run noise was measured by running the same deck twice. The trapezoidal filter deck
+at tt and the comparator_core deck at tt each printed the same figures to the last digit in two
+runs of ``signoff sim``, and two runs of a 0.6 ms filter deck wrote the same waveform point for
+point. The noise is therefore zero, and every figure that moves from Gear to trapezoidal
+integration below moves with the integration method. Each such move is a finding, and none
+takes a row near its limit.
+
+The Gear figures are from ``signoff sim`` of each bench at each corner on the same netlists
+with ``.options method=gear``, which ran six at a time beside a two-core CI run. The
+trapezoidal figures of the filter, agreement and power-down benches are from the CI run of
+commit 38cca83 on eight cores, and those of the wake-up, comparator_core and trim_core benches
+from the CI run of commit 0d321f0, both named under CI run time. The Gear runs of the wake-up,
+comparator_core and trim_core benches printed the same figures as the CI run of commit 38cca83,
+in which those benches are Gear again. The filter deck moved by at most
+0.0046 dB at 2 kHz and 0.052 dB at 5 kHz, against limits of 0.5 dB and 32 dB, the supply
+current by at most 0.06 uA and the settling of OUT by at most 0.064 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain at 2 kHz, Gear
+     - trapezoidal
+     - attenuation at 5 kHz, Gear
+     - trapezoidal
+     - supply current, Gear
+     - trapezoidal
+     - OUT settling, Gear
+     - trapezoidal
+   * - tt
+     - +0.0333 dB
+     - +0.0330 dB
+     - 37.795 dB
+     - 37.809 dB
+     - 199.49 uA
+     - 199.54 uA
+     - 0.356 mV
+     - 0.420 mV
+   * - ss_hot
+     - +0.0286 dB
+     - +0.0294 dB
+     - 37.612 dB
+     - 37.655 dB
+     - 204.35 uA
+     - 204.39 uA
+     - 0.494 mV
+     - 0.497 mV
+   * - ss_cold
+     - +0.0267 dB
+     - +0.0313 dB
+     - 37.631 dB
+     - 37.683 dB
+     - 152.85 uA
+     - 152.89 uA
+     - 0.411 mV
+     - 0.445 mV
+   * - ff_cold
+     - +0.0360 dB
+     - +0.0356 dB
+     - 37.830 dB
+     - 37.821 dB
+     - 207.18 uA
+     - 207.23 uA
+     - 0.363 mV
+     - 0.413 mV
+   * - ff_hot
+     - +0.0319 dB
+     - +0.0322 dB
+     - 37.829 dB
+     - 37.834 dB
+     - 274.92 uA
+     - 274.98 uA
+     - 0.523 mV
+     - 0.540 mV
+
+The transistor gain of the agreement bench moved by at most 0.0038 dB, at ss_cold, and the
+agreement of the model with the transistors by as much, against its limit of 0.1 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistors at 2 kHz, Gear
+     - trapezoidal
+     - model against transistors, Gear
+     - trapezoidal
+   * - tt
+     - +0.0312 dB
+     - +0.0302 dB
+     - 0.0114 dB
+     - 0.0104 dB
+   * - ss_hot
+     - +0.0266 dB
+     - +0.0259 dB
+     - 0.0068 dB
+     - 0.0061 dB
+   * - ss_cold
+     - +0.0248 dB
+     - +0.0286 dB
+     - 0.0068 dB
+     - 0.0107 dB
+   * - ff_cold
+     - +0.0342 dB
+     - +0.0330 dB
+     - 0.0144 dB
+     - 0.0133 dB
+   * - ff_hot
+     - +0.0299 dB
+     - +0.0295 dB
+     - 0.0132 dB
+     - 0.0128 dB
+
+The power-down bench runs at ff_hot alone, where it read 3.113 uA under Gear and 3.147 uA
+trapezoidally against the limit of 10 uA.
+
+The wake-up bench ran trapezoidally too, and at ff_hot the figure read the release time
+itself, 4.77 to 8.75 us, against 1.48 to 2.26 us under Gear. The step across the release of the
+resets was 1.1 to 1.3 ns trapezoidally against 0.08 ns under Gear, so the first point with RST
+below half the supply fell with RST already at 0.1 V, where the charge that the opening reset
+switches inject had moved I2 and I4 by 10 to 13 mV. The band check counts every point up to
+that one. Under Gear the same point lies at RST = 0.59 V with every state within 4 mV. A figure
+that depends on where the time step falls is not a speed-up, so the wake-up bench stays Gear.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - wake-up, four releases, Gear
+     - trapezoidal
+   * - tt
+     - 1.610 to 1.821 us
+     - 1.615 to 1.842 us
+   * - ss_hot
+     - 1.617 to 2.047 us
+     - 1.634 to 2.026 us
+   * - ss_cold
+     - 2.813 to 3.026 us
+     - 2.718 to 2.931 us
+   * - ff_cold
+     - 1.345 to 1.413 us
+     - 1.370 to 1.442 us
+   * - ff_hot
+     - 1.476 to 2.257 us
+     - 4.765 to 8.751 us
+
+The comparator inside the core decided wrong in the trapezoidal runs. At ff_cold the
+comparator_core bench counted two extra flips and a sign error and the trim_core bench one sign
+error, which failed three rows, and the thresholds moved by up to 1.2 mV at ff_hot. Review
+case C1 found the same comparator's decision to depend on the time step. The cause was not
+traced further, and both benches, whose rows rest on the comparator's decisions, stay Gear
+with the figures of the left-hand column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - thresholds rising and falling, extra flips and sign errors, Gear
+     - trapezoidal
+   * - tt
+     - -0.140 and +0.328 mV, 0 and 0
+     - +0.059 and -0.278 mV, 0 and 0
+   * - ss_hot
+     - +0.439 and +0.148 mV, 0 and 0
+     - +0.198 and -0.249 mV, 0 and 0
+   * - ss_cold
+     - +0.089 and +0.074 mV, 0 and 0
+     - +0.033 and +0.043 mV, 0 and 0
+   * - ff_cold
+     - -0.058 and +0.072 mV, 0 and 0
+     - -0.859 and -0.863 mV, 2 and 1
+   * - ff_hot
+     - +0.514 and +0.087 mV, 0 and 0
+     - -0.681 and -0.237 mV, 0 and 0
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - OUT rise at code 31 and fall at code 0, sign errors, Gear
+     - trapezoidal
+   * - tt
+     - 2.440 and 7.351 mV, 0
+     - 2.672 and 7.352 mV, 0
+   * - ss_hot
+     - 2.191 and 6.708 mV, 0
+     - 2.078 and 6.731 mV, 0
+   * - ss_cold
+     - 2.265 and 6.725 mV, 0
+     - 2.255 and 6.740 mV, 0
+   * - ff_cold
+     - 2.699 and 7.977 mV, 0
+     - 2.765 and 7.726 mV, 1
+   * - ff_hot
+     - 2.773 and 7.982 mV, 0
+     - 2.859 and 7.928 mV, 0
+
+The model's trim deck was run trapezoidally at tt as well. It read a trim step of 0.018004
+against 0.017927 under Gear, and with reltol = 1e-4 both methods read 0.017927, so the
+trapezoidal deck at the default tolerances read the step 0.43% high. The model's decks stay
+Gear.
+
+Three other changes were tried on the filter deck and not kept. A maximum step of 1 us in
+place of 0.2 us saved no time over the whole deck at tt and moved the gain at 2 kHz by
+0.003 dB and the attenuation at 5 kHz by 0.04 dB. Trapezoidal damping (xmu = 0.4) took 14%
+fewer points on a 0.6 ms run but no less time. KLU took 13% less time on the same run and none on
+the run with the 1 us step, and its operating point failed Gmin and source stepping and fell
+back to the transient ramp, where the default solver converged at once.
+
 CI run time
 -----------
 
-A clean clone of the project ran ``.ci/run`` in 53.1 minutes on the eight cores of this
-machine, with eight simulations at a time, against the aim of 30 minutes. Both
-configurations ended SIGNOFF PASS. Under that load the long benches took these times at one
-corner (a calibration sample is one mismatch sample).
+CI aims at 75 minutes on two cores and 30 minutes on eight, so that the drawn integrators and
+the wideband rate still fit inside 100 minutes on two cores. Each run below is of a clean clone
+with an empty HOME and the shared folder beside it, under ``/usr/bin/time -v``, and its CPU
+time is the user and system time of ``.ci/run`` and of every process that it waited for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - cores
+     - wall time
+     - CPU time
+     - verdict
+   * - commit 778fdac, Gear in every bench
+     - eight
+     - 53.1 minutes
+     - not recorded
+     - SIGNOFF PASS
+   * - commit 0d321f0, trapezoidal in the six long benches
+     - eight
+     - 41.9 minutes
+     - 287 minutes
+     - spec check failed the three comparator rows under Trapezoidal integration
+   * - commit 38cca83, trapezoidal in the filter, agreement and power-down benches
+     - eight
+     - 47.9 minutes
+     - 330 minutes
+     - SIGNOFF PASS
+   * - commit 38cca83
+     - two (``taskset -c 0,1``)
+     - about 130 minutes, estimated
+     - not recorded
+     - not reached
+
+No two-core run of commit 38cca83 has finished. Two filter runs of a
+two-core run of commit 1e883bd took 11.1 and 11.9 minutes side by side, 0.78 of their time
+under the eight-core load, and at that ratio the 330 CPU minutes of the eight-core run come to
+about 130 minutes on two cores. CI is therefore over both of its aims, by 18 minutes on eight
+cores and by about 55 on two, and the row ci_time of ``signoff/pending`` says so. A run of
+about 130 minutes would also pass the 120 minutes after which a run on a two-core machine does
+not land. The wake-up deck and the comparator benches, which trapezoidal integration cannot
+serve as they stand, and the 100 calibration samples are the next to cut.
+
+In the run of commit 38cca83 on eight cores the benches took these times at one corner, and
+the CPU time of a bench is the sum over its corners and samples. A sample of the calibration,
+comparator offset and BIAS_OK trip benches is one mismatch sample. The spec check took 41.1
+minutes of the 47.9, the faults 4.1 and the builds, the script tests and integ5's configuration
+the rest.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - time under load
+     - time at one corner
+     - CPU time
      - time-out
-   * - filter
-     - 21.3 to 24.1 minutes
-     - 60 minutes
-   * - wakeup
-     - 12.8 to 15.3 minutes
+   * - wakeup, Gear
+     - 14.3 to 16.2 minutes
+     - 77.8 minutes
      - 40 minutes
+   * - filter
+     - 13.7 to 15.7 minutes
+     - 72.9 minutes
+     - 60 minutes
+   * - calibration
+     - 17 to 34 s a sample
+     - 35.0 minutes
+     - 5 minutes a sample
    * - agreement
-     - 9.5 to 9.9 minutes
+     - 6.1 to 6.9 minutes
+     - 32.6 minutes
      - 30 minutes
-   * - comparator_core
-     - 7.0 to 8.3 minutes
+   * - comparator_core, Gear
+     - 5.6 to 6.5 minutes
+     - 30.0 minutes
      - 30 minutes
-   * - powerdown, with the logic's gate netlist
-     - 4.2 minutes
-     - 20 minutes
-   * - trim_core
-     - 2.4 to 2.8 minutes
+   * - comparator_offset
+     - 6 to 12 s a sample
+     - 12.6 minutes
+     - default
+   * - comparator
+     - 24 to 33 s a run
+     - 11.6 minutes
+     - default
+   * - clockgen
+     - 1.8 to 2.5 minutes
+     - 10.7 minutes
+     - default
+   * - trim_core, Gear
+     - 1.9 to 2.2 minutes
+     - 10.5 minutes
      - 30 minutes
-   * - flow
-     - 1.9 minutes
-     - 4 minutes
    * - model
-     - 1.1 to 1.3 minutes
+     - 1.3 to 1.6 minutes
+     - 7.4 minutes
      - 10 minutes
-   * - calibration, a sample
-     - 15 to 27 s
-     - 5 minutes
+   * - bias_trip
+     - 3 to 6 s a sample
+     - 6.2 minutes
+     - default
+   * - powerdown, ff_hot alone
+     - 3.4 minutes
+     - 3.4 minutes
+     - default
+   * - flow
+     - 1.8 minutes
+     - 1.8 minutes
+     - 4 minutes
 
-The spec check took 46.6 minutes and the three faults 4.2 minutes. The five filter runs start
-together and set the length of the spec check, and the five agreement runs and 100
-calibration samples now fill the other three cores behind them. CI is therefore about 23
-minutes over its aim, and the filter deck's run time is what must come down to meet it.
+The wake-up and filter decks take almost half of the CPU time, and the calibration samples and
+the agreement and comparator benches most of the rest. On eight cores the five filter runs and
+the model and calibration samples start first, the wake-up runs start when the calibration
+samples are done, 17 minutes in, and comparator_core starts 35 minutes in, so the wake-up and
+the comparator benches behind it set the length of the spec check.
+
+Each time-out is at least twice the bench's time at one corner under the eight-core load,
+which was longer than on two cores wherever both were measured. Two filter runs took 11.1 and
+11.9 minutes side by side on two cores, in a two-core CI run of commit 1e883bd that was stopped
+after them, whose filter deck is that of commit 38cca83, against 13.7 to 15.7 minutes under
+the eight-core load. The flow's time-out of 4 minutes is 2.2 times its 1.8 minutes.
 
 An earlier CI run, before the model, the logic and the flow, took 37.7 minutes, and one before
 the release stages held through their RCs 33.6 minutes.

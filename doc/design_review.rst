@@ -225,11 +225,13 @@ still on the pending list.
      - CI took 53.1 minutes on eight cores and would need an estimated 100 to 195 minutes on
        a two-core machine, past the 120 minutes after which a run does not land.
      - high
-     - The long core benches integrate trapezoidally with the default tolerances, which
-       needs about half the time points of Gear, with the same figures within the measured
-       run-to-run noise.
+     - The filter, agreement and power-down benches integrate trapezoidally with the default
+       tolerances, with 60 to 67% of the time points of Gear. The wake-up and comparator
+       benches stay Gear, where their figures do not depend on the time step. Not met yet:
+       CI is still above its aims of 75 minutes on two cores and 30 on eight, and the row
+       ``ci_time`` of the pending list says by how much.
      - CI's wall time and CPU time on two and on eight cores in the design notes, with each
-       long bench's figures before and after at every corner
+       long bench's figures under both methods at every corner
    * - C15
      - Row R2 still said that the comparator's run inside the switching core was not built.
      - low

@@ -35,8 +35,8 @@ them is run as root. The other tools that the tests need are listed under Use.
 
 ## Results
 
-Figures are from one `.ci/run` on a clean clone, at the five corners of the locked limits,
-in which both configurations ended SIGNOFF PASS. `doc/datasheet.md` is generated from the
+Figures are from one `.ci/run` on a clean clone of commit 38cca83, at the five corners of the
+locked limits, in which both configurations ended SIGNOFF PASS. `doc/datasheet.md` is generated from the
 same run. Every bench that holds integ5 (the filter, wake-up, power-down, OTA, OTA offset,
 core comparator and agreement benches) simulates it extracted from its layout. Model rows
 come from the real-number model in `model/`, with the DC gain, settling, trim step and
@@ -45,25 +45,27 @@ schematics.
 
 | row | limit | worst | corner | range over the corners | netlist |
 |---|---|---|---|---|---|
-| gain at 2 kHz | 0 +/- 0.5 dB | +0.036 dB | ff_cold | +0.027 to +0.036 dB | integ5 extracted |
-| attenuation at 5 kHz | at least 32 dB | 37.6 dB | ss_hot | 37.6 to 37.8 dB | integ5 extracted |
+| gain at 2 kHz | 0 +/- 0.5 dB | +0.036 dB | ff_cold | +0.029 to +0.036 dB | integ5 extracted |
+| attenuation at 5 kHz | at least 32 dB | 37.7 dB | ss_hot | 37.7 to 37.8 dB | integ5 extracted |
 | passband ripple, model | at most 0.15 dB | 0.091 dB | ff_hot | 0.088 to 0.091 dB | model |
-| offset after trim, model, 20 samples a corner | at most 8 mV | 3.65 mV | ff_cold | 0.04 to 3.65 mV | model |
-| offset before trim, model (stretch) | printed | 12.2 mV | | 0.04 to 12.2 mV | model |
-| model against transistors, gain at 2 kHz | at most 0.1 dB | 0.014 dB | ff_cold | 0.007 to 0.014 dB | model, integ5 extracted |
+| offset after trim, model, 20 samples a corner | at most 8 mV | 1.98 mV | tt | 0.002 to 1.98 mV | model |
+| offset before trim, model (stretch) | printed | 13.9 mV | | 0.22 to 13.9 mV | model |
+| step of OUT a trim code, model | 2.0 to 2.5 mV | 2.06 mV | ss_hot | 2.06 to 2.43 mV | model |
+| model against transistors, gain at 2 kHz | at most 0.1 dB | 0.013 dB | ff_cold | 0.006 to 0.013 dB | model, integ5 extracted |
 | wake-up with calibration, model (stretch) | at most 15 ms | 13.02 ms | | 13.02 ms at every corner | model |
-| active supply current | at most 260 uA at tt | 199 uA | tt | | integ5 extracted |
-| wake-up | at most 20 us | 3.4 us | ss_cold | 1.6 to 3.4 us | integ5 extracted |
+| active supply current | at most 260 uA at tt | 200 uA | tt | | integ5 extracted |
+| wake-up | at most 20 us | 3.0 us | ss_cold | 1.3 to 3.0 us | integ5 extracted |
 | power-down current, logic included | at most 10 uA at ff_hot | 3.1 uA | ff_hot | | integ5 extracted |
-| OTA phase margin | at least 60 deg | 67.5 deg | ff_hot | 67.5 to 121 deg | integ5 extracted |
-| integ5 loop phase margin (`signoff/integ5.toml`) | at least 60 deg | 76.8 deg | ff_hot | 76.8 to 87.8 deg | extracted |
-| mid-rail buffer phase margin | at least 60 deg | 100.5 deg | ss_hot | 100.5 to 103.6 deg | schematic |
-| bias start-up | at most 20 us | 4.6 us | ff_cold | 0.66 to 4.6 us | schematic |
+| OTA phase margin | at least 60 deg | 67.6 deg | ff_hot | 67.6 to 121 deg | integ5 extracted |
+| integ5 loop phase margin (`signoff/integ5.toml`) | at least 60 deg | 76.8 deg | ff_hot | 76.8 to 87.7 deg | extracted |
+| mid-rail buffer phase margin | at least 60 deg | 100.5 deg | ss_cold | 100.5 to 103.7 deg | schematic |
+| bias start-up | at most 20 us | 2.0 us | ss_cold | 1.08 to 2.04 us | schematic |
+| BIAS_OK trip point, 3-sigma band of 20 samples | 20 to 80% of the final current | 68.8% | ss_cold | 36.3 to 68.8% | schematic |
 | comparator offset, sigma of 20 samples | at most 1 mV | 0.58 mV | ss_cold | 0.55 to 0.58 mV | schematic |
-| comparator threshold in the core | within 1 mV | 0.58 mV | ss_hot | 0.04 to 0.58 mV | integ5 extracted |
-| OTA offset of integ1, sigma of 20 samples | at most 1.2 mV | 1.18 mV | ss_cold | 1.11 to 1.18 mV | schematic |
-| OTA offset of integ2 to integ5, sigma of 20 samples | at most 1.5 mV | 0.94 mV | ss_cold | 0.60 to 0.94 mV | integ5 extracted |
-| output noise, estimate from .noise (stretch) | at most 100 uVrms | 80.3 uVrms | ff_hot | 59.9 to 80.3 uVrms | schematic |
+| comparator threshold in the core | within 1 mV | 0.51 mV | ff_hot | 0.06 to 0.51 mV | integ5 extracted |
+| OTA offset of integ1, sigma of 20 samples | at most 1.2 mV | 1.15 mV | ss_cold | 1.05 to 1.15 mV | schematic |
+| OTA offset of integ2 to integ5, sigma of 20 samples | at most 1.5 mV | 1.04 mV | ss_cold | 0.77 to 1.04 mV | integ5 extracted |
+| output noise, estimate from .noise (stretch) | at most 100 uVrms | 80.2 uVrms | ff_hot | 59.9 to 80.2 uVrms | schematic |
 | calibration logic bench, failures and unknowns after reset | 0 | 0 and 0 | | | RTL in Icarus |
 | logic flow, setup and hold slack at slow and fast, 5% derate | at least 0 ns | 19.09 and 0.125 ns | | | OpenROAD |
 | logic flow, violations after routing | 0 | 0 | | | OpenROAD |
@@ -107,7 +109,8 @@ Only a run that ends in SIGNOFF PASS is signed off. There are two configurations
 `signoff/mazelin.limits.toml`, and `signoff run signoff/integ5.toml` checks the drawn integ5
 (DRC, LVS, extraction and its loop's phase margin) against `signoff/integ5.limits.toml`. Both
 limits files are copies of the locked limits and are never edited here. What is not met or not
-built yet is listed, with its reason, in `signoff/pending`, which CI prints.
+built yet is listed, with its reason, in `signoff/pending`, which CI prints. CI itself is over its aims of
+30 minutes on eight cores and 75 on two, as the row `ci_time` of that list says.
 
 ## Use
 
