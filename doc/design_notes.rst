@@ -837,18 +837,21 @@ time is the user and system time of ``.ci/run`` and of every process that it wai
      - SIGNOFF PASS
    * - commit 38cca83
      - two (``taskset -c 0,1``)
-     - about 130 minutes, estimated
+     - not finished after 75 minutes
      - not recorded
      - not reached
 
-No two-core run of commit 38cca83 has finished. Two filter runs of a
-two-core run of commit 1e883bd took 11.1 and 11.9 minutes side by side, 0.78 of their time
-under the eight-core load, and at that ratio the 330 CPU minutes of the eight-core run come to
-about 130 minutes on two cores. CI is therefore over both of its aims, by 18 minutes on eight
-cores and by about 55 on two, and the row ci_time of ``signoff/pending`` says so. A run of
-about 130 minutes would also pass the 120 minutes after which a run on a two-core machine does
-not land. The wake-up deck and the comparator benches, which trapezoidal integration cannot
-serve as they stand, and the 100 calibration samples are the next to cut.
+On two cores, with the other six cores of this machine idle, the run of commit 38cca83 had not
+finished after 75 minutes, when it was stopped for want of time, with its filter, model,
+calibration and power-down runs done and the last of its five wake-up runs under way. Its
+filter, model and calibration runs took 0.77 of their CPU time under the eight-core load, a
+filter run 10.1 to 11.8 minutes and a wake-up run 11.7 to 13.4, and at 0.77 the 330 CPU minutes
+of the eight-core run come to about 127 minutes on two cores. CI is therefore over both of its
+aims, by 18 minutes on eight cores and by about 52 on two, and the row ci_time of
+``signoff/pending`` says so. A run of about 127 minutes would also pass the 120 minutes after
+which a run on a two-core machine does not land. The wake-up deck and the comparator benches,
+which trapezoidal integration cannot serve as they stand, and the 100 calibration samples are
+the next to cut.
 
 In the run of commit 38cca83 on eight cores the benches took these times at one corner, and
 the CPU time of a bench is the sum over its corners and samples. A sample of the calibration,
