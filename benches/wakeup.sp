@@ -52,7 +52,6 @@ xload5 ref5 ref5 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3
 xload6 ref6 ref6 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3
 xload7 ref7 ref7 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3
 
-.options method=gear
 .save v(vdd) v(pd_raw) v(pd) v(xcore.xclock.run) v(xcore.rst) v(xcore.xbias.source) v(xreference.source)
 + v(xcore.v1) v(xcore.i2) v(xcore.w3) v(xcore.i4) v(out) v(vcm)
 .control

@@ -59,13 +59,19 @@ if {[llength $wakeups] != 5} {
 }
 set wakeups [lrange $wakeups 1 end]
 
+# The release is where RST crosses mid-rail, read between the points on either side, so that it
+# does not depend on where the time step falls across the edge.
 foreach start $wakeups {
     set release ""
+    set previous ""
     foreach row $rows {
         if {[lindex $row 0] > $start && [lindex $row 2] < $mid} {
-            set release [lindex $row 0]
+            lassign $previous t0 pd0 rst0
+            lassign $row t1 pd1 rst1
+            set release [expr {$t0 + ($t1 - $t0) * ($rst0 - $mid) / ($rst0 - $rst1)}]
             break
         }
+        set previous $row
     }
     if {$release eq ""} {
         puts stderr "wakeup_post: the integrators never left reset after PD fell at $start"
@@ -79,8 +85,11 @@ foreach start $wakeups {
 
     # Last time outside the bands: the bias 5% from its reference at every point, and each state
     # 10 mV from mid-rail at every point while in reset, then at the end of each phase in which
-    # it is held. The switching steps within a phase are not a state.
+    # it is held. The switching steps within a phase are not a state. A return into a band is
+    # read between the points on either side of it, as the release is.
     set last $start
+    set previous_time ""
+    set previous_excess {}
     foreach row $rows {
         lassign $row t pd rst bias reference v1 i2 w3 i4 v5
         if {$t < $start} continue
@@ -89,16 +98,22 @@ foreach start $wakeups {
             puts stderr "wakeup_post: the forced-on reference of the bias is off at $t"
             exit 1
         }
-        if {abs($bias / $reference - 1.0) > 0.05} {
-            set last $t
-        }
-        if {$t <= $release} {
+        set excess [list [expr {abs($bias / $reference - 1.0) - 0.05}]]
+        if {$t < $release} {
             foreach v [list $v1 $i2 $w3 $i4 $v5] {
-                if {abs($v - $mid) > 0.010} {
-                    set last $t
-                }
+                lappend excess [expr {abs($v - $mid) - 0.010}]
             }
         }
+        foreach now $excess before [lrange $previous_excess 0 [llength $excess]-1] {
+            if {$now > 0} {
+                set last $t
+            } elseif {$before ne "" && $before > 0} {
+                set crossing [expr {$previous_time + ($t - $previous_time) * $before / ($before - $now)}]
+                set last [expr {max($last, $crossing)}]
+            }
+        }
+        set previous_time $t
+        set previous_excess $excess
     }
     foreach state {v1 i2 w3 i4 v5} offset {0.9 0.4 0.9 0.4 0.9} {
         set hint 0

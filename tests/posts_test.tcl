@@ -80,6 +80,52 @@ test wakeup-post-garbled {
     }
 }
 
+# Coarse wake-up record with a point every 0.5 us. RST falls between the points 5.0 and 5.5 us
+# after each fall of PD, V1 is 15 mV high at the first point after that, and the bias error
+# decays from 10% with a time constant of 1 us.
+proc write_coarse_wakeup {path} {
+    set falls {2e-6 50e-6 632e-6 1214e-6 1796e-6}
+    set rises {40e-6 620e-6 1200e-6 1780e-6}
+    set mid 0.9
+    set fd [open $path w]
+    for {set k 0} {$k <= 4660} {incr k} {
+        set t [expr {$k * 0.5e-6}]
+        set fall 0
+        foreach f $falls {
+            if {round($f / 0.5e-6) <= $k} {set fall [expr {round($f / 0.5e-6)}]}
+        }
+        set pd [expr {$k < 4 ? 1.8 : 0.0}]
+        foreach r $rises f [lrange $falls 1 end] {
+            if {$k >= round($r / 0.5e-6) && $k < round($f / 0.5e-6)} {set pd 1.8}
+        }
+        set after [expr {$k - $fall}]
+        set rst [expr {$pd > 0.9 || $after <= 10 ? 1.8 : 0.0}]
+        set error [expr {$pd > 0.9 ? 1.0 : 0.10 * exp(-$after * 0.5)}]
+        set v1 [expr {$pd < 0.9 && $after == 11 ? $mid + 0.015 : $mid}]
+        puts_record $fd $t [list $pd $rst [expr {0.087 * (1.0 - $error)}] 0.087 $v1 $mid $mid $mid $mid $mid]
+    }
+    close $fd
+}
+
+test wakeup-post-between-points {
+    set dir [file join $root build tests wakeup_post_coarse]
+    file mkdir $dir
+    write_coarse_wakeup [file join $dir wakeup.txt]
+    set result [run_post wakeup_post.tcl $dir {SIGNOFF_VDD=1.8}]
+    set releases [regexp -all -inline {release_us = (\S+)} $result]
+    set figures [regexp -all -inline {wakeup_us = (\S+)} $result]
+    expect_true "four wake-ups" {[llength $figures] == 8}
+
+    # the bias error is 10% exp(-0.5) and 10% exp(-1) at the points either side of 5%
+    set high [expr {0.10 * exp(-0.5) - 0.05}]
+    set low [expr {0.10 * exp(-1.0) - 0.05}]
+    set crossing [expr {0.5 + 0.5 * $high / ($high - $low)}]
+    foreach {match release} $releases {match figure} $figures {
+        expect_near "release between the points" $release 5.25 0.001
+        expect_near "bias back within 5% between the points" $figure $crossing 0.001
+    }
+}
+
 # a run log with the OTA noise of each integrator
 proc write_noise_log {path values} {
     set fd [open $path w]
