@@ -588,13 +588,13 @@ Trapezoidal integration
 -----------------------
 
 Once the release stages held through their RCs, a trapezoidal run of the filter deck no longer
-restarted. The filter, agreement and power-down benches now integrate trapezoidally with the
-default tolerances and no bypass, which takes 60 to 67% of the time points of Gear. The filter
+restarted. The filter, agreement, power-down and wake-up benches now integrate trapezoidally
+with the default tolerances and no bypass, which takes 60 to 67% of the time points of Gear. The filter
 deck at tt took 118,628 accepted points under Gear and 79,375 trapezoidally. A filter run took
 11.6 to 14.4 minutes in the CI run of commit 0d321f0 and 13.7 to 15.7 minutes in that of
 commit 38cca83, against 20.0 to 22.4 minutes under Gear, each beside seven other simulations. The
-wake-up, comparator_core and trim_core benches, and the model's block decks, stay Gear for the
-reasons below.
+comparator_core and trim_core benches, and the model's block decks, stay Gear for the reasons
+below.
 
 The run-to-run noise was measured by running the same deck twice. The trapezoidal filter deck
 at tt and the comparator_core deck at tt each printed the same figures to the last digit in two
@@ -711,42 +711,65 @@ agreement of the model with the transistors by as much, against its limit of 0.1
 The power-down bench runs at ff_hot alone, where it read 3.113 uA under Gear and 3.147 uA
 trapezoidally against the limit of 10 uA.
 
-The wake-up bench ran trapezoidally too, and at ff_hot the figure read the release time
+The wake-up bench ran trapezoidally too, and at ff_hot the figure first read the release time
 itself, 4.77 to 8.75 us, against 1.48 to 2.26 us under Gear. The step across the release of the
 resets was 1.1 to 1.3 ns trapezoidally against 0.08 ns under Gear, so the first point with RST
 below half the supply fell with RST already at 0.1 V, where the charge that the opening reset
-switches inject had moved I2 and I4 by 10 to 13 mV. The band check counts every point up to
-that one. Under Gear the same point lies at RST = 0.59 V with every state within 4 mV. A figure
-that depends on where the time step falls is not a speed-up, so the wake-up bench stays Gear.
+switches inject had moved I2 and I4 by 10 to 13 mV. The band check counted every point up to
+that one as a point in reset. Under Gear the same point lay at RST = 0.59 V with every state
+within 4 mV. The bias check had the same fault in a milder form. It took the last point outside
+the 5% band as the end of the wake-up, so the figure fell short of the true return into the
+band by up to one time step, and the steps there reach the bench's 0.5 us maximum.
+
+The post-processing script now reads the release where RST crosses half the supply, and each
+return into a band where the excess over the band crosses zero, both by linear interpolation
+between the points on either side. Points in reset are those before the interpolated release.
+The script test ``wakeup-post-between-points`` holds both readings on a record with a point
+every 0.5 us, where the former reading gave 5.5 us against the 0.72 us of the bias. Read
+this way, the Gear waveforms of the CI run of commit 38cca83 give figures 0.004 to 0.35 us
+longer than before, since the return into the bias band now lies between points, and the
+trapezoidal runs give figures within 0.093 us of them at every corner. The wake-up bench now
+integrates trapezoidally. Its trapezoidal figures are from ``signoff sim`` of commit c07ed6a at
+each corner, five at a time, each of which took 6.6 to 8.0 minutes against 14.3 to 16.2 minutes
+under Gear in the CI run of commit 38cca83, with no fall of run.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - wake-up, four releases, Gear
-     - trapezoidal
+     - four releases, Gear, point reading
+     - Gear, interpolated reading
+     - trapezoidal, interpolated reading
    * - tt
      - 1.610 to 1.821 us
-     - 1.615 to 1.842 us
+     - 1.702 to 1.891 us
+     - 1.713 to 1.912 us
    * - ss_hot
      - 1.617 to 2.047 us
-     - 1.634 to 2.026 us
+     - 1.644 to 2.082 us
+     - 1.671 to 2.044 us
    * - ss_cold
      - 2.813 to 3.026 us
-     - 2.718 to 2.931 us
+     - 2.857 to 3.078 us
+     - 2.824 to 3.032 us
    * - ff_cold
      - 1.345 to 1.413 us
-     - 1.370 to 1.442 us
+     - 1.381 to 1.486 us
+     - 1.397 to 1.497 us
    * - ff_hot
      - 1.476 to 2.257 us
-     - 4.765 to 8.751 us
+     - 1.593 to 2.264 us
+     - 1.631 to 2.357 us
 
 The comparator inside the core decided wrong in the trapezoidal runs. At ff_cold the
 comparator_core bench counted two extra flips and a sign error and the trim_core bench one sign
 error, which failed three rows, and the thresholds moved by up to 1.2 mV at ff_hot. Review
 case C1 found the same comparator's decision to depend on the time step. The cause was not
 traced further, and both benches, whose rows rest on the comparator's decisions, stay Gear
-with the figures of the left-hand column.
+with the figures of the left-hand column. Both benches were run trapezoidally again with
+``signoff sim`` on commit c07ed6a, comparator_core at every corner and trim_core at tt, ss_hot
+and ff_cold, and printed the figures of the right-hand columns to the last digit, the failures
+at ff_cold included.
 
 .. list-table::
    :header-rows: 1
@@ -796,6 +819,12 @@ The model's trim deck was run trapezoidally at tt as well. It read a trim step o
 against 0.017927 under Gear, and with reltol = 1e-4 both methods read 0.017927, so the
 trapezoidal deck at the default tolerances read the step 0.43% high. The model's decks stay
 Gear.
+
+The clock generator deck, whose maximum step is its 1 ns print step, took 50,700 points for 50
+us under Gear. With a maximum step of 10 ns it read a non-overlap of 35.4 ns against 41.6 ns
+and an early phase rising 0.02 ns before its main phase against 1.96 ns after it at tt, which
+failed the row ``clockgen_early_rise``, since the measurements interpolate across edges taken
+in coarser steps. The deck keeps its 1 ns step.
 
 Three other changes were tried on the filter deck and not kept. A maximum step of 1 us in
 place of 0.2 us saved no time over the whole deck at tt and moved the gain at 2 kHz by

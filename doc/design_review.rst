@@ -225,11 +225,13 @@ still on the pending list.
      - CI took 53.1 minutes on eight cores and would need an estimated 100 to 195 minutes on
        a two-core machine, past the 120 minutes after which a run does not land.
      - high
-     - The filter, agreement and power-down benches integrate trapezoidally with the default
-       tolerances, with 60 to 67% of the time points of Gear. The wake-up and comparator
-       benches stay Gear, where their figures do not depend on the time step. Not met yet:
-       CI is still above its aims of 75 minutes on two cores and 30 on eight, and the row
-       ``ci_time`` of the pending list says by how much.
+     - The filter, agreement, power-down and wake-up benches integrate trapezoidally with
+       the default tolerances, with 60 to 67% of the time points of Gear. The wake-up bench
+       reads the release and each return into a band between time points, so that its figure
+       does not depend on where a step falls. The comparator benches stay Gear, where a
+       trapezoidal run moved the comparator's threshold in the core by up to 1.2 mV. Not met
+       yet: CI is still above its aims of 75 minutes on two cores and 30 on eight, and the
+       row ``ci_time`` of the pending list says by how much.
      - CI's wall time and CPU time on two and on eight cores in the design notes, with each
        long bench's figures under both methods at every corner
    * - C15

@@ -35,7 +35,7 @@ them is run as root. The other tools that the tests need are listed under Use.
 
 ## Results
 
-Figures are from one `.ci/run` on a clean clone of commit 38cca83, at the five corners of the
+Figures are from one `.ci/run` on a clean clone of commit c07ed6a, at the five corners of the
 locked limits, in which both configurations ended SIGNOFF PASS. `doc/datasheet.md` is generated from the
 same run. Every bench that holds integ5 (the filter, wake-up, power-down, OTA, OTA offset,
 core comparator and agreement benches) simulates it extracted from its layout. Model rows
@@ -54,7 +54,7 @@ schematics.
 | model against transistors, gain at 2 kHz | at most 0.1 dB | 0.013 dB | ff_cold | 0.006 to 0.013 dB | model, integ5 extracted |
 | wake-up with calibration, model (stretch) | at most 15 ms | 13.02 ms | | 13.02 ms at every corner | model |
 | active supply current | at most 260 uA at tt | 200 uA | tt | | integ5 extracted |
-| wake-up | at most 20 us | 3.0 us | ss_cold | 1.3 to 3.0 us | integ5 extracted |
+| wake-up | at most 20 us | 3.03 us | ss_cold | 1.40 to 3.03 us | integ5 extracted |
 | power-down current, logic included | at most 10 uA at ff_hot | 3.1 uA | ff_hot | | integ5 extracted |
 | OTA phase margin | at least 60 deg | 67.6 deg | ff_hot | 67.6 to 121 deg | integ5 extracted |
 | integ5 loop phase margin (`signoff/integ5.toml`) | at least 60 deg | 76.8 deg | ff_hot | 76.8 to 87.7 deg | extracted |
