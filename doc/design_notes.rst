@@ -839,7 +839,8 @@ CI run time
 CI aims at 75 minutes on two cores and 30 minutes on eight, so that the drawn integrators and
 the wideband rate still fit inside 100 minutes on two cores. Each run below is of a clean clone
 with an empty HOME and the shared folder beside it, under ``/usr/bin/time -v``, and its CPU
-time is the user and system time of ``.ci/run`` and of every process that it waited for.
+time is the user and system time of ``.ci/run`` and of every process that it waited for. A
+two-core run is started under ``taskset -c 0,1`` with the other six cores of this machine idle.
 
 .. list-table::
    :header-rows: 1
@@ -865,100 +866,133 @@ time is the user and system time of ``.ci/run`` and of every process that it wai
      - 330 minutes
      - SIGNOFF PASS
    * - commit 38cca83
-     - two (``taskset -c 0,1``)
+     - two
      - not finished after 75 minutes
      - not recorded
      - not reached
+   * - commit c07ed6a, trapezoidal in the wake-up bench as well
+     - eight
+     - 44.2 minutes
+     - 303 minutes
+     - SIGNOFF PASS
+   * - commit c07ed6a
+     - two
+     - 163.9 minutes
+     - 316 minutes
+     - SIGNOFF PASS
 
-On two cores, with the other six cores of this machine idle, the run of commit 38cca83 had not
-finished after 75 minutes, when it was stopped for want of time, with its filter, model,
-calibration and power-down runs done and the last of its five wake-up runs under way. Its
-filter, model and calibration runs took 0.77 of their CPU time under the eight-core load, a
-filter run 10.1 to 11.8 minutes and a wake-up run 11.7 to 13.4, and at 0.77 the 330 CPU minutes
-of the eight-core run come to about 127 minutes on two cores. CI is therefore over both of its
-aims, by 18 minutes on eight cores and by about 52 on two, and the row ci_time of
-``signoff/pending`` says so. A run of about 127 minutes would also pass the 120 minutes after
-which a run on a two-core machine does not land. The wake-up deck and the comparator benches,
-which trapezoidal integration cannot serve as they stand, and the 100 calibration samples are
-the next to cut.
+The run of commit 38cca83 on two cores was stopped after 75 minutes for want of time, with its
+filter, model, calibration and power-down runs done and the last of its five wake-up runs under
+way. From the share of their eight-core CPU time that those runs took, 0.77, the whole run was
+then estimated at about 127 minutes.
 
-In the run of commit 38cca83 on eight cores the benches took these times at one corner, and
-the CPU time of a bench is the sum over its corners and samples. A sample of the calibration,
-comparator offset and BIAS_OK trip benches is one mismatch sample. The spec check took 41.1
-minutes of the 47.9, the faults 4.1 and the builds, the script tests and integ5's configuration
-the rest.
+Commit c07ed6a integrates the wake-up bench trapezoidally and reads its figure between time
+points (Trapezoidal integration above). On eight cores its run took 44.2 minutes and 303 CPU
+minutes against 47.9 and 330, and its spec check 37.5 minutes against 41.1. The wake-up runs
+took 45.6 CPU minutes against 77.8. On two cores the run took 163.9 minutes and 316 CPU
+minutes, with SIGNOFF PASS on both configurations, and its spec check 153.9 minutes. That is
+past the 120 minutes after which a run on a two-core machine does not land. The two-core run
+took 316 CPU minutes against the 303 of the eight-core run, where the two-core run of commit
+38cca83 had given 0.77 of the eight-core CPU time for its filter, model and calibration runs. A
+filter run took 12.5 to 15.3 minutes on two cores in this run against 10.1 to 11.8 minutes
+then, on the same deck. Each time-out is at least twice the bench's longest time at one corner
+on two cores.
+
+CI is therefore over both of its aims after three recorded attempts, the trapezoidal runs of
+six long benches (commit 0d321f0), which failed the comparator rows, of three (commit 38cca83)
+and of four with the wake-up read between points (commit c07ed6a). The row ci_time of
+``signoff/pending`` gives the best figures.
+
+In the runs of commit c07ed6a the benches took these times at one corner, and the CPU time of a
+bench is the sum over its corners and samples. A sample of the calibration, comparator offset
+and BIAS_OK trip benches is one mismatch sample.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - time at one corner
-     - CPU time
+     - one corner, eight cores
+     - one corner, two cores
+     - CPU time, eight cores
      - time-out
-   * - wakeup, Gear
-     - 14.3 to 16.2 minutes
-     - 77.8 minutes
+   * - wakeup
+     - 8.5 to 10.5 minutes
+     - 7.8 to 11.6 minutes
+     - 45.6 minutes
      - 40 minutes
    * - filter
-     - 13.7 to 15.7 minutes
-     - 72.9 minutes
+     - 13.3 to 16.0 minutes
+     - 12.5 to 15.3 minutes
+     - 74.5 minutes
      - 60 minutes
    * - calibration
-     - 17 to 34 s a sample
-     - 35.0 minutes
+     - 16 to 37 s a sample
+     - 17 to 30 s a sample
+     - 35.4 minutes
      - 5 minutes a sample
    * - agreement
-     - 6.1 to 6.9 minutes
-     - 32.6 minutes
+     - 5.5 to 6.7 minutes
+     - 6.0 to 9.6 minutes
+     - 30.6 minutes
      - 30 minutes
    * - comparator_core, Gear
-     - 5.6 to 6.5 minutes
-     - 30.0 minutes
+     - 6.0 to 7.0 minutes
+     - 6.4 to 7.5 minutes
+     - 33.1 minutes
      - 30 minutes
    * - comparator_offset
-     - 6 to 12 s a sample
-     - 12.6 minutes
+     - 6 to 13 s a sample
+     - 6 to 13 s a sample
+     - 14.3 minutes
      - default
    * - comparator
-     - 24 to 33 s a run
-     - 11.6 minutes
+     - 23 to 40 s a run
+     - 24 to 37 s a run
+     - 11.4 minutes
      - default
-   * - clockgen
-     - 1.8 to 2.5 minutes
-     - 10.7 minutes
+   * - clockgen, Gear
+     - 1.9 to 2.1 minutes
+     - 2.0 to 2.5 minutes
+     - 10.1 minutes
      - default
    * - trim_core, Gear
-     - 1.9 to 2.2 minutes
-     - 10.5 minutes
+     - 2.2 to 2.9 minutes
+     - 2.3 to 2.4 minutes
+     - 12.3 minutes
      - 30 minutes
    * - model
      - 1.3 to 1.6 minutes
-     - 7.4 minutes
+     - 1.2 to 1.5 minutes
+     - 6.9 minutes
      - 10 minutes
    * - bias_trip
+     - 3 to 7 s a sample
      - 3 to 6 s a sample
      - 6.2 minutes
      - default
    * - powerdown, ff_hot alone
-     - 3.4 minutes
-     - 3.4 minutes
+     - 4.1 minutes
+     - 3.8 minutes
+     - 4.1 minutes
      - default
    * - flow
-     - 1.8 minutes
-     - 1.8 minutes
+     - 1.6 minutes
+     - 1.7 minutes
+     - 1.6 minutes
      - 4 minutes
 
-The wake-up and filter decks take almost half of the CPU time, and the calibration samples and
-the agreement and comparator benches most of the rest. On eight cores the five filter runs and
-the model and calibration samples start first, the wake-up runs start when the calibration
-samples are done, 17 minutes in, and comparator_core starts 35 minutes in, so the wake-up and
-the comparator benches behind it set the length of the spec check.
-
-Each time-out is at least twice the bench's time at one corner under the eight-core load,
-which was longer than on two cores wherever both were measured. Two filter runs took 11.1 and
-11.9 minutes side by side on two cores, in a two-core CI run of commit 1e883bd that was stopped
-after them, whose filter deck is that of commit 38cca83, against 13.7 to 15.7 minutes under
-the eight-core load. The flow's time-out of 4 minutes is 2.2 times its 1.8 minutes.
+The filter, wake-up, agreement and comparator_core decks, which simulate the whole core, take
+61% of the CPU time. A 100 us run of the filter deck at tt by hand, with the ngspice settings
+that signoff writes, took 157 time points a clock period. Of them 68 lie within 50 ns of the
+two CLK edges and 36 in the 150 ns after those, where the phase lines and the clock generator's
+inner nodes change sign from one point to the next. This is the ringing of trapezoidal
+integration on stiff nodes that switch within one step. The maximum step of 0.2 us sets most
+of the other 53. Device evaluation took 69% of the analysis time, at 4.8 Newton iterations a
+point over the core's 449 MOSFETs. Series resistors of 3 kOhm in the 16 phase lines cut the
+iterations of that run by 7%, and 0.5 pF on each line added 8%, so slower phase edges alone do
+not pay. What is left to cut is in the circuit. The clock generator holds 130 of the 449
+transistors that every iteration evaluates, and each half period has five separate groups of
+its edges.
 
 An earlier CI run, before the model, the logic and the flow, took 37.7 minutes, and one before
 the release stages held through their RCs 33.6 minutes.
