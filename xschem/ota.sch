@@ -56,7 +56,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M1
-W=60
+W=120
 L=2
 nf=1
 mult=1
@@ -70,7 +70,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 1 {name=M2
-W=60
+W=120
 L=2
 nf=1
 mult=1
@@ -84,8 +84,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -300 0 1 {name=M3
-W=44
-L=3
+W=51
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -98,8 +98,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -300 0 0 {name=M4
-W=44
-L=3
+W=51
+L=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -237,12 +237,14 @@ T {second stage and compensation} 1000 -440 0 0 0.3 0.3 {}
 T {bias mirror} 60 260 0 0 0.3 0.3 {}
 T {mirror load at the current
 density of m6, which cancels
-the systematic offset,
-long l for matching} -130 -330 0 0 0.2 0.2 {}
+the systematic offset, l of
+3.5 for matching, not more,
+since its pole sets the margin} -130 -330 0 0 0.2 0.2 {}
 T {mirror load at the current
 density of m6, which cancels
-the systematic offset,
-long l for matching} 800 -340 0 0 0.2 0.2 {}
+the systematic offset, l of
+3.5 for matching, not more,
+since its pole sets the margin} 800 -340 0 0 0.2 0.2 {}
 N 320 -300 320 -330 {lab=vdd}
 N 680 -300 680 -330 {lab=vdd}
 N 360 -300 500 -300 {lab=mirror}
@@ -252,11 +254,11 @@ N 320 -240 500 -240 {lab=mirror}
 N 320 -270 320 -240 {lab=mirror}
 N 320 -240 320 -30 {lab=mirror}
 T {input pair, lvt for headroom
-at 0.81 v, large area for
-offset and flicker} 60 -90 0 0 0.2 0.2 {}
+at 0.81 v, area for 0.9 mv
+offset sigma with the load} 60 -90 0 0 0.2 0.2 {}
 T {input pair, lvt for headroom
-at 0.81 v, large area for
-offset and flicker} 740 30 0 0 0.2 0.2 {}
+at 0.81 v, area for 0.9 mv
+offset sigma with the load} 740 30 0 0 0.2 0.2 {}
 N 140 0 280 0 {lab=inn}
 N 720 0 800 0 {lab=inp}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l1 sig_type=std_logic lab=vss}
