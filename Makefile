@@ -5,6 +5,7 @@ export PDK_ROOT FLOW_HOME
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+INTEGRATORS := $(sort $(patsubst layout/%.tcl,%,$(wildcard layout/integ*.tcl)))
 
 CROSSINGS := ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
 CROSSING_BENCHES := ota vcm_buffer bias clockgen comparator trim_dac ota_offset powerdown
@@ -33,21 +34,30 @@ captable:
 
 layout:
 	@mkdir -p build/layout
-	@rm -f build/layout/integ5.gds
-	$(MAGIC) layout/integ5.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
-	@test -s build/layout/integ5.gds || (tail -20 build/layout/magic.log; echo "layout: no GDS written"; exit 1)
+	@for cell in $(INTEGRATORS); do \
+		rm -f build/layout/$$cell.gds; \
+		echo "$(MAGIC) layout/$$cell.tcl"; \
+		$(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+		test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; echo "layout: no GDS of $$cell written"; exit 1; }; \
+	done
 
-build/lvs/integ5.spice: netlists netlist/integ5.spice netlist/capacitors.spice
+# the integrator, its OTA and switch, and its capacitors, without the estimated wire loads
+build/lvs/%.spice: netlists netlist/%.spice netlist/capacitors.spice
 	mkdir -p build/lvs
-	cat netlist/integ5.spice build/xschem/ota.spice build/xschem/tgate.spice > $@
-	sed -n '/^.subckt integ5_caps /,/^.ends integ5_caps/p' netlist/capacitors.spice >> $@
+	sed -e '/^\* estimated wire loads/d' -e '/^cwire_/d' netlist/$*.spice > $@
+	cat build/xschem/ota.spice build/xschem/tgate.spice >> $@
+	sed -n '/^.subckt $*_caps /,/^.ends $*_caps/p' netlist/capacitors.spice >> $@
 
 layout-plot: layout
 	GDS=build/layout/integ5.gds PNG=doc/plots/integ5_layout.png klayout -zz -r scripts/layout_png.py
+	GDS="$(INTEGRATORS:%=build/layout/%.gds)" PNG=doc/plots/integrators_layout.png WIDTH=1200 HEIGHT=420 \
+		klayout -zz -r scripts/layout_png.py
 
-pex: layout build/lvs/integ5.spice
-	$(SIGNOFF) run signoff/integ5.toml --only drc,lvs
-	$(SIGNOFF) extract signoff/integ5.toml integ5
+pex: layout $(INTEGRATORS:%=build/lvs/%.spice)
+	@for cell in $(INTEGRATORS); do \
+		$(SIGNOFF) run signoff/$$cell.toml --only drc,lvs || exit 1; \
+		$(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
+	done
 
 .PHONY: flow
 
@@ -60,7 +70,7 @@ build/flow/mazelin_cal.spice: scripts/flow.tcl rtl/mazelin_cal.sv $(wildcard flo
 scripts-test:
 	tclsh tests/run.tcl
 
-signoff: netlists layout build/lvs/integ5.spice build/flow/mazelin_cal.spice
+signoff: netlists layout $(INTEGRATORS:%=build/lvs/%.spice) build/flow/mazelin_cal.spice
 	@cat signoff/pending
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
