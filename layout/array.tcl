@@ -1,22 +1,19 @@
-# plates names the top and bottom plate nets of each group of the subcircuit, and x y is the
-# centre of the lower left unit of the ring.
-proc common_centroid {subckt rows columns plates x y} {
-    global bank
+# The groups of a subcircuit of the capacitor netlist in an array of rows by columns, as a dict
+# from row,column to group, with a ring of dummy units and spare inner units as dummies.
+proc centroid {subckt rows columns {path netlist/capacitors.spice}} {
     if {$rows % 2 == 0 || $columns % 2 == 0} {
         error "$subckt: the array is $rows by $columns, and point symmetry needs odd sides"
     }
 
     # group counts
-    set file [open netlist/capacitors.spice]
+    set file [open $path]
     if {![regexp "\\.subckt $subckt .*?\\.ends $subckt" [read $file] caps]} {
-        error "$subckt is not in netlist/capacitors.spice"
+        close $file
+        error "$subckt is not in $path"
     }
     close $file
     set units {}
     foreach {line name count} [regexp -all -inline -line {^\* (\w+) (\d+) units$} $caps] {
-        if {![dict exists $plates $name]} {
-            error "$subckt: group $name has no plates"
-        }
         lappend units $name $count
     }
     set units [lsort -stride 2 -index 1 -integer -decreasing $units]
@@ -27,7 +24,6 @@ proc common_centroid {subckt rows columns plates x y} {
     if {$spare > 0} {
         lappend units dummy $spare
     }
-    dict set plates dummy {{} vss}
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $columns} {incr c} {
             set group($r,$c) dummy
@@ -109,6 +105,20 @@ proc common_centroid {subckt rows columns plates x y} {
             error "$subckt: group $name has $tally($name) units of $count and moment $moment($name)"
         }
     }
+    return [array get group]
+}
+
+# plates names the top and bottom plate nets of each group, and x y is the centre of the lower
+# left unit of the ring.
+proc common_centroid {subckt rows columns plates x y} {
+    global bank
+    set groups [centroid $subckt $rows $columns]
+    dict set plates dummy {{} vss}
+    foreach name [lsort -unique [dict values $groups]] {
+        if {![dict exists $plates $name]} {
+            error "$subckt: group $name has no plates"
+        }
+    }
 
     # bottom plate lines spread evenly under each row
     set pitch_x 11.6
@@ -128,7 +138,7 @@ proc common_centroid {subckt rows columns plates x y} {
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $columns} {incr c} {
             set unit_x [expr {$x + $c * $pitch_x + 4.3}]
-            lassign [dict get $plates $group($r,$c)] top bottom
+            lassign [dict get $plates [dict get $groups $r,$c]] top bottom
             set last(bottom,$r,$bottom) $unit_x
             if {$top eq "sum"} {
                 set last(top,$r,sum) $unit_x
@@ -156,7 +166,7 @@ proc common_centroid {subckt rows columns plates x y} {
         for {set c 0} {$c < $columns} {incr c} {
             set unit_x [expr {$x + $c * $pitch_x}]
             place sky130_fd_pr__cap_mim_m3_1 [expr {$unit_x - 5.18}] [expr {$unit_y - 4.45}] w 8.5 l 8.5
-            lassign [dict get $plates $group($r,$c)] top bottom
+            lassign [dict get $plates [dict get $groups $r,$c]] top bottom
             via2 [expr {$unit_x + 3.84}] [expr {$unit_y + [dict get $line_offset $bottom]}]
             switch $top {
                 sum { rect metal4 [expr {$unit_x - 3.0}] [expr {$unit_y + 3.9}] [expr {$unit_x + 1.0}] [expr {$unit_y + 5.15}] }
