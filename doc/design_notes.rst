@@ -491,8 +491,75 @@ sigma of integ1's offset is 1.11 to 1.18 mV over the five corners (ota_offset be
 at ss_cold), against the plan's 1.2 mV for integ1, and 0.92 to 1.06 mV for the other four
 against 1.5 mV. integ1 has the same OTA as the others, so its margin is thin.
 
-Layout of integ5
-----------------
+Layout of the integrators
+-------------------------
+
+Each integrator is drawn by a Magic script of its own, ``layout/integ1.tcl`` to
+``layout/integ5.tcl``, which gives only its ports, its switches and its capacitor array. The
+OTA is drawn once by ``layout/ota.tcl`` as cell ``ota``, and the switch once by
+``layout/tgate.tcl`` as cell ``tgate``. ``layout/array.tcl`` places the common-centroid array
+of every integrator, and ``layout/paint.tcl`` holds the grid, the vias, the placement of the
+kit's device generators and the tracks that join device terminals to a bank of lines.
+
+Every top cell has a bank of vertical metal3 lines at its left edge, one for each net, and
+each port's line runs down to the bottom edge, where it is labelled. From the bottom up the
+cell holds a channel of metal2 tracks for the phases, one row of switch cells, a channel for
+the supplies, the switched plates and the summing node, the OTA cell, and the array. The
+switch row lies between the phase tracks and the summing node's track, which is the top track
+of its channel and runs only to the first switch. The OTA cell has its own bank and channels,
+and its nine ports are metal2 pins at its left edge that the integrator joins to its bank
+lines, with inp on vcm. The input pair is four units of four 15 um fingers (L = 2 um) and the
+mirror load four units of two 12.75 um fingers (L = 3.5 um), each row in the order A B B A
+between two dummy units, so each device has the schematic's W = 120 and 51 um.
+
+Each array reads its group counts from the comment lines of the integrator's subcircuit in
+``netlist/capacitors.spice``. The inner array is odd by odd, so that every group can be
+centred on the middle unit by point symmetry, and its spare units are dummies. The largest odd
+group takes the centre unit. A second odd group takes the three neighbours at row and column
+offsets (0, 1), (1, -1) and (-1, 0), which sum to zero, and a third takes their mirror images.
+Every other unit is paired with its mirror image about the centre. The script stops with an
+error if a group's count or first moment about the centre is wrong, and
+``tests/array_test.tcl`` checks every integrator's array independently. Each unit has its top
+plate on sum or right and its bottom plate on the switched side, as the capacitor netlist
+orients them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - integrator
+     - units
+     - inner array
+     - inner dummies
+     - odd groups
+   * - integ1
+     - 87
+     - 9 by 11
+     - 12
+     - cint1 51, b1_i2 11, k1_w3 9
+   * - integ2
+     - 104
+     - 9 by 13
+     - 13
+     - cint2 87, dummy 13, b2_v1 9
+   * - integ3
+     - 185
+     - 13 by 15
+     - 10
+     - cint3 125, b3_i4 13, k3_v1 13
+   * - integ4
+     - 117
+     - 9 by 13
+     - 0
+     - cint4 95
+   * - integ5
+     - 143
+     - 11 by 13
+     - 0
+     - cint5 57, k5_w3 57, b5_i4 21
+
+The LVS schematic of each integrator, ``build/lvs/integN.spice``, is its netlist without the
+estimated wire loads, with the OTA, the switch and its capacitor subcircuit. The main
+configuration still simulates integ1 to integ4 as schematics with those estimates.
 
 The first run of ``make layout`` reused instance names. The capacitor group counts were read
 into the same variable as the instance counter, so ``magic::gencell`` changed an existing
@@ -501,53 +568,146 @@ resistor instance instead of placing a capacitor unit and printed "Capacitor wid
 
 The kit's MIM generator refuses a side longer than 30 um. Asked for the OTA's 30 by 35 um
 compensation capacitors, it printed "Capacitor length must be <= 30.0" and drew 30 by 30 um.
-The script passes ``lmax 35`` to the generator.
+The OTA script passes ``lmax 35`` to the generator.
 
-The first array ran all five bottom-plate lines under every row and both top-plate lines
-across every channel. ``signoff run signoff/integ5.toml`` gave 4,846 fF of wiring
+The first array of integ5 ran all five bottom-plate lines under every row and both top-plate
+lines across every channel. ``signoff run signoff/integ5.toml`` gave 4,846 fF of wiring
 capacitance, 294 fF of it from right to sum, and 77.07 deg of phase margin at ff_hot in p2.
-Each line now stops at the last unit that needs it, which gives 4,072 fF, 193 fF from right
-to sum, and 77.29 deg at ff_hot.
+Each line now stops at the last unit that needs it, which gave 4,072 fF, 193 fF from right to
+sum, and 77.29 deg at ff_hot.
 
-On the extracted layout the integ5 loop crosses 7% lower than on the schematic (ota bench,
-tt, 1.28 against 1.38 MHz in p1), and its phase margin at tt is 81.9 and 80.9 deg against
-83.2 and 82.0 deg. Magic extracts about 8 fF between the plates of each array unit, 7.7 to
-8.3 fF in every group, so the capacitor ratios move by at most 0.4%. The largest coupling
-into the summing node is 16.5 fF from left_i4, 0.6% of b5_i4.
+integ5 has no switch on p2e, p2eb, p1ev or p1evb, so the first integ5 built on the shared
+scripts drew no line for those ports, and ``signoff run signoff/integ5.toml`` refused to
+extract it with "the port p2e has no label on a drawn shape of the top cell". Every port's
+line now runs to the bottom edge with its label, whether or not the cell uses it.
 
-The regenerated capacitor table gives integ5 57 units of cint5, 57 of k5_w3, 21 of b5_i4 and
-8 of b5_v5. These 143 units fill the 11 by 13 array inside its ring of dummy units with no
-inner dummy, so the array and the area of 53,076 um2 are unchanged. The script reads the
-counts from the comment lines of integ5_caps in ``netlist/capacitors.spice``. With three odd
-groups, point symmetry about the centre unit can centre only one of them. cint5 keeps the
-centre unit. k5_w3 takes the three neighbours of that unit at row and column offsets (0, 1),
-(1, -1) and (-1, 0), which sum to zero, and b5_i4 takes their mirror images. Every other
-unit is paired with its mirror image about the centre. The script stops with an error if a
-group's count or first moment about the centre is wrong. ``signoff run signoff/integ5.toml``
-gave 4,116 fF of wiring capacitance, 192 fF of it from right to sum and 16.3 fF from left_i4
-to sum. The integ5_loop bench gave these phase margins on the extracted layout.
+``signoff run signoff/integN.toml`` on commit 4e6f018 gave these figures for each integrator.
+DRC is Magic's full rules and the kit's KLayout deck, and LVS is netgen against the schematic
+with its capacitor netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - integrator
+     - DRC
+     - LVS
+     - wiring
+     - area
+     - lowest phase margin
+   * - integ1
+     - no violation
+     - 125 devices and 31 ports match
+     - 3,083 fF
+     - 51,844 um2
+     - 85.20 deg, ff_hot, p1
+   * - integ2
+     - no violation
+     - 134 devices and 28 ports match
+     - 2,896 fF
+     - 49,001 um2
+     - 87.83 deg, ff_hot, p1
+   * - integ3
+     - no violation
+     - 215 devices and 30 ports match
+     - 4,801 fF
+     - 63,935 um2
+     - 62.36 deg, ff_hot, p2
+   * - integ4
+     - no violation
+     - 147 devices and 28 ports match
+     - 3,078 fF
+     - 49,001 um2
+     - 79.18 deg, ff_hot, p2
+   * - integ5
+     - no violation
+     - 173 devices and 28 ports match
+     - 3,876 fF
+     - 54,463 um2
+     - 74.23 deg, ff_hot, p2
+
+The planted fault of integ5, ``tests/cases/faults/pair_gate_on_inn.patch``, now lands one
+gate of an inp unit of the OTA's input pair on the inn track, and the same run reported it
+caught by LVS. The ``integN_loop`` benches gave these phase margins on the extracted layouts, each
+with its integrator's switched load from ``netlist/loads.spice`` and, for integ1, the trim DAC
+on the summing node.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - p1
-     - p2
+     - integ1 p1
+     - integ1 p2
+     - integ2 p1
+     - integ2 p2
+     - integ3 p1
+     - integ3 p2
+     - integ4 p1
+     - integ4 p2
+     - integ5 p1
+     - integ5 p2
    * - tt
-     - 81.50 deg
-     - 80.44 deg
+     - 89.16
+     - 97.79
+     - 92.89
+     - 100.21
+     - 68.78
+     - 66.81
+     - 107.86
+     - 84.38
+     - 79.53
+     - 78.36
    * - ss_hot
-     - 84.60 deg
-     - 83.16 deg
+     - 92.48
+     - 100.30
+     - 95.99
+     - 103.80
+     - 72.65
+     - 69.84
+     - 110.67
+     - 88.85
+     - 82.98
+     - 81.42
    * - ss_cold
-     - 87.75 deg
-     - 84.98 deg
+     - 98.44
+     - 102.85
+     - 99.09
+     - 109.92
+     - 78.04
+     - 72.65
+     - 113.27
+     - 96.32
+     - 86.25
+     - 83.32
    * - ff_cold
-     - 79.95 deg
-     - 79.15 deg
+     - 87.74
+     - 96.62
+     - 91.31
+     - 98.12
+     - 67.19
+     - 65.64
+     - 105.74
+     - 82.30
+     - 77.69
+     - 76.80
    * - ff_hot
-     - 77.83 deg
-     - 76.75 deg
+     - 85.20
+     - 93.39
+     - 87.83
+     - 95.25
+     - 64.35
+     - 62.36
+     - 102.64
+     - 79.18
+     - 75.39
+     - 74.23
+
+All figures are in degrees. integ3 has the least margin, 2.4 deg above its bar at ff_hot in
+p2, where its output drives 80 units in the other integrators. integ5 reads 74.23 deg at
+ff_hot in p2 against 76.75 deg before the OTA's pair and load grew to their present sizes and
+the layout was rebuilt on the shared scripts. The extracted coupling into the summing node
+from all the phase lines together is 0.15 fF in every integrator, nearly all of it from the
+phases of the switch that joins right to sum. The largest coupling from a switched plate is 16.1 fF, from
+left_i4 in integ5, about 0.5% of b5_i4, and right couples 111 to 220 fF into sum.
 
 Simulation time and tolerances
 ------------------------------

@@ -28,8 +28,8 @@ make test
 ```
 
 `make typ` runs the whole filter at transistor level at tt and plots its output into
-`build/typ/filter_tt.png`. `make test` runs the script tests and then `signoff run` on both
-configurations. Both first run `make packages`, which installs tcl, tcllib and gnuplot-nox
+`build/typ/filter_tt.png`. `make test` runs the script tests and then `signoff run` on every
+configuration. Both first run `make packages`, which installs tcl, tcllib and gnuplot-nox
 with apt-get where one is missing. Installing needs root, so on a fresh machine the first of
 them is run as root. The other tools that the tests need are listed under Use.
 
@@ -85,32 +85,47 @@ full-scale tone, and at the end of the transfer phase it stands within about 0.5
 level that it then holds (filter bench, figure `out_settling_mv`). The comparator samples
 OUT against VCM as CLK rises, at the end of the held phase.
 
-## Layout of integ5
+## Layout of the integrators
 
-integ5, the last lossy integrator, is drawn by `layout/integ5.tcl`, which gives only its own
-ports, six switches and capacitor array. It places the OTA of
-`layout/ota.tcl` (cell `ota`) and the switch of `layout/tgate.tcl` (cell `tgate`), and draws
-its array with `layout/array.tcl`. Its area is 54,463 um2. The 143 cap_mim_m3_1 units of
-cint5, k5_w3, b5_i4 and b5_v5 form an 11 by 13 common-centroid array inside a ring of dummy
-units, with every group centred on the middle unit. The OTA's input pair and its mirror load
-are each interdigitated ABBA between dummies. Every port is labelled on metal3 at the
-bottom edge of the top cell.
+Every integrator is drawn by a Magic script of its own, `layout/integ1.tcl` to
+`layout/integ5.tcl`, which gives only its ports, its switches and its capacitor array. Each
+places the OTA of `layout/ota.tcl` (cell `ota`) and the switch of `layout/tgate.tcl` (cell
+`tgate`), and draws its array with `layout/array.tcl`. The OTA's input pair and its mirror
+load are each interdigitated ABBA between dummies. Each array is common-centroid, odd by odd
+inside a ring of dummy units, with every group centred on the middle unit, and takes its group
+counts from `netlist/capacitors.spice`. Every port is labelled on metal3 at the bottom edge of
+the top cell.
 
-`make pex` runs Magic's DRC, netgen's LVS against the schematic and a capacitance-only
-extraction through `signoff run signoff/integ5.toml`. Every bench of `signoff/mazelin.toml`
-that holds integ5 then simulates the extracted integ5 at every corner. Figures marked
-extracted in the table above come from those runs.
+| integrator | units | inner array | area | loop phase margin, extracted |
+|---|---|---|---|---|
+| integ1 | 87 | 9 by 11 | 51,844 um2 | 85.2 to 102.9 deg |
+| integ2 | 104 | 9 by 13 | 49,001 um2 | 87.8 to 109.9 deg |
+| integ3 | 185 | 13 by 15 | 63,935 um2 | 62.4 to 78.0 deg |
+| integ4 | 117 | 9 by 13 | 49,001 um2 | 79.2 to 113.3 deg |
+| integ5 | 143 | 11 by 13 | 54,463 um2 | 74.2 to 86.3 deg |
+
+The areas and phase margins are from `signoff run signoff/integN.toml` on commit 4e6f018,
+over the five corners and both phases. `make pex` runs Magic's DRC, netgen's LVS against the
+schematic and a capacitance-only extraction of every drawn integrator through its own
+configuration. Every bench of `signoff/mazelin.toml` that holds integ5 simulates the extracted
+integ5 at every corner, and figures marked extracted in the table of results come from those
+runs. integ1 to integ4 are simulated there as schematics with estimated wire loads.
 
 ![integ5 layout](doc/plots/integ5_layout.png)
+
+![the five integrators, integ1 on the left](doc/plots/integrators_layout.png)
 
 ## Sign-off
 
 The project is signed off by `signoff`, a tool that the project needs and does not contain.
-Only a run that ends in SIGNOFF PASS is signed off. There are two configurations.
+Only a run that ends in SIGNOFF PASS is signed off. There are six configurations.
 `signoff run signoff/mazelin.toml` runs every bench at the five corners of
 `signoff/mazelin.limits.toml`, and `signoff run signoff/integ5.toml` checks the drawn integ5
-(DRC, LVS, extraction and its loop's phase margin) against `signoff/integ5.limits.toml`. Both
-limits files are copies of the locked limits and are never edited here. What is not met or not
+(DRC, LVS, extraction, its loop's phase margin and the planted layout fault) against
+`signoff/integ5.limits.toml`. Both limits files are copies of the locked limits and are never
+edited here. `signoff/integ1.toml` to `signoff/integ4.toml` check the other drawn integrators
+in the same way, with the same five corners and a bar of 60 deg on their loop's phase margin,
+written in each file since no locked limits cover them. What is not met or not
 built yet is listed, with its reason, in `signoff/pending`, which CI prints. CI itself is over its aims of
 30 minutes on eight cores and 75 on two, as the row `ci_time` of that list says.
 
@@ -119,7 +134,7 @@ built yet is listed, with its reason, in `signoff/pending`, which CI prints. CI 
 | command | what it does |
 |---|---|
 | `make packages` | tcl, tcllib and gnuplot-nox with apt-get, as root, each only where it is missing |
-| `make test` | the script tests, then `signoff run` on both configurations |
+| `make test` | the script tests, then `signoff run` on every configuration |
 | `make typ` | the whole filter at transistor level at tt, two tones of 300 mV at 2 and 5 kHz for 512 clocks, the fit of the last 256 held samples, and `build/typ/filter_tt.png` |
 | `make netlists` | the xschem netlists of the leaf cells into `build/xschem/` |
 | `make layout` | the layout of every integrator that has a script, `build/layout/integN.gds`, with Magic's log beside each |
