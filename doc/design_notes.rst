@@ -702,7 +702,11 @@ on the summing node.
      - 74.23
 
 All figures are in degrees. integ3 has the least margin, 2.4 deg above its bar at ff_hot in
-p2, where its output drives 80 units in the other integrators. integ5 reads 74.23 deg at
+p2, where its output drives 80 units in the other integrators. On the schematic the same loop
+reads 63.21 deg (``signoff sim signoff/mazelin.toml ota --corner ff_hot`` on commit e13530f),
+against 67.6 deg for the lowest loop in the CI run of c07ed6a, before the OTA's pair and load
+grew. The new sizes take at least 4.4 deg of the margin, and the layout of integ3 a further
+0.85 deg. integ5 reads 74.23 deg at
 ff_hot in p2 against 76.75 deg before the OTA's pair and load grew to their present sizes and
 the layout was rebuilt on the shared scripts. The extracted coupling into the summing node
 from all the phase lines together is 0.15 fF in every integrator, nearly all of it from the
