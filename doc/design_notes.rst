@@ -510,7 +510,8 @@ of its channel and runs only to the first switch. The OTA cell has its own bank 
 and its nine ports are metal2 pins at its left edge that the integrator joins to its bank
 lines, with inp on vcm. The input pair is four units of four 15 um fingers (L = 2 um) and the
 mirror load four units of two 12.75 um fingers (L = 3.5 um), each row in the order A B B A
-between two dummy units, so each device has the schematic's W = 120 and 51 um.
+between two dummy units, so that each device of the pair has W = 120 um and each device of the
+load W = 51 um, as in the schematic.
 
 Each array reads its group counts from the comment lines of the integrator's subcircuit in
 ``netlist/capacitors.spice``. The inner array is odd by odd, so that every group can be
@@ -519,9 +520,9 @@ group takes the centre unit. A second odd group takes the three neighbours at ro
 offsets (0, 1), (1, -1) and (-1, 0), which sum to zero, and a third takes their mirror images.
 Every other unit is paired with its mirror image about the centre. The script stops with an
 error if a group's count or first moment about the centre is wrong, and
-``tests/array_test.tcl`` checks every integrator's array independently. Each unit has its top
-plate on sum or right and its bottom plate on the switched side, as the capacitor netlist
-orients them.
+``tests/array_test.tcl`` checks every integrator's array independently. Each unit of a group
+has its top plate on sum or right and its bottom plate on the switched side, as the capacitor
+netlist orients them.
 
 .. list-table::
    :header-rows: 1

@@ -49,15 +49,14 @@ proc start {cell} {
 }
 
 proc instance {cell x y} {
-    box [um $x] [um $y] [um $x] [um $y]
     getcell $cell child 0 0 parent [um $x] [um $y]
 }
 
 # the vertical bank, one metal3 line for each net
 
-proc bank {nets {left 1.0}} {
+proc bank {nets} {
     global bank reach
-    set x $left
+    set x 1.0
     foreach net $nets {
         set bank($net) $x
         set reach($net) {}
