@@ -582,7 +582,8 @@ scripts drew no line for those ports, and ``signoff run signoff/integ5.toml`` re
 extract it with "the port p2e has no label on a drawn shape of the top cell". Every port's
 line now runs to the bottom edge with its label, whether or not the cell uses it.
 
-``signoff run signoff/integN.toml`` on commit 4e6f018 gave these figures for each integrator.
+``signoff run signoff/integN.toml`` on commit 4e6f018 gave these figures for each integrator,
+and the runs on commit e818407 gave the same.
 DRC is Magic's full rules and the kit's KLayout deck, and LVS is netgen against the schematic
 with its capacitor netlist.
 

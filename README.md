@@ -104,12 +104,13 @@ the top cell.
 | integ4 | 117 | 9 by 13 | 49,001 um2 | 79.2 to 113.3 deg |
 | integ5 | 143 | 11 by 13 | 54,463 um2 | 74.2 to 86.3 deg |
 
-The areas and phase margins are from `signoff run signoff/integN.toml` on commit 4e6f018,
-over the five corners and both phases. `make pex` runs Magic's DRC, netgen's LVS against the
-schematic and a capacitance-only extraction of every drawn integrator through its own
-configuration. Every bench of `signoff/mazelin.toml` that holds integ5 simulates the extracted
-integ5 at every corner, and figures marked extracted in the table of results come from those
-runs. integ1 to integ4 are simulated there as schematics with estimated wire loads.
+The areas and phase margins are from `signoff run signoff/integN.toml` on commits 4e6f018 and
+e818407, which gave the same figures, over the five corners and both phases. `make pex` runs
+Magic's DRC, netgen's LVS against the schematic and a capacitance-only extraction of every
+drawn integrator through its own configuration. Every bench of `signoff/mazelin.toml` that
+holds integ5 simulates the extracted integ5 at every corner, and figures marked extracted in
+the table of results come from those runs. integ1 to integ4 are simulated there as schematics
+with estimated wire loads.
 
 ![integ5 layout](doc/plots/integ5_layout.png)
 
