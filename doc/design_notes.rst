@@ -491,6 +491,60 @@ sigma of integ1's offset is 1.11 to 1.18 mV over the five corners (ota_offset be
 at ss_cold), against the plan's 1.2 mV for integ1, and 0.92 to 1.06 mV for the other four
 against 1.5 mV. integ1 has the same OTA as the others, so its margin is thin.
 
+Extraction renumbers the devices and so deals new mismatch draws, and a sigma over 20 samples
+scatters by about 16%, so that margin would have failed about one deal in five. Before the
+integrators were drawn, the input pair grew from 60/2 to 120/2 um and the mirror load from
+44/3 to 51/3.5 um at its former current density, which still matches that of the second
+stage. Scaling each alone split the former 1.15 mV at ss_cold into about 0.91 mV from the
+load and 0.70 mV from the pair. A longer load lowers its pole, and with the load at 60/4 um
+the worst phase margin fell to 61.6 deg at ff_hot, so the load stops at L = 3.5 um and the
+pair takes the rest of the area at L = 2 um, where its higher gm also lowers the load's share.
+The ota_offset and ota benches, run with ``signoff sim`` at each corner on commit 13aee7b, gave
+these figures for the four integrators that are still schematics, against the CI run of commit
+c07ed6a for the phase margin before. The worst phase margin is integ3's loop in p2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - offset sigma, integ1
+     - worst of integ2 to integ4
+     - worst phase margin of the ten loops, before
+     - after
+   * - tt
+     - 0.817 mV
+     - 0.739 mV
+     - 71.99 deg
+     - 67.98 deg
+   * - ss_hot
+     - 0.873 mV
+     - 0.789 mV
+     - 74.60 deg
+     - 71.00 deg
+   * - ss_cold
+     - 0.883 mV
+     - 0.798 mV
+     - 77.60 deg
+     - 74.15 deg
+   * - ff_cold
+     - 0.807 mV
+     - 0.729 mV
+     - 71.23 deg
+     - 66.79 deg
+   * - ff_hot
+     - 0.794 mV
+     - 0.717 mV
+     - 67.56 deg
+     - 63.21 deg
+
+At the three crossings (``signoff sim`` of crossings/mazelin_crossings.toml on the same commit)
+integ1's sigma is 0.80, 0.86 and 0.83 mV and the worst phase margin 63.1, 69.4 and 69.8 deg at
+ff_hot_low_supply, ss_cold_low_passives and ff_hot_high_passives. With ``signoff sim`` on the
+same commit, the model bench at ff_hot read a DC gain of 4400.8 against 4242.6, 0.0899 dB of
+ripple against 0.0906 dB and a trim step of 2.4167 mV at OUT against 2.4172 mV, and the noise
+bench 59.4 to 79.7 uV against 59.9 to 80.2 uV, each against the CI run of commit c07ed6a. In
+these runs integ5 was still extracted from its layout with the former OTA.
+
 Layout of integ5
 ----------------
 
