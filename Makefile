@@ -41,11 +41,10 @@ layout:
 		test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; echo "layout: no GDS of $$cell written"; exit 1; }; \
 	done
 
-# the integrator, its OTA and switch, and its capacitors, without the estimated wire loads
+# the integrator, its OTA and switch, and its capacitors
 build/lvs/%.spice: netlists netlist/%.spice netlist/capacitors.spice
 	mkdir -p build/lvs
-	sed -e '/^\* estimated wire loads/d' -e '/^cwire_/d' netlist/$*.spice > $@
-	cat build/xschem/ota.spice build/xschem/tgate.spice >> $@
+	cat netlist/$*.spice build/xschem/ota.spice build/xschem/tgate.spice > $@
 	sed -n '/^.subckt $*_caps /,/^.ends $*_caps/p' netlist/capacitors.spice >> $@
 
 layout-plot: layout
@@ -76,14 +75,14 @@ signoff: netlists layout $(INTEGRATORS:%=build/lvs/%.spice) build/flow/mazelin_c
 
 test: packages scripts-test signoff
 
-typ: packages netlists layout build/lvs/integ5.spice
+typ: packages netlists layout $(INTEGRATORS:%=build/lvs/%.spice)
 	$(SIGNOFF) sim signoff/mazelin.toml filter --corner tt
 	tclsh scripts/plot_filter.tcl build/signoff/mazelin.sim.filter/spec/filter/tt build/typ/filter_tt.png
 
-model: netlists layout build/lvs/integ5.spice
+model: netlists layout $(INTEGRATORS:%=build/lvs/%.spice)
 	$(SIGNOFF) sim signoff/mazelin.toml model --corner tt
 
-cal: netlists layout build/lvs/integ5.spice
+cal: netlists layout $(INTEGRATORS:%=build/lvs/%.spice)
 	$(SIGNOFF) sim signoff/mazelin.toml calibration --corner tt
 	@for run in build/signoff/mazelin.sim.calibration/spec/calibration/tt_sample_*; do \
 		echo "$$(basename $$run): $$(grep -E '^(code|offset_(un)?trimmed_signed_mv) =' $$run/command.log | tr '\n' ' ')"; \
@@ -94,7 +93,7 @@ datasheet: packages
 	tclsh scripts/datasheet.tcl build/signoff/mazelin
 
 # outside CI, one bench of each block at the crossings of the specification's ranges
-crossings: netlists layout build/lvs/integ5.spice build/flow/mazelin_cal.spice
+crossings: netlists layout $(INTEGRATORS:%=build/lvs/%.spice) build/flow/mazelin_cal.spice
 	@mkdir -p build/crossings
 	@$(MAKE) --no-print-directory $(CROSSING_BENCHES:%=build/crossings/%.txt)
 	@cat $(CROSSING_BENCHES:%=build/crossings/%.txt)
@@ -107,12 +106,12 @@ build/crossings/%.txt: FORCE
 FORCE:
 
 # outside CI, the filter with IN through 10 kOhm at every corner
-filter-10k: netlists layout build/lvs/integ5.spice
+filter-10k: netlists layout $(INTEGRATORS:%=build/lvs/%.spice)
 	@for corner in tt ss_hot ss_cold ff_cold ff_hot; do \
 		$(SIGNOFF) sim signoff/mazelin.toml filter --corner $$corner --at source_resistance=10k || exit 1; \
 	done
 
-filter-duty: netlists layout build/lvs/integ5.spice
+filter-duty: netlists layout $(INTEGRATORS:%=build/lvs/%.spice)
 	@for corner in ss_cold ff_hot; do \
 		$(SIGNOFF) sim signoff/mazelin.toml filter --corner $$corner --at duty=0.45,0.55 || exit 1; \
 	done

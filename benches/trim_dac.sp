@@ -6,8 +6,8 @@ trim_dac testbench
 .param hold=100p
 vsupply vdd 0 {vdd}
 
-* references as from the vcm_buffer divider, VCM +- 0.0065 VDD
-.param fraction=0.0065
+* references as from the vcm_buffer divider, VCM +- 0.0068 VDD
+.param fraction=0.0068
 vcm cm_source 0 {vdd/2}
 rcm cm_source vcm 1k
 vtp tp_source 0 {vdd/2+fraction*vdd}

@@ -22,13 +22,4 @@ xdamp_vcm vcm left_v1 p2v p2vb vdd vss tgate
 * from I2, negative
 xi2_sample i2 left_i2 p1 p1b vdd vss tgate
 xi2_vcm vcm left_i2 p2v p2vb vdd vss tgate
-
-* estimated wire loads
-cwire_sum sum vss 25f
-cwire_right right vss 15f
-cwire_out out vss 40f
-cwire_selected selected vss 10f
-cwire_in left_in vss 10f
-cwire_v1 left_v1 vss 10f
-cwire_i2 left_i2 vss 10f
 .ends integ1

@@ -16,11 +16,4 @@ xv1_vcm vcm left_v1 p2v p2vb vdd vss tgate
 * from W3, positive
 xw3_sample w3 left_w3 p1 p1b vdd vss tgate
 xw3_vcm vcm left_w3 p2v p2vb vdd vss tgate
-
-* estimated wire loads
-cwire_sum sum vss 25f
-cwire_right right vss 15f
-cwire_out out vss 40f
-cwire_v1 left_v1 vss 10f
-cwire_w3 left_w3 vss 10f
 .ends integ2

@@ -16,11 +16,4 @@ xi2_vcm vcm left_i2 p2v p2vb vdd vss tgate
 * from I4, positive
 xi4_sample i4 left_i4 p2 p2b vdd vss tgate
 xi4_vcm vcm left_i4 p1v p1vb vdd vss tgate
-
-* estimated wire loads
-cwire_sum sum vss 30f
-cwire_right right vss 15f
-cwire_out out vss 50f
-cwire_i2 left_i2 vss 10f
-cwire_i4 left_i4 vss 10f
 .ends integ3

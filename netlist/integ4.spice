@@ -16,11 +16,4 @@ xw3_vcm vcm left_w3 p1v p1vb vdd vss tgate
 * from V5, negative
 xv5_sample v5 left_v5 p2 p2b vdd vss tgate
 xv5_vcm vcm left_v5 p1v p1vb vdd vss tgate
-
-* estimated wire loads
-cwire_sum sum vss 25f
-cwire_right right vss 15f
-cwire_out out vss 40f
-cwire_w3 left_w3 vss 10f
-cwire_v5 left_v5 vss 10f
 .ends integ4

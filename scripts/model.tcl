@@ -56,16 +56,14 @@ proc capacitor_table {} {
     return $table
 }
 
-# the corner's header, the hand-written levels, the cells and then the deck without its title
-# and its own includes
+# the corner's header, the loads, the core, the cells and then the deck without its title and
+# its own includes
 proc run_deck {name deck {edits {}}} {
     global root
     set dir [setting SIGNOFF_DIR]
     set text "mazelin $name\n"
     append text [read_text [setting SIGNOFF_HEADER]] \n
-    foreach file {capacitors loads integ1 integ2 integ3 integ4} {
-        append text ".include [file join $root netlist $file.spice]\n"
-    }
+    append text ".include [file join $root netlist loads.spice]\n"
     foreach line [split [read_text [file join $root netlist mazelin_core.spice]] \n] {
         if {![string match -nocase .include* $line]} {
             append text $line \n

@@ -34,13 +34,13 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 220 -60 0 0 {name=R2
 W=4
-L=16.75
+L=17.65
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 220 60 0 0 {name=R3
 W=4
-L=16.75
+L=17.65
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -187,10 +187,10 @@ its ron stays near
 that of m21} 330 -340 0 0 0.2 0.2 {}
 T {upper half less vt,
 about 110 kohm} -120 -200 0 0 0.2 0.2 {}
-T {vt segment, 0.0065 of the
+T {vt segment, 0.0068 of the
 string for a trim step at out
-of 2.06 to 2.43 mv, w=4 for
-matching} -120 -80 0 0 0.2 0.2 {}
+of 2.06 to 2.43 mv with integ1
+extracted, w=4 for matching} -120 -80 0 0 0.2 0.2 {}
 T {vt segment, same as r2} -120 50 0 0 0.2 0.2 {}
 T {lower half less vt,
 same as r1} -120 160 0 0 0.2 0.2 {}
