@@ -47,6 +47,12 @@ build/lvs/%.spice: netlists netlist/%.spice netlist/capacitors.spice
 	cat netlist/$*.spice build/xschem/ota.spice build/xschem/tgate.spice > $@
 	sed -n '/^.subckt $*_caps /,/^.ends $*_caps/p' netlist/capacitors.spice >> $@
 
+# Magic's extraction with the fingers of each transistor merged, which the main configuration simulates
+build/pex/%.spice: layout build/lvs/%.spice scripts/merge_fingers.tcl
+	$(SIGNOFF) extract signoff/$*.toml $*
+	@mkdir -p build/pex
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
+
 layout-plot: layout
 	GDS=build/layout/integ5.gds PNG=doc/plots/integ5_layout.png klayout -zz -r scripts/layout_png.py
 	GDS="$(INTEGRATORS:%=build/layout/%.gds)" PNG=doc/plots/integrators_layout.png WIDTH=1200 HEIGHT=420 \
@@ -69,20 +75,20 @@ build/flow/mazelin_cal.spice: scripts/flow.tcl rtl/mazelin_cal.sv $(wildcard flo
 scripts-test:
 	tclsh tests/run.tcl
 
-signoff: netlists layout $(INTEGRATORS:%=build/lvs/%.spice) build/flow/mazelin_cal.spice
+signoff: netlists layout $(INTEGRATORS:%=build/lvs/%.spice) $(INTEGRATORS:%=build/pex/%.spice) build/flow/mazelin_cal.spice
 	@cat signoff/pending
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: packages scripts-test signoff
 
-typ: packages netlists layout $(INTEGRATORS:%=build/lvs/%.spice)
+typ: packages netlists layout $(INTEGRATORS:%=build/lvs/%.spice) $(INTEGRATORS:%=build/pex/%.spice)
 	$(SIGNOFF) sim signoff/mazelin.toml filter --corner tt
 	tclsh scripts/plot_filter.tcl build/signoff/mazelin.sim.filter/spec/filter/tt build/typ/filter_tt.png
 
-model: netlists layout $(INTEGRATORS:%=build/lvs/%.spice)
+model: netlists layout $(INTEGRATORS:%=build/lvs/%.spice) $(INTEGRATORS:%=build/pex/%.spice)
 	$(SIGNOFF) sim signoff/mazelin.toml model --corner tt
 
-cal: netlists layout $(INTEGRATORS:%=build/lvs/%.spice)
+cal: netlists layout $(INTEGRATORS:%=build/lvs/%.spice) $(INTEGRATORS:%=build/pex/%.spice)
 	$(SIGNOFF) sim signoff/mazelin.toml calibration --corner tt
 	@for run in build/signoff/mazelin.sim.calibration/spec/calibration/tt_sample_*; do \
 		echo "$$(basename $$run): $$(grep -E '^(code|offset_(un)?trimmed_signed_mv) =' $$run/command.log | tr '\n' ' ')"; \
@@ -93,7 +99,7 @@ datasheet: packages
 	tclsh scripts/datasheet.tcl build/signoff/mazelin
 
 # outside CI, one bench of each block at the crossings of the specification's ranges
-crossings: netlists layout $(INTEGRATORS:%=build/lvs/%.spice) build/flow/mazelin_cal.spice
+crossings: netlists layout $(INTEGRATORS:%=build/lvs/%.spice) $(INTEGRATORS:%=build/pex/%.spice) build/flow/mazelin_cal.spice
 	@mkdir -p build/crossings
 	@$(MAKE) --no-print-directory $(CROSSING_BENCHES:%=build/crossings/%.txt)
 	@cat $(CROSSING_BENCHES:%=build/crossings/%.txt)
@@ -106,12 +112,12 @@ build/crossings/%.txt: FORCE
 FORCE:
 
 # outside CI, the filter with IN through 10 kOhm at every corner
-filter-10k: netlists layout $(INTEGRATORS:%=build/lvs/%.spice)
+filter-10k: netlists layout $(INTEGRATORS:%=build/lvs/%.spice) $(INTEGRATORS:%=build/pex/%.spice)
 	@for corner in tt ss_hot ss_cold ff_cold ff_hot; do \
 		$(SIGNOFF) sim signoff/mazelin.toml filter --corner $$corner --at source_resistance=10k || exit 1; \
 	done
 
-filter-duty: netlists layout $(INTEGRATORS:%=build/lvs/%.spice)
+filter-duty: netlists layout $(INTEGRATORS:%=build/lvs/%.spice) $(INTEGRATORS:%=build/pex/%.spice)
 	@for corner in ss_cold ff_hot; do \
 		$(SIGNOFF) sim signoff/mazelin.toml filter --corner $$corner --at duty=0.45,0.55 || exit 1; \
 	done
