@@ -121,17 +121,20 @@ proc common_centroid {subckt rows columns plates x y} {
     }
 
     # bottom plate lines spread evenly under each row
+    # The gap between rows holds the comb of each row, the sum and right lines between them,
+    # and a metal3 shield under the lines that the kit keeps 1.34 um from the MIM top plates.
     set pitch_x 11.6
-    set pitch_y 11.0
+    set pitch_y 12.6
+    set rise [expr {$pitch_y / 2.0 - 0.35}]
     set bottoms {}
     dict for {name nets} $plates {
         if {[lsearch $bottoms [lindex $nets 1]] < 0} {
             lappend bottoms [lindex $nets 1]
         }
     }
-    set spacing [expr {6.0 / ([llength $bottoms] - 1)}]
+    set spacing [expr {3.0 / ([llength $bottoms] - 1)}]
     foreach net $bottoms {
-        dict set line_offset $net [expr {-3.0 + [lsearch $bottoms $net] * $spacing}]
+        dict set line_offset $net [expr {-1.5 + [lsearch $bottoms $net] * $spacing}]
     }
 
     # each plate line runs from the bank to the last unit that needs it
@@ -153,10 +156,51 @@ proc common_centroid {subckt rows columns plates x y} {
         if {$side eq "bottom"} {
             spur $net [expr {$row_y + [dict get $line_offset $net]}] $last($key)
         } else {
-            set line_y [expr {$row_y + ($net eq "sum" ? 4.95 : 6.05)}]
-            rect metal4 [expr {$bank($net) - 0.3}] [expr {$line_y - 0.2}] $last($key) [expr {$line_y + 0.2}]
+            set line_y [expr {$row_y + ($net eq "sum" ? $rise : $pitch_y - $rise)}]
+            rect metal4 [expr {$bank($net) - 0.3}] [expr {$line_y - 0.15}] $last($key) [expr {$line_y + 0.15}]
+            square metal4 $bank($net) $line_y 0.34
             via3 $bank($net) $line_y
             tap $net $line_y
+        }
+    }
+
+    # grounded comb and shield around every unit
+    # Metal4 fringe reaches 8 um in Magic's extraction, and the generator's bottom plate contact
+    # is a metal4 strip beside the top plate, so without the comb a plate line or a neighbour's
+    # top plate couples to the bottom plates of other groups. The comb is broken only where a
+    # unit's own stub crosses and reaches vss through the bottom plate strip of every dummy.
+    # No metal3 fits between columns, as it must keep 1.34 um from the MIM top plates.
+    set low [expr {$x - 5.18}]
+    set high [expr {$x + ($columns - 1) * $pitch_x + 5.18}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set row_y [expr {$y + $r * $pitch_y}]
+        if {$r < $rows - 1} {
+            rect metal3 $low [expr {$row_y + 5.59}] $high [expr {$row_y + $pitch_y - 5.59}]
+            foreach edge [list $low [expr {$high - 10.36}]] {
+                rect metal3 $edge [expr {$row_y + 4.45}] [expr {$edge + 10.36}] [expr {$row_y + $pitch_y - 4.45}]
+            }
+        }
+        for {set c 0} {$c < $columns} {incr c} {
+            set unit_x [expr {$x + $c * $pitch_x}]
+            if {$c < $columns - 1} {
+                rect metal4 [expr {$unit_x + 5.46}] [expr {$row_y - 4.99}] [expr {$unit_x + $pitch_x - 5.19}] [expr {$row_y + 4.99}]
+            }
+            set top [lindex [dict get $plates [dict get $groups $r,$c]] 0]
+            set west [expr {max($low, $unit_x - $pitch_x / 2.0)}]
+            set east [expr {min($high, $unit_x + $pitch_x / 2.0)}]
+            foreach side {1 -1} stub {sum right} {
+                set inner [expr {$row_y + $side * 4.69}]
+                set outer [expr {$row_y + $side * 4.99}]
+                if {$top eq $stub} {
+                    rect metal4 $west $inner [expr {$unit_x - 3.4}] $outer
+                    rect metal4 [expr {$unit_x + 1.4}] $inner $east $outer
+                } else {
+                    rect metal4 $west $inner $east $outer
+                }
+                if {$top eq {}} {
+                    rect metal4 [expr {$unit_x + 4.68}] [expr {$row_y + $side * 4.39}] [expr {$unit_x + 5.16}] $inner
+                }
+            }
         }
     }
 
@@ -169,8 +213,8 @@ proc common_centroid {subckt rows columns plates x y} {
             lassign [dict get $plates [dict get $groups $r,$c]] top bottom
             via2 [expr {$unit_x + 3.84}] [expr {$unit_y + [dict get $line_offset $bottom]}]
             switch $top {
-                sum { rect metal4 [expr {$unit_x - 3.0}] [expr {$unit_y + 3.9}] [expr {$unit_x + 1.0}] [expr {$unit_y + 5.15}] }
-                right { rect metal4 [expr {$unit_x - 3.0}] [expr {$unit_y - 3.9}] [expr {$unit_x + 1.0}] [expr {$unit_y - 5.15}] }
+                sum { rect metal4 [expr {$unit_x - 3.0}] [expr {$unit_y + 3.9}] [expr {$unit_x + 1.0}] [expr {$unit_y + $rise + 0.15}] }
+                right { rect metal4 [expr {$unit_x - 3.0}] [expr {$unit_y - 3.9}] [expr {$unit_x + 1.0}] [expr {$unit_y - $rise - 0.15}] }
                 default { rect metal4 [expr {$unit_x + 3.2}] [expr {$unit_y - 1.0}] [expr {$unit_x + 4.8}] [expr {$unit_y + 1.0}] }
             }
         }

@@ -54,10 +54,14 @@ proc instance {cell x y} {
 
 # the vertical bank, one metal3 line for each net
 
+# The lines of the top plate nets sum and right come first, each between two quiet lines, since
+# a bank line runs beside its neighbours over the whole height of the array and its coupling to
+# a bottom plate net would add to that group alone.
 proc bank {nets} {
     global bank reach
+    set quiet [lmap net {vdd sum vss right vcm} {expr {$net in $nets ? $net : [continue]}}]
     set x 1.0
-    foreach net $nets {
+    foreach net [concat $quiet [lmap net $nets {expr {$net in $quiet ? [continue] : $net}}]] {
         set bank($net) $x
         set reach($net) {}
         set x [expr {$x + 1.1}]
