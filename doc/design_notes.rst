@@ -578,6 +578,16 @@ error if a group's count or first moment about the centre is wrong, and
 has its top plate on sum or right and its bottom plate on the switched side, as the capacitor
 netlist orients them.
 
+The units sit at a pitch of 11.6 um across and 12.6 um up. The bottom-plate lines run on
+metal2 under each row, within 1.5 um of its centre, and the top-plate lines of sum and right run on metal4 in the gap above
+and below it, sum above the units whose top plate is on sum and right below the units whose
+top plate is on right. A comb of metal4 on vss surrounds every unit and stands between the
+units and the lines and between neighbouring units. It is broken only where a unit's own stub
+crosses to its line, and it reaches vss through the bottom-plate contact of every dummy unit.
+Metal3 on vss lies under the lines in each gap between rows and joins the plates of the ring's
+dummy units at both ends. In the bank, the lines of sum and right come first, in the order
+vdd, sum, vss, right and vcm, so that each has a quiet line on either side.
+
 .. list-table::
    :header-rows: 1
 
@@ -636,10 +646,110 @@ scripts drew no line for those ports, and ``signoff run signoff/integ5.toml`` re
 extract it with "the port p2e has no label on a drawn shape of the top cell". Every port's
 line now runs to the bottom edge with its label, whether or not the cell uses it.
 
-``signoff run signoff/integN.toml`` on commit 4e6f018 gave these figures for each integrator,
-and the runs on commit e818407 gave the same.
+The first arrays on the shared scripts added capacitance to some groups and not to others.
+With all five integrators extracted, the filter read +0.195 dB at 2 kHz and 37.93 dB at
+5 kHz at tt, against +0.032 dB and 37.79 dB with integ1 to integ4 as schematics. The ideal
+LDI response of ``scripts/ladder.tcl`` with the extracted capacitance between the two plate
+nets of each group gave +0.208 dB at 2 kHz and moved the notches from 4758 and 6832 Hz to
+4774 and 6875 Hz, while the same capacitance spread evenly over every group moved nothing.
+There were two causes. In the bank, the line of right ran beside the line of one bottom-plate
+net over the whole height of the array (left_v1 in integ2, left_i2 in integ3, left_w3 in
+integ4 and left_i4 in integ5, and left_in one line further in integ1), and the line of sum
+ran beside that of out. Each of those groups grew alone, b2_v1 by 15%. In the array, Magic's metal4
+fringe reaches 8 um, and the top-plate lines and each unit's top plate coupled to the bottom
+plates of the units beside them, most of all to the metal4 strip that the kit's generator
+draws beside each top plate as the bottom-plate contact. This gave 26 to 50 fF from right to
+out in each integrator and 6.5 to 16 fF from sum to each left net. With the bank already
+reordered, a metal3 shield under the lines alone took right to out in integ2 only from 26.4 to
+21.0 fF, since the metal4 fringe passes over it. The bank now puts quiet lines beside sum and
+right, and the metal4 comb described above stands between every unit and the lines and units
+of other groups. The comb and the
+lines need 1.6 um more of row pitch, since the kit keeps other metal3 1.34 um from a MIM top
+plate and other metal4 0.4 um from a top plate wider than 3 um.
+
+The capacitance between the two plate nets of each group, per unit, in the extraction by
+``make pex``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - before
+     - now
+   * - cint1
+     - 7.91 fF
+     - 7.21 fF
+   * - k1_w3
+     - 7.94 fF
+     - 7.28 fF
+   * - b1_in
+     - 8.43 fF
+     - 7.32 fF
+   * - b1_v1
+     - 7.57 fF
+     - 7.31 fF
+   * - b1_i2
+     - 7.58 fF
+     - 7.28 fF
+   * - cint2
+     - 7.92 fF
+     - 7.20 fF
+   * - b2_v1
+     - 9.09 fF
+     - 7.30 fF
+   * - b2_w3
+     - 7.57 fF
+     - 7.32 fF
+   * - cint3
+     - 7.91 fF
+     - 7.20 fF
+   * - b3_i2
+     - 8.75 fF
+     - 7.29 fF
+   * - b3_i4
+     - 7.58 fF
+     - 7.29 fF
+   * - k3_v1
+     - 7.92 fF
+     - 7.28 fF
+   * - k3_v5
+     - 7.92 fF
+     - 7.25 fF
+   * - cint4
+     - 7.92 fF
+     - 7.20 fF
+   * - b4_w3
+     - 8.49 fF
+     - 7.26 fF
+   * - b4_v5
+     - 7.60 fF
+     - 7.32 fF
+   * - cint5
+     - 8.10 fF
+     - 7.22 fF
+   * - b5_i4
+     - 8.25 fF
+     - 7.25 fF
+   * - b5_v5
+     - 7.62 fF
+     - 7.34 fF
+   * - k5_w3
+     - 7.75 fF
+     - 7.21 fF
+
+Every group is now within 1.7% of its integrator's cint. Right couples 1.7 to 4.8 fF into out
+and sum 0.8 to 1.2 fF into each left net. Right still couples 5.6 fF into v1 in integ3, which
+is 5.9% of k3_v1, and 6.3 fF into w3 in integ5, 1.5% of k5_w3. With the extracted capacitance
+of each group, the ideal response reads +0.026 dB at 2 kHz and 37.91 dB at 5 kHz, against
++0.029 dB and 37.89 dB nominal, with notches at 4759 and 6834 Hz. With right to out added to
+each cint it reads the same at 2 kHz, with notches at 4758 and 6833 Hz. The vss comb adds to
+the wiring capacitance, and sum now has 340 to 690 fF to vss against 84 to 136 fF before.
+
+``signoff run signoff/integN.toml`` on commit 757e013 gave these figures for each integrator.
 DRC is Magic's full rules and the kit's KLayout deck, and LVS is netgen against the schematic
-with its capacitor netlist.
+with its capacitor netlist. The runs on commits 4e6f018 and e818407, before the comb, gave
+3,083, 2,896, 4,801, 3,078 and 3,876 fF of wiring and 51,844, 49,001, 63,935, 49,001 and
+54,463 um2 for integ1 to integ5.
 
 .. list-table::
    :header-rows: 1
@@ -653,39 +763,39 @@ with its capacitor netlist.
    * - integ1
      - no violation
      - 125 devices and 31 ports match
-     - 3,083 fF
-     - 51,844 um2
-     - 85.20 deg, ff_hot, p1
+     - 3,722 fF
+     - 55,521 um2
+     - 84.63 deg, ff_hot, p1
    * - integ2
      - no violation
      - 134 devices and 28 ports match
-     - 2,896 fF
-     - 49,001 um2
-     - 87.83 deg, ff_hot, p1
+     - 3,578 fF
+     - 52,586 um2
+     - 85.94 deg, ff_hot, p1
    * - integ3
      - no violation
      - 215 devices and 30 ports match
-     - 4,801 fF
-     - 63,935 um2
-     - 62.36 deg, ff_hot, p2
+     - 6,111 fF
+     - 69,303 um2
+     - 61.90 deg, ff_hot, p2
    * - integ4
      - no violation
      - 147 devices and 28 ports match
-     - 3,078 fF
-     - 49,001 um2
-     - 79.18 deg, ff_hot, p2
+     - 3,838 fF
+     - 52,586 um2
+     - 78.05 deg, ff_hot, p2
    * - integ5
      - no violation
      - 173 devices and 28 ports match
-     - 3,876 fF
-     - 54,463 um2
+     - 4,840 fF
+     - 58,743 um2
      - 74.23 deg, ff_hot, p2
 
-The planted fault of integ5, ``tests/cases/faults/pair_gate_on_inn.patch``, now lands one
-gate of an inp unit of the OTA's input pair on the inn track, and the same run reported it
-caught by LVS. The ``integN_loop`` benches gave these phase margins on the extracted layouts, each
-with its integrator's switched load from ``netlist/loads.spice`` and, for integ1, the trim DAC
-on the summing node.
+The planted fault of integ5, ``tests/cases/faults/pair_gate_on_inn.patch``, lands one gate of
+an inp unit of the OTA's input pair on the inn track, and the same run reported it caught by
+LVS. The ``integN_loop`` benches gave these phase margins on the extracted layouts, each with
+its integrator's switched load from ``netlist/loads.spice`` and, for integ1, the trim DAC on
+the summing node.
 
 .. list-table::
    :header-rows: 1
@@ -702,72 +812,70 @@ on the summing node.
      - integ5 p1
      - integ5 p2
    * - tt
-     - 89.16
-     - 97.79
-     - 92.89
-     - 100.21
-     - 68.78
-     - 66.81
-     - 107.86
-     - 84.38
-     - 79.53
-     - 78.36
+     - 88.58
+     - 96.88
+     - 91.19
+     - 98.37
+     - 68.36
+     - 66.32
+     - 105.35
+     - 83.29
+     - 79.38
+     - 78.29
    * - ss_hot
-     - 92.48
-     - 100.30
-     - 95.99
-     - 103.80
-     - 72.65
-     - 69.84
-     - 110.67
-     - 88.85
-     - 82.98
-     - 81.42
-   * - ss_cold
-     - 98.44
-     - 102.85
-     - 99.09
-     - 109.92
-     - 78.04
-     - 72.65
-     - 113.27
-     - 96.32
-     - 86.25
-     - 83.32
-   * - ff_cold
-     - 87.74
-     - 96.62
-     - 91.31
-     - 98.12
-     - 67.19
-     - 65.64
-     - 105.74
-     - 82.30
-     - 77.69
-     - 76.80
-   * - ff_hot
-     - 85.20
-     - 93.39
+     - 91.93
+     - 99.46
+     - 94.47
+     - 102.18
+     - 72.24
+     - 69.39
+     - 108.48
      - 87.83
-     - 95.25
-     - 64.35
-     - 62.36
-     - 102.64
-     - 79.18
-     - 75.39
+     - 82.79
+     - 81.32
+   * - ss_cold
+     - 97.77
+     - 101.98
+     - 97.56
+     - 108.24
+     - 77.57
+     - 72.15
+     - 111.09
+     - 95.16
+     - 86.01
+     - 83.18
+   * - ff_cold
+     - 87.13
+     - 95.63
+     - 89.44
+     - 96.10
+     - 66.77
+     - 65.13
+     - 103.00
+     - 81.13
+     - 77.58
+     - 76.76
+   * - ff_hot
+     - 84.63
+     - 92.43
+     - 85.94
+     - 93.24
+     - 63.99
+     - 61.90
+     - 99.87
+     - 78.05
+     - 75.34
      - 74.23
 
-All figures are in degrees. integ3 has the least margin, 2.4 deg above its bar at ff_hot in
-p2, where its output drives 80 units in the other integrators. On the schematic the same loop
+All figures are in degrees. integ3 has the least margin, 1.9 deg above its bar at ff_hot in
+p2, where its output drives 80 units in the other integrators. It read 62.36 deg there before
+the comb, which adds to the capacitance of the summing node. On the schematic the same loop
 reads 63.21 deg (``signoff sim signoff/mazelin.toml ota --corner ff_hot`` on commit e13530f),
 against 67.6 deg for the lowest loop in the CI run of c07ed6a, before the OTA's pair and load
-grew. The new sizes take at least 4.4 deg of the margin, and the layout of integ3 a further
-0.85 deg. integ5 reads 74.23 deg at
-ff_hot in p2 against 76.75 deg before the OTA's pair and load grew to their present sizes and
-the layout was rebuilt on the shared scripts. The extracted coupling into the summing node
-from all the phase lines together is 0.15 fF in every integrator, nearly all of it from the
-phases of the switch that joins right to sum. The largest coupling from a switched plate is 16.1 fF, from
-left_i4 in integ5, about 0.5% of b5_i4, and right couples 111 to 220 fF into sum.
+grew. integ5 reads 74.23 deg at ff_hot in p2 against 76.75 deg before the OTA's pair and load
+grew to their present sizes and the layout was rebuilt on the shared scripts. The extracted
+coupling into the summing node from all the phase lines together is 0.15 fF in every
+integrator, and right couples 116 to 214 fF into sum.
 
 Simulation time and tolerances
 ------------------------------

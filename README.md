@@ -98,14 +98,14 @@ the top cell.
 
 | integrator | units | inner array | area | loop phase margin, extracted |
 |---|---|---|---|---|
-| integ1 | 87 | 9 by 11 | 51,844 um2 | 85.2 to 102.9 deg |
-| integ2 | 104 | 9 by 13 | 49,001 um2 | 87.8 to 109.9 deg |
-| integ3 | 185 | 13 by 15 | 63,935 um2 | 62.4 to 78.0 deg |
-| integ4 | 117 | 9 by 13 | 49,001 um2 | 79.2 to 113.3 deg |
-| integ5 | 143 | 11 by 13 | 54,463 um2 | 74.2 to 86.3 deg |
+| integ1 | 87 | 9 by 11 | 55,521 um2 | 84.6 to 102.0 deg |
+| integ2 | 104 | 9 by 13 | 52,586 um2 | 85.9 to 108.2 deg |
+| integ3 | 185 | 13 by 15 | 69,303 um2 | 61.9 to 77.6 deg |
+| integ4 | 117 | 9 by 13 | 52,586 um2 | 78.1 to 111.1 deg |
+| integ5 | 143 | 11 by 13 | 58,743 um2 | 74.2 to 86.0 deg |
 
-The areas and phase margins are from `signoff run signoff/integN.toml` on commits 4e6f018 and
-e818407, which gave the same figures, over the five corners and both phases. `make pex` runs
+The areas and phase margins are from `signoff run signoff/integN.toml` on commit 757e013, over
+the five corners and both phases. `make pex` runs
 Magic's DRC, netgen's LVS against the schematic and a capacitance-only extraction of every
 drawn integrator through its own configuration. Every bench of `signoff/mazelin.toml` that
 holds integ5 simulates the extracted integ5 at every corner, and figures marked extracted in
