@@ -622,9 +622,10 @@ vdd, sum, vss, right and vcm, so that each has a quiet line on either side.
      - 0
      - cint5 57, k5_w3 57, b5_i4 21
 
-The LVS schematic of each integrator, ``build/lvs/integN.spice``, is its netlist without the
-estimated wire loads, with the OTA, the switch and its capacitor subcircuit. The main
-configuration still simulates integ1 to integ4 as schematics with those estimates.
+The LVS schematic of each integrator, ``build/lvs/integN.spice``, is its netlist with the OTA,
+the switch and its capacitor subcircuit. The netlists of the integrators no longer carry
+estimated wire loads, since every bench of the main configuration simulates all five
+extracted (Extracted ladder below).
 
 The first run of ``make layout`` reused instance names. The capacitor group counts were read
 into the same variable as the instance counter, so ``magic::gencell`` changed an existing
@@ -648,7 +649,8 @@ line now runs to the bottom edge with its label, whether or not the cell uses it
 
 The first arrays on the shared scripts added capacitance to some groups and not to others.
 With all five integrators extracted, the filter read +0.195 dB at 2 kHz and 37.93 dB at
-5 kHz at tt, against +0.032 dB and 37.79 dB with integ1 to integ4 as schematics. The ideal
+5 kHz at tt, against +0.032 dB and 37.79 dB with integ1 to integ4 as schematics
+(``signoff sim signoff/mazelin.toml filter --corner tt`` on commits 4649336 and 116df5b). The ideal
 LDI response of ``scripts/ladder.tcl`` with the extracted capacitance between the two plate
 nets of each group gave +0.208 dB at 2 kHz and moved the notches from 4758 and 6832 Hz to
 4774 and 6875 Hz, while the same capacitance spread evenly over every group moved nothing.
@@ -876,6 +878,177 @@ grew. integ5 reads 74.23 deg at ff_hot in p2 against 76.75 deg before the OTA's 
 grew to their present sizes and the layout was rebuilt on the shared scripts. The extracted
 coupling into the summing node from all the phase lines together is 0.15 fF in every
 integrator, and right couples 116 to 214 fF into sum.
+
+Extracted ladder
+----------------
+
+Every bench of the main configuration simulates all five integrators extracted from their
+layouts. Each [[cell]] of ``signoff/mazelin.toml`` names ``build/pex/integN.spice``, which
+``scripts/merge_fingers.tcl`` writes from Magic's extraction. Magic writes one instance a
+finger, 72 to 80 transistors an integrator against 27 to 35 in the schematic, and 12 of them
+are dummies with every terminal on one net. With all five extracted that way the core held
+about 650 transistors against about 450, and 3,764 circuit equations against 2,639. The script
+makes the fingers of each transistor, which share their nets, their model and their size, one
+instance with m and mult set to their count. ngspice then evaluates one device, and mult
+keeps the kit's mismatch at that of the fingers together. Drain and source areas and
+perimeters are summed on the right side of each finger and averaged, and elements whose
+terminals all lie on one net are left out. The filter deck at tt, each run alone on one core
+beside other simulations (``signoff sim signoff/mazelin.toml filter --corner tt``), gave these
+times and figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - commit
+     - time
+     - gain at 2 kHz
+     - attenuation at 5 kHz
+     - supply current
+   * - integ5 extracted, integ1 to integ4 schematic
+     - 116df5b
+     - 689 s
+     - +0.0318 dB
+     - 37.789 dB
+     - 199.59 uA
+   * - all five, Magic's extraction
+     - 4649336
+     - 1116 s
+     - +0.1948 dB
+     - 37.929 dB
+     - 198.21 uA
+   * - all five, fingers merged
+     - 2116f48
+     - 682 s
+     - +0.1948 dB
+     - 37.934 dB
+     - 198.21 uA
+   * - all five, fingers merged, arrays shielded
+     - 6f40d1c
+     - 655 s
+     - +0.0097 dB
+     - 37.747 dB
+     - 198.20 uA
+
+The merged netlist read the same figures as Magic's, within 0.005 dB, in 61% of its time,
+and so the extracted ladder costs the benches no more than integ5 alone did. The second and
+third runs are before the arrays were shielded (Layout of the integrators above). With the
+shielded arrays the gain at 2 kHz lies 0.022 dB below that of the first run and 0.019 dB below
+the ideal response of the capacitor table.
+
+The schematics carried 25 to 30 fF of estimated wire load on each summing node. The
+extraction with shielded arrays gives these capacitances from the summing node to vss and to
+the plates of its own integrator, the latter mostly the fringe between the plates of the units
+of cint and of the coupling groups.
+
+.. list-table::
+   :header-rows: 1
+
+   * - integrator
+     - estimate
+     - to vss
+     - to its own plate nets
+     - to all other nets
+   * - integ1
+     - 25 fF
+     - 342.5 fF
+     - 551.1 fF
+     - 8.1 fF
+   * - integ2
+     - 25 fF
+     - 424.8 fF
+     - 742.9 fF
+     - 6.3 fF
+   * - integ3
+     - 30 fF
+     - 694.0 fF
+     - 1354.1 fF
+     - 7.4 fF
+   * - integ4
+     - 25 fF
+     - 429.0 fF
+     - 813.9 fF
+     - 6.3 fF
+   * - integ5
+     - 25 fF
+     - 513.2 fF
+     - 986.9 fF
+     - 6.9 fF
+
+The capacitance to vss only lowers each loop's feedback factor, and the integ1 to integ5
+loop rows hold at every corner with it. The trim DAC's units stay schematic, so the fringe of
+integ1's units lowered the step at OUT from 2.063 to 1.965 mV at ss_hot (model bench, commit
+4649336), below the 2.0 mV of the row. The Vt segments of the mid-rail divider went from
+res_high_po 4/16.75 to 4/17.65 um, 0.0068 of the string, and the trim_dac deck takes its
+references at that fraction. The model bench with the shielded arrays (``signoff sim`` on
+commit 6f40d1c) read the step and the response below, against the same bench with integ1 to
+integ4 as schematics and integ5 drawn before the shield (commit 116df5b). The notches are read
+from the model's stopband points 100 Hz apart, between the two points on either side of each
+minimum, which puts the ideal notches of 4758 and 6832 Hz at 4762 and 6831 Hz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - trim step at OUT, schematics
+     - extracted
+     - gain at 2 kHz, schematics
+     - extracted
+     - notches, schematics
+     - extracted
+     - ripple, schematics
+     - extracted
+   * - tt
+     - 2.2511 mV
+     - 2.2494 mV
+     - +0.0201 dB
+     - +0.0205 dB
+     - 4761.8 and 6830.8 Hz
+     - 4758.8 and 6823.6 Hz
+     - 0.0830 dB
+     - 0.0838 dB
+   * - ss_hot
+     - 2.0627 mV
+     - 2.0741 mV
+     - +0.0197 dB
+     - +0.0200 dB
+     - 4761.7 and 6831.0 Hz
+     - 4759.1 and 6824.6 Hz
+     - 0.0838 dB
+     - 0.0846 dB
+   * - ss_cold
+     - 2.0719 mV
+     - 2.0826 mV
+     - +0.0182 dB
+     - +0.0185 dB
+     - 4761.5 and 6831.1 Hz
+     - 4759.0 and 6824.5 Hz
+     - 0.0855 dB
+     - 0.0863 dB
+   * - ff_cold
+     - 2.4300 mV
+     - 2.4104 mV
+     - +0.0203 dB
+     - +0.0207 dB
+     - 4761.6 and 6830.9 Hz
+     - 4758.3 and 6822.5 Hz
+     - 0.0820 dB
+     - 0.0833 dB
+   * - ff_hot
+     - 2.4167 mV
+     - 2.3978 mV
+     - +0.0173 dB
+     - +0.0176 dB
+     - 4761.5 and 6830.8 Hz
+     - 4758.2 and 6822.2 Hz
+     - 0.0851 dB
+     - 0.0865 dB
+
+The extraction moves the model's notches down by 3 Hz and 7 to 9 Hz and its gain at 2 kHz by
+less than 0.001 dB. The settling parameter that the model takes from each extracted
+integrator is 2.9e-4 to 2.2e-3 over the five corners, against -1.0e-4 to 1.2e-3 with integ1
+to integ4 as schematics, and carries the transfer error that the extracted capacitances
+leave.
 
 Simulation time and tolerances
 ------------------------------

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and who got
 only the requirements and the plan. A second review of the plan and the specification added
-cases S1 to S4, a review of the first whole circuit added cases C1 to C9, and a review of
-the finished specification added cases C10 to C15. Each finding below gives the failing case,
+cases S1 to S4, a review of the first whole circuit added cases C1 to C9, a review of
+the finished specification added cases C10 to C15, and a review of the drawn integrators added
+cases D1 to D5. Each finding below gives the failing case,
 its severity, the fix that the design carries, and the test or run that covers it. "Not built yet" marks a fix whose part is
 still on the pending list.
 
@@ -239,3 +240,45 @@ still on the pending list.
      - low
      - R2 names the ``comparator_core`` bench.
      - this table
+   * - D1
+     - integ1's OTA offset sigma read 1.18 mV against 1.2 mV at ss_cold on the schematic, and
+       extraction renumbers the devices and deals new mismatch draws, so the row would have
+       failed in about one deal in five.
+     - high
+     - Before the OTA was drawn, its input pair grew to 120/2 um and its mirror load to
+       51/3.5 um, for about 0.9 mV in integ1, with the worst loop phase margin still above
+       60 deg.
+     - rows ``ota_offset_integ1`` to ``ota_offset_integ5`` on the five extracted integrators at
+       every corner
+   * - D2
+     - Extraction adds fringe capacitance to integ1's units while the trim DAC's units stay
+       schematic, which took the step at OUT to 1.965 mV at ss_hot.
+     - high
+     - The Vt segments of the mid-rail divider are set again from the extracted integ1, 4/17.65
+       um for 0.0068 of the string, and the trim DAC deck takes its references at that fraction.
+     - row ``trim_step_out`` with all five integrators extracted, and the ``trim_dac`` rows
+   * - D3
+     - The run time of the extracted ladder was unknown. Magic writes one instance a finger,
+       and with all five integrators extracted the filter deck took 1116 s at tt against 689 s.
+     - high
+     - The main configuration simulates Magic's extraction with the fingers of each transistor
+       merged into one instance and the elements on one net left out, which reads the same
+       figures in 682 s. Not met yet: CI within 100 minutes on two cores, as the row
+       ``ci_time`` of the pending list says.
+     - the filter deck's time and figures with each netlist in the design notes, tests
+       ``merge-fingers-*``, and CI's wall time in the design notes
+   * - D4
+     - integ3's 185 units cannot be centred by point symmetry on a 14 by 14 grid, since three
+       of its groups are odd and the spare units would form a fourth.
+     - medium
+     - Every inner array is odd by odd, integ3's 13 by 15, with every group centred on the
+       middle unit. The notches rest on ratios inside single arrays, 4758 Hz on b5_i4/k5_w3
+       and b4_w3/cint4 and 6832 Hz on b3_i2/k3_v1 and b2_v1/cint2.
+     - LVS of each integrator, the group count and moment check of ``layout/array.tcl``, and
+       tests ``array-*``
+   * - D5
+     - integ5's planted layout fault patched its OTA rows, which move into a script of their
+       own, and a fault that cannot be planted fails its configuration.
+     - medium
+     - The patch moved with the OTA rows into ``layout/ota.tcl`` in the same change.
+     - the faults check of ``signoff/integ5.toml``

@@ -105,12 +105,13 @@ the top cell.
 | integ5 | 143 | 11 by 13 | 58,743 um2 | 74.2 to 86.0 deg |
 
 The areas and phase margins are from `signoff run signoff/integN.toml` on commit 757e013, over
-the five corners and both phases. `make pex` runs
-Magic's DRC, netgen's LVS against the schematic and a capacitance-only extraction of every
-drawn integrator through its own configuration. Every bench of `signoff/mazelin.toml` that
-holds integ5 simulates the extracted integ5 at every corner, and figures marked extracted in
-the table of results come from those runs. integ1 to integ4 are simulated there as schematics
-with estimated wire loads.
+the five corners and both phases. `make pex` runs Magic's DRC, netgen's LVS against the
+schematic and a capacitance-only extraction of every drawn integrator through its own
+configuration. Every bench of `signoff/mazelin.toml` that holds an integrator simulates all
+five extracted at every corner. The netlist that those benches simulate,
+`build/pex/integN.spice`, is Magic's extraction with the fingers of each transistor merged into
+one instance by `scripts/merge_fingers.tcl`, which reads the same figures in about 61% of the
+time (design notes, Extracted ladder).
 
 ![integ5 layout](doc/plots/integ5_layout.png)
 
