@@ -99,9 +99,9 @@ test datasheet-characteristics-known {
     set expected {
         "| parameter | conditions | minimum | typical | maximum | unit |"
         "|---|---|---|---|---|---|"
-        "| Gain at 2 kHz | tones of 300 mV peak at 2 and 5 kHz together, IN through 1 kOhm, fit of 256 held samples, schematic with integ5 extracted | 0.0269 | 0.0334 | 0.0360 | dB |"
+        "| Gain at 2 kHz | tones of 300 mV peak at 2 and 5 kHz together, IN through 1 kOhm, fit of 256 held samples, schematic with every integrator extracted | 0.0269 | 0.0334 | 0.0360 | dB |"
         "| | guaranteed bound, met at every corner | -0.5 | | 0.5 | dB |"
-        "| Attenuation at 5 kHz below the gain at 2 kHz | the same tones and fit, schematic with integ5 extracted | 37.6 | 37.8 | 37.8 | dB |"
+        "| Attenuation at 5 kHz below the gain at 2 kHz | the same tones and fit, schematic with every integrator extracted | 37.6 | 37.8 | 37.8 | dB |"
         "| | guaranteed bound, met at every corner | 32 | | | dB |"
         "| Passband ripple, 100 to 3400 Hz | block parameters of the corner, model | 0.0884 | 0.0891 | 0.0906 | dB |"
         "| | guaranteed bound, met at every corner | | | 0.15 | dB |"
@@ -110,11 +110,11 @@ test datasheet-characteristics-known {
         "| Output offset before trim | the same samples before the search, largest magnitude of 2 mismatch samples a corner, at tt, ff_cold only, model | | 6.44 | 12.2 | mV |"
         "| Output noise, rms, 100 to 3400 Hz | estimate from .noise of each integrator and kT/C, not measured in this run, schematic | | | | uV |"
         "| | limit of the specification, not measured in this run | | | 100 | uV |"
-        "| Supply current, active | the tones of the gain row, CLK running, at tt only, schematic with integ5 extracted | | 199 | | uA |"
+        "| Supply current, active | the tones of the gain row, CLK running, at tt only, schematic with every integrator extracted | | 199 | | uA |"
         "| | guaranteed bound, met at tt only | | | 260 | uA |"
-        "| Supply current, power-down | PD high, logic included, the largest of CLK running, stopped high and stopped low, at ff_hot only, schematic with integ5 extracted | | | 3.15 | uA |"
+        "| Supply current, power-down | PD high, logic included, the largest of CLK running, stopped high and stopped low, at ff_hot only, schematic with every integrator extracted | | | 3.15 | uA |"
         "| | guaranteed bound, met at ff_hot only | | | 10 | uA |"
-        "| Wake-up time | from the fall of PD to the bias within 5% and every integrator within 10 mV of mid-rail, no mismatch, schematic with integ5 extracted | 1.59 | 2.10 | 3.37 | us |"
+        "| Wake-up time | from the fall of PD to the bias within 5% and every integrator within 10 mV of mid-rail, no mismatch, schematic with every integrator extracted | 1.59 | 2.10 | 3.37 | us |"
         "| | guaranteed bound, met at every corner | | | 20 | us |"
         "| Wake-up time with calibration | CAL_EN high, from the fall of PD to READY, model | 13.0 | 13.0 | 13.0 | ms |"
         "| | stretch target, met at every corner, not guaranteed | | | 15 | ms |"
@@ -154,11 +154,11 @@ test datasheet-verification-known {
     set lines [datasheet::verification_lines $rows]
     expect_true "six rows under the header" {[llength $lines] == 8}
     set expected {
-        "| phase margin of each OTA with its switched load | at least 60 | 67.501 | deg | ff_hot | schematic with integ5 extracted | specification | met |"
-        "| gain at 2 kHz within half the specification's band | at least -0.25, at most 0.25 | 0.036 | dB | ff_cold | schematic with integ5 extracted | design | met |"
+        "| phase margin of each OTA with its switched load | at least 60 | 67.501 | deg | ff_hot | schematic with every integrator extracted | specification | met |"
+        "| gain at 2 kHz within half the specification's band | at least -0.25, at most 0.25 | 0.036 | dB | ff_cold | schematic with every integrator extracted | design | met |"
         "| comparator input offset with transistor mismatch | at most 1 | 0.5803 | mV | ss_cold, sigma of 20 samples | schematic | design | met |"
         "| BIAS_OK trip point in per cent of the final bias current | at least 50, at most 95 | 88.4 | % | ff_cold | schematic | design | met |"
-        "| trim step at OUT | no limit | 1.98 to 2.41 | mV | over the run | schematic with integ5 extracted | design | measured |"
+        "| trim step at OUT | no limit | 1.98 to 2.41 | mV | over the run | schematic with every integrator extracted | design | measured |"
         "| comparator decision held until the next strobe | at least 1 | 0 | | ss_hot | schematic | design | not met |"
     }
     foreach line [lrange $lines 2 end] want $expected {
@@ -172,13 +172,15 @@ test datasheet-document {
     set figures [datasheet::characteristic_figures $rows $values $samples]
     set run [dict create commit 1a2b3c4 date 2027-01-04 verdict OPEN \
         pending [dict create comparator_decision_held "the held decision is being redrawn"]]
-    set text [datasheet::document $config $rows $figures {} $run plots/integ5_layout.png]
+    set areas [dict create integ1 {55521.4 PASS} integ2 {52586.0 PASS} integ3 {69302.6 PASS} \
+        integ4 {52586.0 PASS} integ5 {58742.9 FAIL}]
+    set text [datasheet::document $config $rows $figures {} $run plots/integrators_layout.png $areas]
     set lines [split $text \n]
     expect_true "begins with the design" {[lindex $lines 0] eq "# mazelin datasheet"
         && [string match "mazelin is a fifth-order*" [lindex $lines 2]]}
     set order [lmap heading {"## Pins" "## Operation" "### Power-down and wake-up" "### Calibration"
             "### Output timing" "## Operating conditions" "## Electrical characteristics"
-            "## Verification" "## Characteristic curves" "## Source of the figures"} {
+            "## Verification" "## Characteristic curves" "## Layout" "## Source of the figures"} {
         lsearch -exact $lines $heading
     }]
     expect_true "every section once, in order" {-1 ni $order && $order eq [lsort -integer $order]}
@@ -192,6 +194,8 @@ test datasheet-document {
     expect_true "open row with its reason" {[llength [lines_of $lines "| comparator_decision_held | not met | the held decision is being redrawn |"]] == 1}
     expect_true "stretch row not measured" {[llength [lines_of $lines "| noise | not measured, stretch | not listed |"]] == 1}
     expect_true "no plot of a run without plots" {[llength [lines_of $lines "!\\\[magnitude*"]] == 0}
+    expect_true "area of each integrator with its verdict" {[llength [lines_of $lines "| integ3 | 69303 um2 | `signoff/integ3.toml`, PASS |"]] == 1
+        && [llength [lines_of $lines "| integ5 | 58743 um2 | `signoff/integ5.toml`, FAIL |"]] == 1}
     set characteristics [lsearch -exact $lines "## Electrical characteristics"]
     set verification [lsearch -exact $lines "## Verification"]
     set bias [lsearch -glob $lines "| BIAS_OK trip point*"]
@@ -289,4 +293,24 @@ test datasheet-missing-inputs {
         exec tclsh [file join $root scripts datasheet.tcl] $run [file join $run doc]
     }
     expect_true "still no document" {![file exists [file join $run doc datasheet.md]]}
+}
+
+test datasheet-integrator-areas {
+    set folder [file join $root build tests datasheet_areas]
+    file delete -force $folder
+    foreach cell {integ1 integ2 integ3 integ4 integ5} {
+        write_case [file join $folder $cell report.json] "{\"verdict\": \"PASS\", \"figures\": {\"$cell.area_um2\": 50000.5}}\n"
+    }
+    set areas [datasheet::integrator_areas $folder]
+    expect_true "five integrators" {[dict keys $areas] eq {integ1 integ2 integ3 integ4 integ5}}
+    expect_true "area and verdict" {[dict get $areas integ4] eq {50000.5 PASS}}
+    write_case [file join $folder integ2 report.json] "{\"verdict\": \"PASS\", \"figures\": {}}\n"
+    expect_error "a report without the area" "*holds no area or verdict of integ2*" {
+        datasheet::integrator_areas $folder
+    }
+    write_case [file join $folder integ2 report.json] "{\"verdict\": \"PASS\", \"figures\": {\"integ2.area_um2\": 50000.5}}\n"
+    file delete [file join $folder integ3 report.json]
+    expect_error "a configuration not run" "*no file*integ3*report.json*" {
+        datasheet::integrator_areas $folder
+    }
 }
