@@ -795,7 +795,11 @@ with its capacitor netlist. The runs on commits 4e6f018 and e818407, before the 
 
 The planted fault of integ5, ``tests/cases/faults/pair_gate_on_inn.patch``, lands one gate of
 an inp unit of the OTA's input pair on the inn track, and the same run reported it caught by
-LVS. The ``integN_loop`` benches gave these phase margins on the extracted layouts, each with
+LVS. A second planted fault, ``tests/cases/faults/middle_row_bottom_plates.patch``, lies in the
+shared array script. In the middle row of every array it ties each unit's bottom plate to the
+net of the unit on its left, and ``signoff run signoff/integ3.toml`` on commit COMMIT_FAULT
+reported it caught by LVS, with 13 capacitor groups in the layout against 6 in the schematic.
+The ``integN_loop`` benches gave these phase margins on the extracted layouts, each with
 its integrator's switched load from ``netlist/loads.spice`` and, for integ1, the trim DAC on
 the summing node.
 

@@ -127,7 +127,8 @@ Only a run that ends in SIGNOFF PASS is signed off. There are six configurations
 `signoff/integ5.limits.toml`. Both limits files are copies of the locked limits and are never
 edited here. `signoff/integ1.toml` to `signoff/integ4.toml` check the other drawn integrators
 in the same way, with the same five corners and a bar of 60 deg on their loop's phase margin,
-written in each file since no locked limits cover them. What is not met or not
+written in each file since no locked limits cover them. `signoff/integ3.toml` also plants a
+fault in the shared array script, which its LVS must catch. What is not met or not
 built yet is listed, with its reason, in `signoff/pending`, which CI prints. CI itself is over its aims of
 30 minutes on eight cores and 75 on two, as the row `ci_time` of that list says.
 
