@@ -797,8 +797,8 @@ The planted fault of integ5, ``tests/cases/faults/pair_gate_on_inn.patch``, land
 an inp unit of the OTA's input pair on the inn track, and the same run reported it caught by
 LVS. A second planted fault, ``tests/cases/faults/middle_row_bottom_plates.patch``, lies in the
 shared array script. In the middle row of every array it ties each unit's bottom plate to the
-net of the unit on its left, and ``signoff run signoff/integ3.toml`` on commit COMMIT_FAULT
-reported it caught by LVS, with 13 capacitor groups in the layout against 6 in the schematic.
+net of the unit on its left, and ``signoff run signoff/integ3.toml`` on commit 891cc67
+reported it caught by LVS, with 13 capacitors in the layout against 6 in the schematic, parallel ones counted as one.
 The ``integN_loop`` benches gave these phase margins on the extracted layouts, each with
 its integrator's switched load from ``netlist/loads.spice`` and, for integ1, the trim DAC on
 the summing node.
