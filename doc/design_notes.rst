@@ -798,8 +798,8 @@ an inp unit of the OTA's input pair on the inn track, and the same run reported 
 LVS. A second planted fault, ``tests/cases/faults/middle_row_bottom_plates.patch``, lies in the
 shared array script. In the middle row of every array it ties each unit's bottom plate to the
 net of the unit on its left, and ``signoff run signoff/integ3.toml`` on commit 891cc67
-reported it caught by LVS, with 13 capacitors in the layout against 6 in the schematic, parallel ones counted as one.
-The ``integN_loop`` benches gave these phase margins on the extracted layouts, each with
+reported it caught by LVS, with 13 capacitors in the layout against 6 in the schematic,
+parallel ones counted as one. The ``integN_loop`` benches gave these phase margins on the extracted layouts, each with
 its integrator's switched load from ``netlist/loads.spice`` and, for integ1, the trim DAC on
 the summing node.
 
@@ -1053,6 +1053,21 @@ less than 0.001 dB. The settling parameter that the model takes from each extrac
 integrator is 2.9e-4 to 2.2e-3 over the five corners, against -1.0e-4 to 1.2e-3 with integ1
 to integ4 as schematics, and carries the transfer error that the extracted capacitances
 leave.
+
+The first CI run with every integrator extracted (commit 16e1087, on six cores) failed two
+checks. In the wake-up bench at ff_cold, PD rose at each entry into power-down, fell back
+below mid-rail for 0.4 to 0.7 ns and rose again, the ringing of trapezoidal integration on a
+node that switches within one step. The post-processing script counted each dip as a release
+of PD and found 9 where the deck has 5. A fall of PD counts as a release now only if PD stays
+below mid-rail for 100 ns. Read that way, the same waveforms give 1.387, 1.344, 1.383 and
+1.044 us at ff_cold and the same figures as before at the other four corners, and the script
+test ``wakeup-post-dip-of-pd`` holds such a dip. The planted circuit fault of the OTA, whose
+second Miller capacitor was entered 3 um wide in the schematic, no longer reached the OTA phase
+margin row, since that bench now simulates the OTAs of the extracted layouts. The fault now
+leaves out the second Miller capacitor in the schematic and in the layout alike, so that the
+extraction still matches the schematic, and ``signoff sim`` of the OTA bench at ff_hot with it
+read 32.8 deg. The output-sink fault patches the schematic alone, and is caught through the
+model, which takes each OTA's DC gain from a deck of that schematic.
 
 Simulation time and tolerances
 ------------------------------
@@ -1501,6 +1516,13 @@ its edges.
 
 An earlier CI run, before the model, the logic and the flow, took 37.7 minutes, and one before
 the release stages held through their RCs 33.6 minutes.
+
+A maximum step of 20 ns in place of 5 ns in the comparator offset deck, which the comparator
+offset and calibration benches run 15 times a sample, halved its time (3.3 against 6.7 s a
+sample at tt). Run with ``signoff sim`` at every corner on commit 13aee7b, it printed 90 of the
+100 offsets to the last digit of the CI run of commit c07ed6a, and moved the other 10 at ss_hot
+and ff_cold by one to seven steps of the search, up to 0.051 mV. That is the dependence of the
+comparator's decision on the time step that review case C1 found, so the deck keeps 5 ns.
 
 Filter with IN through 10 kOhm
 ------------------------------

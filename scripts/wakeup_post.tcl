@@ -42,15 +42,26 @@ if {[catch {
     exit 1
 }
 
-# every falling edge of PD starts a wake-up
+# Every falling edge of PD starts a wake-up, unless PD is back above mid-rail within 100 ns.
+# Trapezoidal integration can ring PD back across mid-rail for a nanosecond as it rises, and
+# such a dip is no release.
 set wakeups {}
 set previous [lindex $rows 0 1]
+set fall ""
 foreach row $rows {
-    set pd [lindex $row 1]
+    lassign $row t pd
     if {$previous > $mid && $pd <= $mid} {
-        lappend wakeups [lindex $row 0]
+        set fall $t
+    } elseif {$previous <= $mid && $pd > $mid && $fall ne ""} {
+        if {$t - $fall >= 100e-9} {
+            lappend wakeups $fall
+        }
+        set fall ""
     }
     set previous $pd
+}
+if {$fall ne "" && [lindex $rows end 0] - $fall >= 100e-9} {
+    lappend wakeups $fall
 }
 # the first release starts the filter for the tone, the other four are measured
 if {[llength $wakeups] != 5} {

@@ -10,7 +10,7 @@ proc puts_record {fd t values} {
 # synthetic wake-up record: five PD falls, release 5 us after each, the bias within 5% of its
 # reference 3 us after each fall, V5 held 20 mV high until 20 us after release, and I2 high
 # only around 0.9 of each period, where it is not held
-proc write_wakeup {path {falls {2e-6 50e-6 631.953e-6 1213.906e-6 1795.859e-6}} {garble 0}} {
+proc write_wakeup {path {falls {2e-6 50e-6 631.953e-6 1213.906e-6 1795.859e-6}} {garble 0} {dip 0}} {
     set period [expr {1.0 / 128000.0}]
     set mid 0.9
     set fd [open $path w]
@@ -40,6 +40,12 @@ proc write_wakeup {path {falls {2e-6 50e-6 631.953e-6 1213.906e-6 1795.859e-6}} 
             lset values 4 "1.2.3"
         }
         puts_record $fd $t $values
+
+        # PD back below mid-rail for 0.4 ns just after each rise
+        if {$dip && $k in $rise_steps} {
+            puts_record $fd [expr {$t + 0.4e-9}] [lreplace $values 0 0 0.5]
+            puts_record $fd [expr {$t + 0.8e-9}] $values
+        }
     }
     close $fd
 }
@@ -61,6 +67,16 @@ test wakeup-post-known-answer {
         set last [expr {(ceil(($release + 20e-6) / $period - 0.9) - 1 + 0.9) * $period}]
         expect_near "wake-up after the fall at $fall" $figure [expr {($last - $fall) * 1e6}] 0.01
     }
+}
+
+test wakeup-post-dip-of-pd {
+    set dir [file join $root build tests wakeup_post_dip]
+    file mkdir $dir
+    write_wakeup [file join $dir wakeup.txt] {2e-6 50e-6 631.9e-6 1213.9e-6 1795.9e-6} 0 1
+    set dipped [regexp -all -inline {wakeup_us = (\S+)} [run_post wakeup_post.tcl $dir {SIGNOFF_VDD=1.8}]]
+    write_wakeup [file join $dir wakeup.txt] {2e-6 50e-6 631.9e-6 1213.9e-6 1795.9e-6}
+    set plain [regexp -all -inline {wakeup_us = (\S+)} [run_post wakeup_post.tcl $dir {SIGNOFF_VDD=1.8}]]
+    expect_true "four wake-ups and the same figures" {[llength $dipped] == 8 && $dipped eq $plain}
 }
 
 test wakeup-post-garbled {
