@@ -1400,6 +1400,21 @@ two-core run is started under ``taskset -c 0,1`` with the other six cores of thi
      - 163.9 minutes
      - 316 minutes
      - SIGNOFF PASS
+   * - commit 655c052, every integrator extracted, fingers merged
+     - two
+     - 144.7 minutes
+     - 279 minutes
+     - spec check failed the wake-up bench at ff_cold, and the Miller capacitor fault was not caught
+   * - commit 16e1087
+     - six
+     - 53.0 minutes
+     - 280 minutes
+     - as for commit 655c052
+   * - commit ef84199, the release read after 100 ns of PD low and the fault in the layout
+     - six
+     - 54.9 minutes
+     - 291 minutes
+     - SIGNOFF PASS on every configuration
 
 The run of commit 38cca83 on two cores was stopped after 75 minutes for want of time, with its
 filter, model, calibration and power-down runs done and the last of its five wake-up runs under
@@ -1422,6 +1437,20 @@ CI is therefore over both of its aims after three recorded attempts, the trapezo
 six long benches (commit 0d321f0), which failed the comparator rows, of three (commit 38cca83)
 and of four with the wake-up read between points (commit c07ed6a). The row ci_time of
 ``signoff/pending`` gives the best figures.
+
+With every integrator extracted, the main configuration simulates Magic's extraction with
+the fingers of each transistor merged (Extracted ladder above), and four more configurations
+check integ1 to integ4 in about a minute each. The two-core run of commit 655c052 and the
+six-core runs of commits 16e1087 and ef84199 ran side by side, the two-core run on cores 0 and 1
+and each six-core run on cores 2 to 7, so that neither had the rest of the machine idle. The
+two-core run took 144.7 minutes and 279 CPU minutes, and its spec check 134.9 minutes, against 163.9 and 153.9 minutes
+for commit c07ed6a, and the six-core run of commit ef84199 took 54.9 minutes and 291 CPU
+minutes, against 303 CPU minutes for commit c07ed6a on eight cores. The changes between commits
+655c052 and ef84199 are the wake-up post-processing script, the Miller capacitor fault, a
+planted fault of the array script and the datasheet script, which run for seconds except the
+Miller capacitor fault, whose build draws and extracts the five integrators again. CI stays
+over its aims of 75 minutes on two cores and 30 on eight, and over the 100 minutes on two cores
+that the drawn integrators were to fit in, so the row ci_time of ``signoff/pending`` stays.
 
 In the runs of commit c07ed6a the benches took these times at one corner, and the CPU time of a
 bench is the sum over its corners and samples. A sample of the calibration, comparator offset

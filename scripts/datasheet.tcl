@@ -935,8 +935,8 @@ proc datasheet::document {config rows figures plots run layout_link areas} {
 
     lappend doc "## Layout" ""
     lappend doc "Each integrator is drawn by its own script in `layout/`, checked for DRC and LVS and\
-        extracted by its own configuration in the same CI run, and every bench above simulates the\
-        five extracted integrators." ""
+        extracted by its own configuration in the same CI run, and every bench above that holds an\
+        integrator simulates all five extracted." ""
     lappend doc "| integrator | area | configuration |" "|---|---|---|"
     dict for {cell area} $areas {
         lassign $area value verdict

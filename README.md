@@ -35,37 +35,37 @@ them is run as root. The other tools that the tests need are listed under Use.
 
 ## Results
 
-Figures are from one `.ci/run` on a clean clone of commit c07ed6a, at the five corners of the
-locked limits, in which both configurations ended SIGNOFF PASS. `doc/datasheet.md` is generated from the
-same run. Every bench that holds integ5 (the filter, wake-up, power-down, OTA, OTA offset,
-core comparator and agreement benches) simulates it extracted from its layout. Model rows
-come from the real-number model in `model/`, with the DC gain, settling, trim step and
-offsets that its block decks measure at the same corner, and every other figure is on the
-schematics.
+Figures are from one `.ci/run` on a clean clone of commit ef84199, at the five corners of the
+locked limits, in which every configuration ended SIGNOFF PASS. `doc/datasheet.md` is
+generated from the same run. Every bench that holds an integrator (the filter, wake-up,
+power-down, OTA, OTA offset, core comparator and agreement benches, and the model's block
+decks) simulates all five extracted from their layouts. Model rows come from the real-number
+model in `model/`, with the DC gain, settling, trim step and offsets that its block decks
+measure at the same corner, and every other figure is on the schematics.
 
 | row | limit | worst | corner | range over the corners | netlist |
 |---|---|---|---|---|---|
-| gain at 2 kHz | 0 +/- 0.5 dB | +0.036 dB | ff_cold | +0.029 to +0.036 dB | integ5 extracted |
-| attenuation at 5 kHz | at least 32 dB | 37.7 dB | ss_hot | 37.7 to 37.8 dB | integ5 extracted |
-| passband ripple, model | at most 0.15 dB | 0.091 dB | ff_hot | 0.088 to 0.091 dB | model |
-| offset after trim, model, 20 samples a corner | at most 8 mV | 1.98 mV | tt | 0.002 to 1.98 mV | model |
-| offset before trim, model (stretch) | printed | 13.9 mV | | 0.22 to 13.9 mV | model |
-| step of OUT a trim code, model | 2.0 to 2.5 mV | 2.06 mV | ss_hot | 2.06 to 2.43 mV | model |
-| model against transistors, gain at 2 kHz | at most 0.1 dB | 0.013 dB | ff_cold | 0.006 to 0.013 dB | model, integ5 extracted |
+| gain at 2 kHz | 0 +/- 0.5 dB | +0.010 dB | ff_cold | +0.006 to +0.010 dB | extracted |
+| attenuation at 5 kHz | at least 32 dB | 37.55 dB | ss_hot | 37.55 to 37.80 dB | extracted |
+| passband ripple, model | at most 0.15 dB | 0.087 dB | ff_hot | 0.083 to 0.087 dB | model, extracted |
+| offset after trim, model, 20 samples a corner | at most 8 mV | 2.08 mV | ff_cold | 0.004 to 2.08 mV | model, extracted |
+| offset before trim, model (stretch) | printed | 9.99 mV | | 0.012 to 9.99 mV | model, extracted |
+| step of OUT a trim code, model | 2.0 to 2.5 mV | 2.07 mV | ss_hot | 2.07 to 2.41 mV | model, extracted |
+| model against transistors, gain at 2 kHz | at most 0.1 dB | 0.016 dB | ss_cold | 0.014 to 0.016 dB | model, extracted |
 | wake-up with calibration, model (stretch) | at most 15 ms | 13.02 ms | | 13.02 ms at every corner | model |
-| active supply current | at most 260 uA at tt | 200 uA | tt | | integ5 extracted |
-| wake-up | at most 20 us | 3.03 us | ss_cold | 1.40 to 3.03 us | integ5 extracted |
-| power-down current, logic included | at most 10 uA at ff_hot | 3.1 uA | ff_hot | | integ5 extracted |
-| OTA phase margin | at least 60 deg | 67.6 deg | ff_hot | 67.6 to 121 deg | integ5 extracted |
-| integ5 loop phase margin (`signoff/integ5.toml`) | at least 60 deg | 76.8 deg | ff_hot | 76.8 to 87.7 deg | extracted |
+| active supply current | at most 260 uA at tt | 198 uA | tt | | extracted |
+| wake-up | at most 20 us | 2.98 us | ss_cold | 1.04 to 2.98 us | extracted |
+| power-down current, logic included | at most 10 uA at ff_hot | 3.1 uA | ff_hot | | extracted |
+| OTA phase margin | at least 60 deg | 61.9 deg | ff_hot | 61.9 to 111 deg | extracted |
+| loop phase margin of each integrator (`signoff/integN.toml`) | at least 60 deg | 61.9 deg, integ3 | ff_hot | 61.9 to 111 deg | extracted |
 | mid-rail buffer phase margin | at least 60 deg | 100.5 deg | ss_cold | 100.5 to 103.7 deg | schematic |
 | bias start-up | at most 20 us | 2.0 us | ss_cold | 1.08 to 2.04 us | schematic |
 | BIAS_OK trip point, 3-sigma band of 20 samples | 20 to 80% of the final current | 68.8% | ss_cold | 36.3 to 68.8% | schematic |
 | comparator offset, sigma of 20 samples | at most 1 mV | 0.58 mV | ss_cold | 0.55 to 0.58 mV | schematic |
-| comparator threshold in the core | within 1 mV | 0.51 mV | ff_hot | 0.06 to 0.51 mV | integ5 extracted |
-| OTA offset of integ1, sigma of 20 samples | at most 1.2 mV | 1.15 mV | ss_cold | 1.05 to 1.15 mV | schematic |
-| OTA offset of integ2 to integ5, sigma of 20 samples | at most 1.5 mV | 1.04 mV | ss_cold | 0.77 to 1.04 mV | integ5 extracted |
-| output noise, estimate from .noise (stretch) | at most 100 uVrms | 80.2 uVrms | ff_hot | 59.9 to 80.2 uVrms | schematic |
+| comparator threshold in the core | within 1 mV | 0.53 mV | ff_hot | 0.004 to 0.53 mV | extracted |
+| OTA offset of integ1, sigma of 20 samples | at most 1.2 mV | 0.80 mV | ss_cold | 0.75 to 0.80 mV | extracted |
+| OTA offset of integ2 to integ5, sigma of 20 samples | at most 1.5 mV | 0.75 mV | ss_cold | 0.50 to 0.75 mV | extracted |
+| output noise, estimate from .noise (stretch) | at most 100 uVrms | 78.5 uVrms | ff_hot | 58.9 to 78.5 uVrms | schematic |
 | calibration logic bench, failures and unknowns after reset | 0 | 0 and 0 | | | RTL in Icarus |
 | logic flow, setup and hold slack at slow and fast, 5% derate | at least 0 ns | 19.09 and 0.125 ns | | | OpenROAD |
 | logic flow, violations after routing | 0 | 0 | | | OpenROAD |

@@ -92,7 +92,7 @@ Every bench of the signoff run drives CLK at 50% duty through a kit buffer, IN t
 
 ## Electrical characteristics
 
-The figures come from the signoff run of `signoff/mazelin.toml` at commit `c07ed6a`, which finished on 2026-12-25 with the verdict PASS. Typical figures are at tt, and minimum and maximum are over the corners below unless the conditions name fewer. Where a limit of the specification bounds a figure, the line under it gives that bound and the corners at which the run met it. A stretch target is printed and gates no sign-off. The conditions end with what was simulated: the real-number model with the block parameters of its corner, the schematic, or the schematic with integ5 extracted from its layout.
+The figures come from the signoff run of `signoff/mazelin.toml` at commit `ef84199`, which finished on 2026-12-25 with the verdict PASS. Typical figures are at tt, and minimum and maximum are over the corners below unless the conditions name fewer. Where a limit of the specification bounds a figure, the line under it gives that bound and the corners at which the run met it. A stretch target is printed and gates no sign-off. The conditions end with what was simulated: the real-number model with the block parameters of its corner, the schematic, or the schematic with every integrator extracted from its layout.
 
 | corner | process | VDD (V) | temperature (C) |
 |---|---|---|---|
@@ -104,22 +104,22 @@ The figures come from the signoff run of `signoff/mazelin.toml` at commit `c07ed
 
 | parameter | conditions | minimum | typical | maximum | unit |
 |---|---|---|---|---|---|
-| Gain at 2 kHz | tones of 300 mV peak at 2 and 5 kHz together, IN through 1 kOhm, fit of 256 held samples, schematic with integ5 extracted | 0.0294 | 0.0330 | 0.0356 | dB |
+| Gain at 2 kHz | tones of 300 mV peak at 2 and 5 kHz together, IN through 1 kOhm, fit of 256 held samples, schematic with every integrator extracted | 0.00640 | 0.00970 | 0.00980 | dB |
 | | guaranteed bound, met at every corner | -0.5 | | 0.5 | dB |
-| Attenuation at 5 kHz below the gain at 2 kHz | the same tones and fit, schematic with integ5 extracted | 37.7 | 37.8 | 37.8 | dB |
+| Attenuation at 5 kHz below the gain at 2 kHz | the same tones and fit, schematic with every integrator extracted | 37.5 | 37.7 | 37.8 | dB |
 | | guaranteed bound, met at every corner | 32 | | | dB |
-| Passband ripple, 100 to 3400 Hz | block parameters of the corner, model | 0.0875 | 0.0876 | 0.0906 | dB |
+| Passband ripple, 100 to 3400 Hz | block parameters of the corner, model | 0.0833 | 0.0838 | 0.0865 | dB |
 | | guaranteed bound, met at every corner | | | 0.15 | dB |
-| Output offset after trim | CAL_EN high, OTA and comparator offsets from mismatch, largest magnitude of 20 mismatch samples a corner, model | | 1.98 | 1.98 | mV |
+| Output offset after trim | CAL_EN high, OTA and comparator offsets from mismatch, largest magnitude of 20 mismatch samples a corner, model | | 2.06 | 2.08 | mV |
 | | guaranteed bound, met at every corner | | | 8 | mV |
-| Output offset before trim | the same samples before the search, largest magnitude of 20 mismatch samples a corner, model | | 13.5 | 13.9 | mV |
-| Output noise, rms, 100 to 3400 Hz | estimate from .noise of each integrator and kT/C, schematic | 59.9 | 68.6 | 80.2 | uV |
+| Output offset before trim | the same samples before the search, largest magnitude of 20 mismatch samples a corner, model | | 9.37 | 9.99 | mV |
+| Output noise, rms, 100 to 3400 Hz | estimate from .noise of each integrator and kT/C, schematic | 58.9 | 67.3 | 78.5 | uV |
 | | stretch target, met at every corner, not guaranteed | | | 100 | uV |
-| Supply current, active | the tones of the gain row, CLK running, at tt only, schematic with integ5 extracted | | 200 | | uA |
+| Supply current, active | the tones of the gain row, CLK running, at tt only, schematic with every integrator extracted | | 198 | | uA |
 | | guaranteed bound, met at tt only | | | 260 | uA |
-| Supply current, power-down | PD high, logic included, the largest of CLK running, stopped high and stopped low, at ff_hot only, schematic with integ5 extracted | | | 3.15 | uA |
+| Supply current, power-down | PD high, logic included, the largest of CLK running, stopped high and stopped low, at ff_hot only, schematic with every integrator extracted | | | 3.14 | uA |
 | | guaranteed bound, met at ff_hot only | | | 10 | uA |
-| Wake-up time | from the fall of PD to the bias within 5% and every integrator within 10 mV of mid-rail, no mismatch, schematic with integ5 extracted | 1.49 | 1.91 | 3.03 | us |
+| Wake-up time | from the fall of PD to the bias within 5% and every integrator within 10 mV of mid-rail, no mismatch, schematic with every integrator extracted | 1.39 | 1.74 | 2.94 | us |
 | | guaranteed bound, met at every corner | | | 20 | us |
 | Wake-up time with calibration | CAL_EN high, from the fall of PD to READY, model | 13.0 | 13.0 | 13.0 | ms |
 | | stretch target, met at every corner, not guaranteed | | | 15 | ms |
@@ -130,10 +130,10 @@ The same run checks the blocks, the model against the transistors and the calibr
 
 | check | limit | worst | unit | where | simulated | limit set by | status |
 |---|---|---|---|---|---|---|---|
-| phase margin of each OTA with its switched load | at least 60 | 67.564 | deg | ff_hot | schematic with integ5 extracted | specification | met |
+| phase margin of each OTA with its switched load | at least 60 | 61.895 | deg | ff_hot | schematic with every integrator extracted | specification | met |
 | phase margin of the mid-rail buffer with its switched load | at least 60 | 100.47 | deg | ss_cold | schematic | specification | met |
 | bias start-up to within 5% of its final current | at most 20 | 2.0387 | us | ss_cold | schematic | specification | met |
-| model against transistors, gain at 2 kHz | at most 0.1 | 0.0133 | dB | ff_cold | model against schematic with integ5 extracted | specification | met |
+| model against transistors, gain at 2 kHz | at most 0.1 | 0.0158 | dB | ss_cold | model against schematic with every integrator extracted | specification | met |
 | self-checking bench of the calibration logic | at most 0 | 0 | | tt | RTL in Icarus | specification | met |
 | outputs unknown after reset | at most 0 | 0 | | tt | RTL in Icarus | specification | met |
 | setup slack at the slow and fast corners, 5% derate | at least 0 | 19.089 | ns | tt | OpenROAD flow | specification | met |
@@ -153,35 +153,35 @@ The same run checks the blocks, the model against the transistors and the calibr
 | decision held high as charge, ten periods after its strobe, transistor mismatch | at least 0.4 | 0.89357 | V | ff_hot sample 14 | schematic | design | met |
 | decision held low as charge, ten periods after its strobe, transistor mismatch | at least 0.4 | 0.98339 | V | ff_hot sample 19 | schematic | design | met |
 | comparator input offset with transistor mismatch | at most 1 | 0.5803 | mV | ss_cold, sigma of 20 samples | schematic | design | met |
-| trim DAC charge per cycle at code 31, positive raises OUT | at least 0 | 36.24 | fC | ff_hot | schematic | design | met |
-| trim DAC charge per cycle by which code 0 lowers OUT | at least 0 | 38.246 | fC | ff_cold | schematic | design | met |
-| trim DAC unit capacitance from the charge of one code, 57 fF drawn | at least 42.75, at most 71.25 | 46.228 | fF | ff_hot | schematic | design | met |
-| trim DAC weight of the MSB in units, 16 within a quarter step | at least 15.75, at most 16.25 | 16.179 | | ff_hot | schematic | design | met |
-| trim DAC full scale in units, 31 within half a step, 1.6% of each of its steps | at least 30.5, at most 31.5 | 31.437 | | ff_hot | schematic | design | met |
-| trim DAC error of the step from code 15 to code 16, in units | at most 0.25 | 0.078092 | | ff_hot | schematic | design | met |
-| trim DAC shift while the logic searches, half a step down, in steps | at least 0.4, at most 0.6 | 0.55845 | | ff_hot | schematic | design | met |
-| comparator threshold in the core, OUT rising through VCM | at most 1 | 0.5141 | mV | ff_hot | schematic with integ5 extracted | design | met |
-| comparator threshold in the core, OUT falling through VCM | at most 1 | 0.3275 | mV | tt | schematic with integ5 extracted | design | met |
-| comparator decision reversals beyond one each way on the ramp | at most 0 | 0 | | tt | schematic with integ5 extracted | design | met |
-| comparator decisions against the sign of OUT - VCM beyond 1 mV on the ramp | at most 0 | 0 | | tt | schematic with integ5 extracted | design | met |
-| falls of the clock generator's run after release, threshold bench | at most 0 | 0 | | tt | schematic with integ5 extracted | design | met |
-| OUT rising over the last two clocks of code 31 in the core, input shorted | at least 0.5 | 2.1907 | mV | ss_hot | schematic with integ5 extracted | design | met |
-| OUT falling over the last two clocks of code 0 after code 31 in the core, input shorted | at least 0.5 | 6.7081 | mV | ss_hot | schematic with integ5 extracted | design | met |
-| comparator decisions against the sign of OUT - VCM beyond 1 mV in the core | at most 0 | 0 | | tt | schematic with integ5 extracted | design | met |
-| comparator decisions high with OUT above VCM by 1 mV in the core | at least 1 | 28 | | ss_cold | schematic with integ5 extracted | design | met |
-| comparator decisions low with OUT below VCM by 1 mV in the core | at least 1 | 6 | | tt | schematic with integ5 extracted | design | met |
-| falls of the clock generator's run after release, trim bench | at most 0 | 0 | | tt | schematic with integ5 extracted | design | met |
-| step of OUT a trim code, model with the trim charge of the corner | at least 2, at most 2.5 | 2.0627 | mV | ss_hot | model | design | met |
-| falls of the clock generator's run latch while PD is not requested, agreement bench | at most 0 | 0 | | tt | model against schematic with integ5 extracted | design | met |
-| OTA input offset of integ1 in its integrator, transistor mismatch | at most 1.2 | 1.1535 | mV | ss_cold, sigma of 20 samples | schematic with integ5 extracted | design | met |
-| OTA input offset of integ2 in its integrator, transistor mismatch | at most 1.5 | 0.87655 | mV | ss_cold, sigma of 20 samples | schematic with integ5 extracted | design | met |
-| OTA input offset of integ3 in its integrator, transistor mismatch | at most 1.5 | 0.82221 | mV | ss_cold, sigma of 20 samples | schematic with integ5 extracted | design | met |
-| OTA input offset of integ4 in its integrator, transistor mismatch | at most 1.5 | 1.0436 | mV | ss_cold, sigma of 20 samples | schematic with integ5 extracted | design | met |
-| OTA input offset of integ5 in its integrator, transistor mismatch | at most 1.5 | 0.82062 | mV | ss_cold, sigma of 20 samples | schematic with integ5 extracted | design | met |
+| trim DAC charge per cycle at code 31, positive raises OUT | at least 0 | 37.967 | fC | ff_hot | schematic | design | met |
+| trim DAC charge per cycle by which code 0 lowers OUT | at least 0 | 39.973 | fC | ff_cold | schematic | design | met |
+| trim DAC unit capacitance from the charge of one code, 57 fF drawn | at least 42.75, at most 71.25 | 46.258 | fF | ff_hot | schematic | design | met |
+| trim DAC weight of the MSB in units, 16 within a quarter step | at least 15.75, at most 16.25 | 16.171 | | ff_hot | schematic | design | met |
+| trim DAC full scale in units, 31 within half a step, 1.6% of each of its steps | at least 30.5, at most 31.5 | 31.417 | | ff_hot | schematic | design | met |
+| trim DAC error of the step from code 15 to code 16, in units | at most 0.25 | 0.074565 | | ff_hot | schematic | design | met |
+| trim DAC shift while the logic searches, half a step down, in steps | at least 0.4, at most 0.6 | 0.55583 | | ff_hot | schematic | design | met |
+| comparator threshold in the core, OUT rising through VCM | at most 1 | 0.5321 | mV | ff_hot | schematic with every integrator extracted | design | met |
+| comparator threshold in the core, OUT falling through VCM | at most 1 | 0.3938 | mV | tt | schematic with every integrator extracted | design | met |
+| comparator decision reversals beyond one each way on the ramp | at most 0 | 0 | | tt | schematic with every integrator extracted | design | met |
+| comparator decisions against the sign of OUT - VCM beyond 1 mV on the ramp | at most 0 | 0 | | tt | schematic with every integrator extracted | design | met |
+| falls of the clock generator's run after release, threshold bench | at most 0 | 0 | | tt | schematic with every integrator extracted | design | met |
+| OUT rising over the last two clocks of code 31 in the core, input shorted | at least 0.5 | 2.2284 | mV | ss_hot | schematic with every integrator extracted | design | met |
+| OUT falling over the last two clocks of code 0 after code 31 in the core, input shorted | at least 0.5 | 6.7172 | mV | ss_hot | schematic with every integrator extracted | design | met |
+| comparator decisions against the sign of OUT - VCM beyond 1 mV in the core | at most 0 | 0 | | tt | schematic with every integrator extracted | design | met |
+| comparator decisions high with OUT above VCM by 1 mV in the core | at least 1 | 28 | | ss_cold | schematic with every integrator extracted | design | met |
+| comparator decisions low with OUT below VCM by 1 mV in the core | at least 1 | 6 | | tt | schematic with every integrator extracted | design | met |
+| falls of the clock generator's run after release, trim bench | at most 0 | 0 | | tt | schematic with every integrator extracted | design | met |
+| step of OUT a trim code, model with the trim charge of the corner | at least 2, at most 2.5 | 2.0741 | mV | ss_hot | model | design | met |
+| falls of the clock generator's run latch while PD is not requested, agreement bench | at most 0 | 0 | | tt | model against schematic with every integrator extracted | design | met |
+| OTA input offset of integ1 in its integrator, transistor mismatch | at most 1.2 | 0.7965 | mV | ss_cold, sigma of 20 samples | schematic with every integrator extracted | design | met |
+| OTA input offset of integ2 in its integrator, transistor mismatch | at most 1.5 | 0.67792 | mV | ss_cold, sigma of 20 samples | schematic with every integrator extracted | design | met |
+| OTA input offset of integ3 in its integrator, transistor mismatch | at most 1.5 | 0.75284 | mV | ss_cold, sigma of 20 samples | schematic with every integrator extracted | design | met |
+| OTA input offset of integ4 in its integrator, transistor mismatch | at most 1.5 | 0.54116 | mV | ss_cold, sigma of 20 samples | schematic with every integrator extracted | design | met |
+| OTA input offset of integ5 in its integrator, transistor mismatch | at most 1.5 | 0.62098 | mV | ss_cold, sigma of 20 samples | schematic with every integrator extracted | design | met |
 | BIAS_OK static trip point in percent of the same sample's final current, transistor mismatch | at least 20, at most 80 | 68.767 | % | ss_cold, 3sigma of 20 samples | schematic | design | met |
-| falls of the clock generator's run latch while PD is not requested, filter bench | at most 0 | 0 | | tt | schematic with integ5 extracted | design | met |
-| falls of the clock generator's run latch while PD is not requested, wake-up bench | at most 0 | 0 | | tt | schematic with integ5 extracted | design | met |
-| falls of the clock generator's run latch while PD is not requested, power-down bench | at most 0 | 0 | | ff_hot | schematic with integ5 extracted | design | met |
+| falls of the clock generator's run latch while PD is not requested, filter bench | at most 0 | 0 | | tt | schematic with every integrator extracted | design | met |
+| falls of the clock generator's run latch while PD is not requested, wake-up bench | at most 0 | 0 | | tt | schematic with every integrator extracted | design | met |
+| falls of the clock generator's run latch while PD is not requested, power-down bench | at most 0 | 0 | | ff_hot | schematic with every integrator extracted | design | met |
 | non-overlap gap between the two phases, main and VCM lines | at least 20 | 28.942 | ns | ff_cold | schematic | design | met |
 | lead of each early phase's fall over its main phase's fall | at least 5 | 8.059 | ns | ff_cold | schematic | design | met |
 | early phases rise with or after their main phases | at least 0 | 1.5151 | ns | ff_cold | schematic | design | met |
@@ -198,7 +198,7 @@ Every row of both tables is met in this run.
 
 ![magnitude response of the model](plots/model_response.png)
 
-*Magnitude response of the model at tt, ss_hot, ss_cold, ff_cold, ff_hot. The open circles are the filter bench on the schematic with integ5 extracted, at 2 kHz and 5 kHz at each corner.*
+*Magnitude response of the model at tt, ss_hot, ss_cold, ff_cold, ff_hot. The open circles are the filter bench on the schematic with every integrator extracted, at 2 kHz and 5 kHz at each corner.*
 
 ![passband of the model](plots/model_passband.png)
 
@@ -210,12 +210,24 @@ Every row of both tables is met in this run.
 
 ![offsets of the calibration samples](plots/calibration_offsets.png)
 
-*Output offset after trim against the offset before trim in the model, 20 mismatch samples at each of tt, ss_hot, ss_cold, ff_cold, ff_hot. The codes found range from 9 to 19.*
+*Output offset after trim against the offset before trim in the model, 20 mismatch samples at each of tt, ss_hot, ss_cold, ff_cold, ff_hot. The codes found range from 11 to 20.*
 
-![layout of integ5](plots/integ5_layout.png)
+## Layout
 
-*Layout of integ5, drawn by `layout/integ5.tcl` and plotted by `make layout-plot`.*
+Each integrator is drawn by its own script in `layout/`, checked for DRC and LVS and extracted by its own configuration in the same CI run, and every bench above that holds an integrator simulates all five extracted.
+
+| integrator | area | configuration |
+|---|---|---|
+| integ1 | 55521 um2 | `signoff/integ1.toml`, PASS |
+| integ2 | 52586 um2 | `signoff/integ2.toml`, PASS |
+| integ3 | 69303 um2 | `signoff/integ3.toml`, PASS |
+| integ4 | 52586 um2 | `signoff/integ4.toml`, PASS |
+| integ5 | 58743 um2 | `signoff/integ5.toml`, PASS |
+
+![layout of the five integrators](plots/integrators_layout.png)
+
+*Layout of integ1 to integ5, left to right, drawn by `layout/integ1.tcl` to `layout/integ5.tcl` and plotted by `make layout-plot`.*
 
 ## Source of the figures
 
-This datasheet is generated by `scripts/datasheet.tcl` (`make datasheet`) from the signoff run of `signoff/mazelin.toml` at commit `c07ed6a`, which finished on 2026-12-25 with the verdict PASS. Every figure, table row and curve comes from that run, except the layout plot, which is committed and not made by the run.
+This datasheet is generated by `scripts/datasheet.tcl` (`make datasheet`) from the signoff run of `signoff/mazelin.toml` at commit `ef84199`, which finished on 2026-12-25 with the verdict PASS. Every figure, table row and curve comes from that run and the runs of the integrators' configurations beside it, except the layout plot, which is committed and not made by the run.
