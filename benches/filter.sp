@@ -34,7 +34,7 @@ xcore in out vcm clk pd cal_short trim_low trim_low trim_low trim_low trim_high
 cout out 0 5p
 cvcm vcm 0 5p
 
-.save v(out) v(source) i(vsupply) v(bias_ok) v(vdd) v(pd_raw) v(pd) v(xcore.xclock.run)
+.save v(out) v(source) i(vsupply) v(bias_ok) v(vdd) v(pd_raw) v(pd) v(xcore.xclock.run) v(xcore.rst)
 .control
 tran 0.2u 4.016m 0 0.2u
 meas tran idd_average avg i(vsupply) from=2.016m to=4.016m
@@ -42,6 +42,7 @@ let idd_active_ua = -idd_average * 1e6
 print idd_active_ua
 wrdata out.txt v(out)
 wrdata source.txt v(source)
+wrdata rst.txt v(xcore.rst)
 
 * falls of run while PD is not requested
 let running = v(xcore.xclock.run) gt v(vdd) / 2

@@ -59,7 +59,7 @@ namespace eval datasheet {
         }
         wakeup.wakeup_us {
             parameter "Wake-up time"
-            conditions "from the fall of PD to the bias within 5% and every integrator within 10 mV of mid-rail, no mismatch"
+            conditions "from the fall of PD to the bias within 5% and every integrator within 10 mV of mid-rail, PD released at four phases of CLK a quarter period apart, no mismatch"
             columns {minimum typical maximum}
         }
         model.wakeup_cal_ms {
@@ -250,20 +250,23 @@ proc datasheet::read_pending {path} {
     return $reasons
 }
 
-proc datasheet::netlist_of {bench} {
-    switch $bench {
+proc datasheet::netlist_of {figure} {
+    switch $figure {
+        filter.gain_error_db {return "model against schematic with every integrator extracted"}
+        calibration.comparator_offset_mv {return "schematic"}
+    }
+    switch [lindex [split $figure .] 0] {
         model - calibration {return "model"}
-        agreement {return "model against schematic with every integrator extracted"}
         filter - wakeup - powerdown - ota - ota_offset - comparator_core - trim_core {
             return "schematic with every integrator extracted"
         }
-        bias - bias_trip - vcm_buffer - clockgen - comparator - comparator_offset - trim_dac - noise {
+        bias - bias_trip - vcm_buffer - clockgen - comparator - trim_dac - noise {
             return "schematic"
         }
         logic {return "RTL in Icarus"}
         flow {return "OpenROAD flow"}
     }
-    error "no netlist is known for the bench $bench"
+    error "no netlist is known for the figure $figure"
 }
 
 proc datasheet::relative {path base} {
@@ -388,7 +391,7 @@ proc datasheet::classify {config table} {
         dict set found $about 1
         lappend rows [dict merge $row [dict create name [dict get $block name] figure $figure \
             block $block class $class origin [dict get $block origin] \
-            source [netlist_of [lindex [split $figure .] 0]]]]
+            source [netlist_of $figure]]]
     }
     dict for {about block} $blocks {
         if {![dict exists $found $about]} {

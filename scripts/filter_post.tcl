@@ -34,6 +34,8 @@ set gain5k [expr {20.0 * log10($out5k / $in5k)}]
 puts [format "gain_2k_db = %.4f" $gain2k]
 puts [format "atten_5k_db = %.3f" [expr {$gain2k - $gain5k}]]
 puts [format "out_dc_v = %.5f" [dict get $out dc]]
+puts [format "fit_first_period = %d" [expr {int(round([lindex $out_times 0] / $period - 0.9))}]]
+puts [format "fit_last_period = %d" [expr {int(round([lindex $out_times end] / $period - 0.9))}]]
 
 # OUT at the end of the transfer phase against the level that it holds
 set settling 0.0

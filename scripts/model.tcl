@@ -56,13 +56,36 @@ proc capacitor_table {} {
     return $table
 }
 
-# the corner's header, the loads, the core, the cells and then the deck without its title and
-# its own includes
-proc run_deck {name deck {edits {}}} {
+# The deck's own lines without its title and its includes, then again before .end each header
+# parameter that the deck gives a default (source_resistance, duty), since the last .param
+# wins. ngspice reads a repeated parameter only inside braces.
+proc deck_body {deck header {edits {}}} {
+    set text ""
+    set defaults {}
+    foreach line [lrange [split $deck \n] 1 end] {
+        if {[string match -nocase .include* $line] || [string match -nocase .end $line]} continue
+        if {[regexp -nocase {^\.param\s+(\w+)\s*=} $line -> name]} {
+            lappend defaults [string tolower $name]
+        }
+        append text [string map $edits $line] \n
+    }
+    foreach line [split $header \n] {
+        if {[regexp -nocase {^\.param\s+(\w+)\s*=} $line -> name] && [string tolower $name] in $defaults} {
+            append text $line \n
+        }
+    }
+    append text ".end\n"
+    return $text
+}
+
+# the corner's header, the loads, the core, the cells, the deck without its title and its own
+# includes, and the parameters that the deck gives defaults
+proc write_deck {name deck {edits {}}} {
     global root
     set dir [setting SIGNOFF_DIR]
+    set header [read_text [setting SIGNOFF_HEADER]]
     set text "mazelin $name\n"
-    append text [read_text [setting SIGNOFF_HEADER]] \n
+    append text $header \n
     append text ".include [file join $root netlist loads.spice]\n"
     foreach line [split [read_text [file join $root netlist mazelin_core.spice]] \n] {
         if {![string match -nocase .include* $line]} {
@@ -70,13 +93,14 @@ proc run_deck {name deck {edits {}}} {
         }
     }
     append text ".include [setting SIGNOFF_NETLIST]\n"
-    set body [lrange [split [read_text [file join $root $deck]] \n] 1 end]
-    foreach line $body {
-        if {![string match -nocase .include* $line]} {
-            append text [string map $edits $line] \n
-        }
-    }
+    append text [deck_body [read_text [file join $root $deck]] $header $edits]
     write_text [file join $dir $name.sp] $text
+    return [file join $dir $name.sp]
+}
+
+proc run_deck {name deck {edits {}}} {
+    set dir [setting SIGNOFF_DIR]
+    write_deck $name $deck $edits
 
     set log [file join $dir $name.log]
     set failed [catch {exec ngspice -b [file join $dir $name.sp] > $log 2>@1} message]
@@ -417,57 +441,53 @@ proc calibration_bench {} {
     puts [format "offset_untrimmed_mv = %.4f" [expr {abs($untrimmed)}]]
 }
 
-# The transistors and the model take the same tone from the same release, and each is fitted
-# over the same last 128 held samples, so the start transient that both carry cancels.
-proc agreement_bench {} {
-    global period
+# The whole core on the filter deck, then the model with the block parameters of the same
+# corner on the same two tones from the same release. Both are fitted over the same last 256
+# held samples, so the start transient that both carry cancels.
+proc filter_bench {} {
+    global root period
+    set figures [run_deck filter benches/filter.sp]
+    set post [exec tclsh [file join $root scripts filter_post.tcl]]
+    foreach line [split $post \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    set transistors [figure $figures gain_2k_db filter_post.tcl]
+    set first [figure $figures fit_first_period filter_post.tcl]
+    set last [figure $figures fit_last_period filter_post.tcl]
+
     set table [capacitor_table]
     set gains [gain_parameters]
     set parameters [dict merge $gains [settling_parameters $table $gains] [trim_parameters $table]]
-
-    set figures [run_deck agreement benches/agreement.sp]
-    set falls [figure $figures run_falls agreement.sp]
     set vdd [setting SIGNOFF_VDD]
-    set rows [read_columns agreement.txt 3]
-    set release [release_time $rows 1 [expr {$vdd / 2.0}]]
-    set end [lindex $rows end 0]
-    set last [expr {int(floor($end / $period - 0.9 + 1e-9))}]
-    set first [expr {$last - 127}]
-    set times {}
-    set outs {}
-    set ins {}
-    for {set n $first} {$n <= $last} {incr n} {
-        set t [expr {($n + 0.9) * $period}]
-        lappend times $t
-        lappend outs [value_at $rows 2 $t]
-        lappend ins [value_at $rows 3 $t]
-    }
-    set out [lindex [dict get [sinefit::fit $times $outs {2000.0}] amplitudes] 0]
-    set in [lindex [dict get [sinefit::fit $times $ins {2000.0}] amplitudes] 0]
-    set transistors [expr {20.0 * log10($out / $in)}]
-
+    set release [release_time [read_columns rst.txt 1] 1 [expr {$vdd / 2.0}]]
     write_parameters $table $parameters [dict create \
         {real RELEASE_NS} [format %.3f [expr {$release * 1e9}]] {int CLOCKS} [expr {$last + 2}]]
-    run_model agreement_bench
+    run_model filter_bench
+
     set model_rows {}
-    foreach line [split [read_text model_tone.txt] \n] {
+    foreach line [split [read_text model_out.txt] \n] {
         if {[string trim $line] eq ""} continue
-        lassign $line - - t in v5
+        lassign $line t in v5
         set n [expr {int(round($t / $period)) - 1}]
         if {$n >= $first && $n <= $last} {
             lappend model_rows [list $t $in $v5]
         }
     }
-    if {[llength $model_rows] != 128} {
-        error "the model wrote [llength $model_rows] of the 128 held samples"
+    set count [expr {$last - $first + 1}]
+    if {[llength $model_rows] != $count} {
+        error "the model wrote [llength $model_rows] of the $count held samples"
     }
     set times [lmap row $model_rows {lindex $row 0}]
-    set in [lindex [dict get [sinefit::fit $times [lmap row $model_rows {lindex $row 1}] {2000.0}] amplitudes] 0]
-    set out [lindex [dict get [sinefit::fit $times [lmap row $model_rows {lindex $row 2}] {2000.0}] amplitudes] 0]
+    set in [lindex [dict get [sinefit::fit $times [lmap row $model_rows {lindex $row 1}] {2000.0 5000.0}] amplitudes] 0]
+    set out [lindex [dict get [sinefit::fit $times [lmap row $model_rows {lindex $row 2}] {2000.0 5000.0}] amplitudes] 0]
     set model [expr {20.0 * log10($out / $in)}]
 
-    puts [format "run_falls = %d" [expr {int(round($falls))}]]
-    puts [format "transistor_gain_2k_db = %.4f" $transistors]
+    foreach name {gain_2k_db atten_5k_db out_dc_v out_settling_mv idd_active_ua} {
+        puts "$name = [figure $figures $name filter]"
+    }
+    puts [format "run_falls = %d" [expr {int(round([figure $figures run_falls filter.sp]))}]]
     puts [format "model_gain_2k_db = %.4f" $model]
     puts [format "gain_error_db = %.4f" [expr {abs($model - $transistors)}]]
 }
@@ -482,8 +502,8 @@ if {[catch {
     switch $mode {
         model {model_bench}
         calibration {calibration_bench}
-        agreement {agreement_bench}
-        default {error "usage: tclsh scripts/model.tcl model|calibration|agreement"}
+        filter {filter_bench}
+        default {error "usage: tclsh scripts/model.tcl model|calibration|filter"}
     }
 } message]} {
     puts stderr "model: $message"

@@ -11,7 +11,7 @@ unit = "dB"
 [[spec]]
 name = "comparator_offset"
 about = "comparator input offset with transistor mismatch"
-figure = "comparator_offset.offset_mv"
+figure = "calibration.comparator_offset_mv"
 max = 1.0
 unit = "mV"
 samples = 20
