@@ -12,7 +12,7 @@ CROSSING_BENCHES := ota vcm_buffer bias clockgen comparator trim_dac ota_offset 
 
 PACKAGES := tcl tcllib gnuplot-nox
 
-.PHONY: packages netlists captable layout layout-plot pex test scripts-test signoff typ model cal datasheet crossings filter-10k filter-duty clean
+.PHONY: packages netlists captable layout layout-plot pex test scripts-test signoff typ model cal datasheet crossings filter-10k filter-duty wakeup-long clean
 
 # the Debian packages that .ci/run installs beside make, each only where it is missing
 packages:
@@ -121,6 +121,12 @@ filter-duty: netlists layout $(INTEGRATORS:%=build/lvs/%.spice) $(INTEGRATORS:%=
 	@for corner in ss_cold ff_hot; do \
 		$(SIGNOFF) sim signoff/mazelin.toml filter --corner $$corner --at duty=0.45,0.55 || exit 1; \
 	done
+
+# outside CI, the wake-up deck watching 64 clocks after each release at every corner, then the
+# model's impulse response from a kick of each state
+wakeup-long: netlists layout $(INTEGRATORS:%=build/lvs/%.spice) $(INTEGRATORS:%=build/pex/%.spice)
+	$(SIGNOFF) sim signoff/mazelin.toml wakeup --at window_clocks=64
+	tclsh scripts/impulse.tcl build/impulse
 
 clean:
 	rm -rf build

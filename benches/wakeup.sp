@@ -5,10 +5,22 @@ mazelin wake-up from power-down entered during a tone, four times
 vsupply vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
-* Each cycle of 580 us runs a 0.6 V tone at 2 kHz, enters power-down at 40 us with the
-* input back at mid-rail, pulls VCM to a rail from 42 to 48 us as if power-down had lasted
-* seconds, and releases PD at 50 us plus a quarter period more in each cycle.
-vgate gate 0 pwl(0 1 40u 1 40.01u 0 580u 0 580.01u 1 620u 1 620.01u 0 1160u 0 1160.01u 1 1200u 1 1200.01u 0 1740u 0 1740.01u 1 1780u 1 1780.01u 0)
+* Each cycle runs a 0.6 V tone at 2 kHz, enters power-down at 40 us with the input back at
+* mid-rail, pulls VCM to a rail from 42 to 48 us as if power-down had lasted seconds, and
+* releases PD at 50 us plus a quarter period more in each cycle. A cycle is a whole number of
+* periods, so the four releases fall at 0.40, 0.65, 0.90 and 0.15 of a period after CLK rises.
+* The states are watched for window_clocks after the integrators leave reset, which comes
+* up to 13 us after the release.
+.param window_clocks=16
+.param period=7.8125u
+.param quarter={period / 4}
+.param cycle={(window_clocks + 10) * period}
+vwindow window 0 {window_clocks}
+
+vgate gate 0 pwl(0 1 40u 1 40.01u 0
++ {cycle} 0 {cycle + 0.01u} 1 {cycle + 40u} 1 {cycle + 40.01u} 0
++ {2 * cycle} 0 {2 * cycle + 0.01u} 1 {2 * cycle + 40u} 1 {2 * cycle + 40.01u} 0
++ {3 * cycle} 0 {3 * cycle + 0.01u} 1 {3 * cycle + 40u} 1 {3 * cycle + 40.01u} 0)
 btone source 0 v = {vdd/2} + 0.6 * sin(2 * pi * 2000 * time) * v(gate)
 rsource source in 1k
 
@@ -17,14 +29,16 @@ xclock_buffer clock_raw 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__buf_2
 
 vpower_down pd_raw 0 pwl(0 0 2u 0 2.005u {vdd}
 + 40u {vdd} 40.005u 0 50u 0 50.005u {vdd}
-+ 620u {vdd} 620.005u 0 631.953u 0 631.958u {vdd}
-+ 1200u {vdd} 1200.005u 0 1213.906u 0 1213.911u {vdd}
-+ 1780u {vdd} 1780.005u 0 1795.859u 0 1795.864u {vdd})
++ {cycle + 40u} {vdd} {cycle + 40.005u} 0 {cycle + 50u + quarter} 0 {cycle + 50.005u + quarter} {vdd}
++ {2 * cycle + 40u} {vdd} {2 * cycle + 40.005u} 0 {2 * cycle + 50u + 2 * quarter} 0 {2 * cycle + 50.005u + 2 * quarter} {vdd}
++ {3 * cycle + 40u} {vdd} {3 * cycle + 40.005u} 0 {3 * cycle + 50u + 3 * quarter} 0 {3 * cycle + 50.005u + 3 * quarter} {vdd})
 xpd_inverter pd_raw 0 0 vdd_bench vdd_bench pd sky130_fd_sc_hd__inv_1
 
 * VCM pulled to VSS in cycles 1 and 3 and to VDD in cycles 2 and 4
-vpull_low pull_low 0 pwl(0 0 42u 0 42.01u {vdd} 48u {vdd} 48.01u 0 1202u 0 1202.01u {vdd} 1208u {vdd} 1208.01u 0)
-vpull_high pull_high_b 0 pwl(0 {vdd} 622u {vdd} 622.01u 0 628u 0 628.01u {vdd} 1782u {vdd} 1782.01u 0 1788u 0 1788.01u {vdd})
+vpull_low pull_low 0 pwl(0 0 42u 0 42.01u {vdd} 48u {vdd} 48.01u 0
++ {2 * cycle + 42u} 0 {2 * cycle + 42.01u} {vdd} {2 * cycle + 48u} {vdd} {2 * cycle + 48.01u} 0)
+vpull_high pull_high_b 0 pwl(0 {vdd} {cycle + 42u} {vdd} {cycle + 42.01u} 0 {cycle + 48u} 0 {cycle + 48.01u} {vdd}
++ {3 * cycle + 42u} {vdd} {3 * cycle + 42.01u} 0 {3 * cycle + 48u} 0 {3 * cycle + 48.01u} {vdd})
 xpull_low vcm pull_low 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15
 xpull_high vcm pull_high_b vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=4 l=0.15
 
@@ -53,10 +67,11 @@ xload6 ref6 ref6 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3
 xload7 ref7 ref7 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3
 
 .save v(vdd) v(pd_raw) v(pd) v(xcore.xclock.run) v(xcore.rst) v(xcore.xbias.source) v(xreference.source)
-+ v(xcore.v1) v(xcore.i2) v(xcore.w3) v(xcore.i4) v(out) v(vcm)
++ v(xcore.v1) v(xcore.i2) v(xcore.w3) v(xcore.i4) v(out) v(vcm) v(window)
+.tran 0.1u {4 * cycle} 0 0.5u
 .control
-tran 0.1u 2330u 0 0.5u
-wrdata wakeup.txt v(pd) v(xcore.rst) v(xcore.xbias.source) v(xreference.source) v(xcore.v1) v(xcore.i2) v(xcore.w3) v(xcore.i4) v(out) v(vcm)
+run
+wrdata wakeup.txt v(pd) v(xcore.rst) v(xcore.xbias.source) v(xreference.source) v(xcore.v1) v(xcore.i2) v(xcore.w3) v(xcore.i4) v(out) v(vcm) v(window)
 
 * falls of run while PD is not requested
 let running = v(xcore.xclock.run) gt v(vdd) / 2

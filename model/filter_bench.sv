@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-module agreement_bench;
+module filter_bench;
 
     `include "parameters.svh"
 
@@ -21,7 +21,8 @@ module agreement_bench;
 
     // IN is sampled as CLK rises, so it is set half a period ahead
     always @(negedge clk)
-        in = AMPLITUDE * $sin(2.0 * PI * 2000.0 * ($realtime + PERIOD_NS / 2.0) * 1e-9);
+        in = AMPLITUDE * ($sin(2.0 * PI * 2000.0 * ($realtime + PERIOD_NS / 2.0) * 1e-9)
+                        + $sin(2.0 * PI * 5000.0 * ($realtime + PERIOD_NS / 2.0) * 1e-9));
 
     mazelin_filter #(`FILTER_PARAMETERS) filter (
         .p1(clk & run), .run(run), .in(in), .trim(5'd16), .search(1'b0),
@@ -30,10 +31,10 @@ module agreement_bench;
     );
 
     initial begin
-        results = $fopen("model_tone.txt", "w");
+        results = $fopen("model_out.txt", "w");
         repeat (CLOCKS) begin
             @(posedge clk);
-            $fdisplay(results, "0 2000.0 %.9e %.12e %.12e", $realtime * 1e-9, in, v5);
+            $fdisplay(results, "%.9e %.12e %.12e", $realtime * 1e-9, in, v5);
         end
         $fclose(results);
         $finish;

@@ -3,7 +3,7 @@ source [file join $root scripts sinefit.tcl]
 
 set clock 128000.0
 set period [expr {1.0 / $clock}]
-set names {pd rst bias reference v1 i2 w3 i4 v5 vcm}
+set names {pd rst bias reference v1 i2 w3 i4 v5 vcm window}
 
 set dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
 if {[catch {
@@ -36,6 +36,12 @@ if {[catch {
     set times [lmap row $rows {lindex $row 0}]
     foreach name $names index [lsearch -all $names *] {
         set columns($name) [lmap row $rows {lindex $row [expr {$index + 1}]}]
+    }
+
+    # the deck's window in clocks, a constant source
+    set window [expr {round([lindex $columns(window) 0])}]
+    if {$window < 1 || abs([lindex $columns(window) end] - $window) > 1e-6} {
+        error "wakeup.txt holds no window of whole clocks"
     }
 } message]} {
     puts stderr "wakeup_post: $message"
@@ -88,9 +94,9 @@ foreach start $wakeups {
         puts stderr "wakeup_post: the integrators never left reset after PD fell at $start"
         exit 1
     }
-    set end [expr {$release + 64 * $period}]
+    set end [expr {$release + $window * $period}]
     if {$end > [lindex $rows end 0]} {
-        puts stderr "wakeup_post: the run ends before 64 clocks after the release at $release"
+        puts stderr "wakeup_post: the run ends before $window clocks after the release at $release"
         exit 1
     }
 
@@ -126,17 +132,44 @@ foreach start $wakeups {
         set previous_time $t
         set previous_excess $excess
     }
+    # Each state at the end of each phase in which it is held. The kick is the change of the
+    # state against VCM from the last point in reset to the first of these after the release,
+    # and the distance after clock N the largest of any state from mid-rail from N periods after
+    # the release to the end of the window.
+    set distances [dict create 8 0.0 16 0.0 32 0.0]
+    set reset_row [lindex $previous 0]
     foreach state {v1 i2 w3 i4 v5} offset {0.9 0.4 0.9 0.4 0.9} {
         set hint 0
         set values $columns($state)
+        set kick ""
         for {set n [expr {int(floor($release / $period))}]} {$n * $period + $offset * $period <= $end} {incr n} {
             set t [expr {($n + $offset) * $period}]
             if {$t < $release} continue
-            if {abs([sinefit::interpolate $times $values $t hint] - $mid) > 0.010 && $t > $last} {
+            set value [sinefit::interpolate $times $values $t hint]
+            set distance [expr {abs($value - $mid)}]
+            if {$kick eq ""} {
+                set vcm_hint 0
+                set reset_index [lsearch -exact -real $times $reset_row]
+                set kick [expr {abs(($value - [sinefit::interpolate $times $columns(vcm) $t vcm_hint])
+                    - ([lindex $values $reset_index] - [lindex $columns(vcm) $reset_index]))}]
+            }
+            if {$distance > 0.010 && $t > $last} {
                 set last $t
             }
+            dict for {clocks largest} $distances {
+                if {$t >= $release + $clocks * $period} {
+                    dict set distances $clocks [expr {max($largest, $distance)}]
+                }
+            }
         }
+        puts [format "kick_%s_mv = %.3f" $state [expr {1000.0 * $kick}]]
     }
+    puts [format "release_phase = %.3f" [expr {fmod($start, $period) / $period}]]
     puts [format "release_us = %.3f" [expr {($release - $start) * 1e6}]]
     puts [format "wakeup_us = %.3f" [expr {($last - $start) * 1e6}]]
+    dict for {clocks largest} $distances {
+        if {$clocks < $window} {
+            puts [format "distance_after_%d_mv = %.3f" $clocks [expr {1000.0 * $largest}]]
+        }
+    }
 }

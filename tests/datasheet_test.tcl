@@ -114,7 +114,7 @@ test datasheet-characteristics-known {
         "| | guaranteed bound, met at tt only | | | 260 | uA |"
         "| Supply current, power-down | PD high, logic included, the largest of CLK running, stopped high and stopped low, at ff_hot only, schematic with every integrator extracted | | | 3.15 | uA |"
         "| | guaranteed bound, met at ff_hot only | | | 10 | uA |"
-        "| Wake-up time | from the fall of PD to the bias within 5% and every integrator within 10 mV of mid-rail, no mismatch, schematic with every integrator extracted | 1.59 | 2.10 | 3.37 | us |"
+        "| Wake-up time | from the fall of PD to the bias within 5% and every integrator within 10 mV of mid-rail, PD released at four phases of CLK a quarter period apart, no mismatch, schematic with every integrator extracted | 1.59 | 2.10 | 3.37 | us |"
         "| | guaranteed bound, met at every corner | | | 20 | us |"
         "| Wake-up time with calibration | CAL_EN high, from the fall of PD to READY, model | 13.0 | 13.0 | 13.0 | ms |"
         "| | stretch target, met at every corner, not guaranteed | | | 15 | ms |"

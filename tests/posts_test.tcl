@@ -10,7 +10,7 @@ proc puts_record {fd t values} {
 # synthetic wake-up record: five PD falls, release 5 us after each, the bias within 5% of its
 # reference 3 us after each fall, V5 held 20 mV high until 20 us after release, and I2 high
 # only around 0.9 of each period, where it is not held
-proc write_wakeup {path {falls {2e-6 50e-6 631.953e-6 1213.906e-6 1795.859e-6}} {garble 0} {dip 0}} {
+proc write_wakeup {path {falls {2e-6 50e-6 631.953e-6 1213.906e-6 1795.859e-6}} {garble 0} {dip 0} {decay 0}} {
     set period [expr {1.0 / 128000.0}]
     set mid 0.9
     set fd [open $path w]
@@ -35,7 +35,8 @@ proc write_wakeup {path {falls {2e-6 50e-6 631.953e-6 1213.906e-6 1795.859e-6}} 
         set v5 [expr {$t >= $release && $t < $release + 20e-6 ? $mid + 0.02 : $mid}]
         set phase [expr {fmod($t, $period) / $period}]
         set i2 [expr {$phase > 0.85 && $phase < 0.95 ? $mid + 0.05 : $mid}]
-        set values [list $pd $rst $bias 0.087 $mid $i2 $mid $mid $v5 $mid]
+        set w3 [expr {$decay && $t >= $release ? $mid - 0.03 * exp(-($t - $release) / 50e-6) : $mid}]
+        set values [list $pd $rst $bias 0.087 $mid $i2 $w3 $mid $v5 $mid 64]
         if {$garble && $k == 500} {
             lset values 4 "1.2.3"
         }
@@ -66,6 +67,38 @@ test wakeup-post-known-answer {
         set release [expr {$fall + 5e-6}]
         set last [expr {(ceil(($release + 20e-6) / $period - 0.9) - 1 + 0.9) * $period}]
         expect_near "wake-up after the fall at $fall" $figure [expr {($last - $fall) * 1e6}] 0.01
+    }
+}
+
+# W3 kicked 30 mV low at each release and back with a time constant of 50 us
+test wakeup-post-kick-and-distance {
+    set dir [file join $root build tests wakeup_post_kick]
+    file mkdir $dir
+    write_wakeup [file join $dir wakeup.txt] {2e-6 50e-6 631.9e-6 1213.9e-6 1795.9e-6} 0 0 1
+    set result [run_post wakeup_post.tcl $dir {SIGNOFF_VDD=1.8}]
+    set period [expr {1.0 / 128000.0}]
+    set phases [regexp -all -inline {release_phase = (\S+)} $result]
+    set kicks [regexp -all -inline {kick_w3_mv = (\S+)} $result]
+    set v5 [regexp -all -inline {kick_v5_mv = (\S+)} $result]
+    expect_true "four wake-ups" {[llength $phases] == 8 && [llength $kicks] == 8 && [llength $v5] == 8}
+    foreach {match phase} $phases {match kick} $kicks {match high} $v5 fall {50e-6 631.9e-6 1213.9e-6 1795.9e-6} {
+        set release [expr {$fall + 5e-6}]
+        set first [expr {(ceil($release / $period - 0.9) + 0.9) * $period}]
+        expect_near "phase of the fall at $fall" $phase [expr {fmod($fall, $period) / $period}] 0.001
+        expect_near "kick of W3 after the fall at $fall" $kick [expr {30.0 * exp(-($first - $release) / 50e-6)}] 0.01
+        expect_near "kick of V5 after the fall at $fall" $high 20.0 0.01
+    }
+    foreach clocks {8 16 32} {
+        set figures [lmap {match value} [regexp -all -inline "distance_after_${clocks}_mv = (\\S+)" $result] {set value}]
+        expect_true "distance after $clocks clocks at each wake-up" {[llength $figures] == 4}
+        set expected [lmap fall {50e-6 631.9e-6 1213.9e-6 1795.9e-6} {
+            set release [expr {$fall + 5e-6}]
+            set held [expr {(ceil(($release + $clocks * $period) / $period - 0.9) + 0.9) * $period}]
+            expr {30.0 * exp(-($held - $release) / 50e-6)}
+        }]
+        foreach figure $figures value $expected {
+            expect_near "distance after $clocks clocks" $figure $value 0.01
+        }
     }
 }
 
@@ -118,7 +151,7 @@ proc write_coarse_wakeup {path} {
         set rst [expr {$pd > 0.9 || $after <= 10 ? 1.8 : 0.0}]
         set error [expr {$pd > 0.9 ? 1.0 : 0.10 * exp(-$after * 0.5)}]
         set v1 [expr {$pd < 0.9 && $after == 11 ? $mid + 0.015 : $mid}]
-        puts_record $fd $t [list $pd $rst [expr {0.087 * (1.0 - $error)}] 0.087 $v1 $mid $mid $mid $mid $mid]
+        puts_record $fd $t [list $pd $rst [expr {0.087 * (1.0 - $error)}] 0.087 $v1 $mid $mid $mid $mid $mid 64]
     }
     close $fd
 }
