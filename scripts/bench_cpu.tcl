@@ -1,9 +1,9 @@
 # usage: tclsh scripts/bench_cpu.tcl PID FOLDER
 
-set clock_ticks 100.0
+set clock_ticks [exec getconf CLK_TCK]
 
-# user and system time in ticks, and the start time that tells a reused PID apart
-proc process_times {pid} {
+# the fields of /proc/PID/stat after the command name, from the state on, or nothing
+proc stat_fields {pid} {
     if {[catch {
         set fd [open /proc/$pid/stat]
         set stat [read $fd]
@@ -11,7 +11,15 @@ proc process_times {pid} {
     }]} {
         return {}
     }
-    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end]]
+    return [split [string range $stat [expr {[string last ")" $stat] + 2}] end]]
+}
+
+# user and system time in ticks, and the start time that tells a reused PID apart
+proc process_times {pid} {
+    set fields [stat_fields $pid]
+    if {![llength $fields]} {
+        return {}
+    }
     return [list [expr {[lindex $fields 11] + [lindex $fields 12]}] [lindex $fields 19]]
 }
 
@@ -50,14 +58,8 @@ proc totals {seen} {
 }
 
 proc running {pid} {
-    if {[catch {
-        set fd [open /proc/$pid/stat]
-        set stat [read $fd]
-        close $fd
-    }]} {
-        return 0
-    }
-    return [expr {[lindex [split [string range $stat [expr {[string last ")" $stat] + 2}] end]] 0] ne "Z"}]
+    set fields [stat_fields $pid]
+    return [expr {[llength $fields] && [lindex $fields 0] ne "Z"}]
 }
 
 if {[info script] ne $::argv0} {
@@ -79,5 +81,5 @@ while {[running $watched]} {
     after 500
 }
 dict for {group ticks} [totals $seen] {
-    puts [format "%-40s %8.1f s" $group [expr {$ticks / $clock_ticks}]]
+    puts [format "%-40s %8.1f s" $group [expr {double($ticks) / $clock_ticks}]]
 }
