@@ -30,7 +30,7 @@ proc read_values {path} {
 # one value, or the range of several, in four significant figures
 proc shown {values} {
     if {![llength $values]} {
-        return "not run"
+        return "none"
     }
     set low [tcl::mathfunc::min {*}$values]
     set high [tcl::mathfunc::max {*}$values]
@@ -53,7 +53,8 @@ proc corner_values {values row corner} {
     return $found
 }
 
-# a list-table of every row at every corner, before and after
+# a list-table of every row at every corner, before and after, with an empty cell where neither
+# run has a figure
 proc compare {before after corners} {
     set rows [dict keys $before]
     foreach row [dict keys $after] {
@@ -70,12 +71,17 @@ proc compare {before after corners} {
         foreach corner $corners {
             set old [shown [corner_values $before $row $corner]]
             set new [shown [corner_values $after $row $corner]]
-            lappend cells [expr {$old eq $new ? $old : "$old, now $new"}]
+            if {$old eq "none" && $new eq "none"} {
+                lappend cells ""
+            } elseif {$old eq $new} {
+                lappend cells $old
+            } else {
+                lappend cells "$old, now $new"
+            }
         }
-        if {[lsort -unique $cells] eq [list "not run"]} continue
         append text "   * - ``$row``\n"
         foreach cell $cells {
-            append text "     - $cell\n"
+            append text [string trimright "     - $cell"] \n
         }
     }
     return $text
