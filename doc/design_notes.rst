@@ -1415,6 +1415,11 @@ two-core run is started under ``taskset -c 0,1`` with the other six cores of thi
      - 54.9 minutes
      - 291 minutes
      - SIGNOFF PASS on every configuration
+   * - commit 40c9b2b, one transistor run a figure
+     - eight
+     - 38.3 minutes
+     - 241 minutes
+     - SIGNOFF PASS on every configuration
 
 The run of commit 38cca83 on two cores was stopped after 75 minutes for want of time, with its
 filter, model, calibration and power-down runs done and the last of its five wake-up runs under
@@ -1451,6 +1456,15 @@ planted fault of the array script and the datasheet script, which run for second
 Miller capacitor fault, whose build draws and extracts the five integrators again. CI stays
 over its aims of 75 minutes on two cores and 30 on eight, and over the 100 minutes on two cores
 that the drawn integrators were to fit in, so the row ci_time of ``signoff/pending`` stays.
+
+Commit 40c9b2b reads each figure from one transistor run (One transistor run a figure below).
+On eight cores, with nothing else running, its CI run took 38.3 minutes and 241 CPU minutes
+(user 14,288 s, system 164 s), and its spec check of the main configuration 29.1 minutes. That
+is the fifth recorded attempt at CI's time. It misses the aim of 30 minutes on eight cores and
+the bar of 210 CPU minutes. The five filter runs alone took 79 CPU minutes, 15 minutes of wall
+time each for the filter deck, and the whole-core runs together 152, so what is left to cut is
+the cost of the clock generator at every Newton iteration of those runs. No two-core run was
+made of this commit.
 
 In the runs of commit c07ed6a the benches took these times at one corner, and the CPU time of a
 bench is the sum over its corners and samples. A sample of the calibration, comparator offset
@@ -1552,6 +1566,792 @@ sample at tt). Run with ``signoff sim`` at every corner on commit 13aee7b, it pr
 100 offsets to the last digit of the CI run of commit c07ed6a, and moved the other 10 at ss_hot
 and ff_cold by one to seven steps of the search, up to 0.051 mV. That is the dependence of the
 comparator's decision on the time step that review case C1 found, so the deck keeps 5 ns.
+
+One transistor run a figure
+---------------------------
+
+Each figure is now read from one transistor run, and no bench repeats the transistor work of
+another. Three changes did this, and none changes what a row measures. The filter bench runs
+the filter deck and then the model on the same stimulus, so the separate agreement bench and
+its row ``agreement_run_falls`` are gone. The row ``comparator_offset`` reads the comparator
+offset that the calibration bench prints for each of its samples, so the separate
+``comparator_offset`` bench is gone. The wake-up deck watches 16 clocks after each release in
+place of 64. The figures before the change are from ``signoff run signoff/mazelin.toml`` on a
+clean clone of commit 4d62841 on eight cores, with the locked limits of that commit, whose
+verdict was FAIL only because those limits differ from the new lock. The figures after it are
+from the CI run of commit 40c9b2b under CI run time.
+
+The filter bench is a command bench, ``tclsh scripts/model.tcl filter``. It writes the filter
+deck behind the corner's header and runs it, reads the figures that ``scripts/filter_post.tcl``
+prints, runs the model's block decks of the same corner, and then runs the model from the
+release time of the transistor run on the same two tones. Both are fitted with both tones
+over the same last 256 held samples, and ``gain_error_db`` is the difference of their gains at
+2 kHz. signoff gives a command its corner's and its run's parameters only in the header, ahead
+of the deck, so the command writes each header parameter that the deck gives a default again
+after the deck body (review case E1). The tests ``filter-deck-takes-run-parameters`` and
+``filter-deck-keeps-its-defaults`` read back the deck that it writes. The agreement figure
+moved as follows, since the stimulus moved from one tone over 128 samples to two tones over
+256.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - agreement bench, transistors
+     - model
+     - difference
+     - filter bench, transistors
+     - model
+     - difference
+   * - tt
+     - +0.0077 dB
+     - +0.0218 dB
+     - 0.0142 dB
+     - +0.0097 dB
+     - +0.0196 dB
+     - 0.0099 dB
+   * - ss_hot
+     - +0.0067 dB
+     - +0.0214 dB
+     - 0.0147 dB
+     - +0.0082 dB
+     - +0.0191 dB
+     - 0.0109 dB
+   * - ss_cold
+     - +0.0041 dB
+     - +0.0199 dB
+     - 0.0158 dB
+     - +0.0067 dB
+     - +0.0177 dB
+     - 0.0110 dB
+   * - ff_cold
+     - +0.0081 dB
+     - +0.0221 dB
+     - 0.0140 dB
+     - +0.0098 dB
+     - +0.0198 dB
+     - 0.0100 dB
+   * - ff_hot
+     - +0.0042 dB
+     - +0.0191 dB
+     - 0.0149 dB
+     - +0.0064 dB
+     - +0.0167 dB
+     - 0.0103 dB
+
+The calibration bench has simulated the comparator offset deck on every sample since it was
+built, on the same seeds as the ``comparator_offset`` bench. In the run before the change the
+two benches gave these sigmas of 20 samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - comparator_offset bench
+     - calibration bench
+   * - tt
+     - 0.5579 mV
+     - 0.5579 mV
+   * - ss_hot
+     - 0.5740 mV
+     - 0.5740 mV
+   * - ss_cold
+     - 0.5803 mV
+     - 0.5803 mV
+   * - ff_cold
+     - 0.5544 mV
+     - 0.5544 mV
+   * - ff_hot
+     - 0.5522 mV
+     - 0.5522 mV
+
+Each of the 100 samples gave the same offset in both, to the four decimals that the calibration
+bench prints, since both simulate the same deck with the same seeds. The row therefore reads
+the same figure from the calibration bench.
+
+Wake-up deck
+~~~~~~~~~~~~
+
+The old deck's cycle of 580 us was 74.24 clock periods, so with a quarter period added in each
+cycle its four releases fell at 0.40, 0.89, 0.38 and 0.87 of a period, two phases and not four
+(review case E3). Each cycle is now a whole number of periods, the window plus ten, and the
+release of PD still moves by a quarter period from one cycle to the next. In every run below
+the four releases fell at 0.401, 0.651, 0.901 and 0.151 of a period after CLK rises, as the
+post prints them (``release_phase``). The ten spare periods hold the 40 us of tone, the 10 us
+of power-down and the release of the integrators, which the clock generator gives 4.7 to 12.5
+us after PD falls.
+
+The window is the parameter ``window_clocks`` of the deck, 16 in CI. ``make wakeup-long`` runs
+the same deck with 64 at every corner and then the model's impulse response. The post prints,
+for each release, the kick of each state, which is the change of the state against VCM from the
+last point in reset to its first held sample, and the largest distance of any state from
+mid-rail from clock N after the release to the end of the window. The table gives the largest
+of the four releases, from ``make wakeup-long`` on commit 5179075.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - kick of V1
+     - kick of I2
+     - kick of -V3
+     - kick of I4
+     - kick of V5
+     - distance after clock 8
+     - after clock 16
+     - after clock 32
+   * - tt
+     - 0.654 mV
+     - 0.044 mV
+     - 0.236 mV
+     - 0.100 mV
+     - 0.364 mV
+     - 1.853 mV
+     - 1.853 mV
+     - 1.853 mV
+   * - ss_hot
+     - 0.115 mV
+     - 0.039 mV
+     - 0.034 mV
+     - 0.047 mV
+     - 0.086 mV
+     - 2.419 mV
+     - 2.419 mV
+     - 2.419 mV
+   * - ss_cold
+     - 0.009 mV
+     - 0.032 mV
+     - 0.005 mV
+     - 0.017 mV
+     - 0.015 mV
+     - 4.485 mV
+     - 4.485 mV
+     - 4.372 mV
+   * - ff_cold
+     - 0.194 mV
+     - 0.234 mV
+     - 0.056 mV
+     - 0.381 mV
+     - 0.135 mV
+     - 2.020 mV
+     - 1.940 mV
+     - 1.814 mV
+   * - ff_hot
+     - 0.404 mV
+     - 0.033 mV
+     - 0.097 mV
+     - 0.187 mV
+     - 0.445 mV
+     - 4.777 mV
+     - 4.777 mV
+     - 4.777 mV
+
+The distance after clock 8 is below 5 mV at every corner, so the window takes its floor of 16
+clocks. The distance falls by at most 0.21 mV from clock 8 to clock 32 at any corner, since
+it is the static level of the states, VCM's own distance from half the supply and each state's
+offset from VCM, and not a ringing. ``scripts/impulse.tcl`` runs the real-number model of the ideal ladder, which
+decays slowest, for 200 clocks from a kick of 1 mV on each state in turn, and prints the
+largest of any state from clock N on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kicked state
+     - largest of any state from clock 0
+     - from clock 8
+     - from clock 16
+     - from clock 32
+   * - V1
+     - 1.000
+     - 0.390
+     - 0.379
+     - 0.192
+   * - I2
+     - 1.000
+     - 0.675
+     - 0.675
+     - 0.425
+   * - -V3
+     - 1.000
+     - 0.807
+     - 0.682
+     - 0.480
+   * - I4
+     - 1.000
+     - 0.895
+     - 0.545
+     - 0.351
+   * - V5
+     - 1.000
+     - 0.331
+     - 0.261
+     - 0.148
+
+A kick of every state at once, each as large as the largest read (0.654 mV, V1 at tt), can
+therefore move any state by at most 0.654 mV times the sum of the peaks after clock 16, 1.66 mV,
+after the window ends. Added to the largest static distance, 4.78 mV at ff_hot, that is 6.4 mV,
+inside the 10 mV band. The 64-clock deck took about 18 minutes a corner with the five corners
+at once, beside other runs.
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``scripts/compare_runs.tcl`` prints every row of the main configuration at every corner from
+the two runs' ``spec/values.csv``. A cell gives the figure before the change, and after it where
+it moved, and a row with samples gives its statistic or, where every sample must hold, the range
+of its samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - ``gain_2k_typ``
+     - 0.0097
+     -
+     -
+     -
+     -
+   * - ``atten_5k_typ``
+     - 37.75
+     -
+     -
+     -
+     -
+   * - ``gain_2k``
+     - 0.0097
+     - 0.0082
+     - 0.0067
+     - 0.0098
+     - 0.0064
+   * - ``atten_5k``
+     - 37.75
+     - 37.55
+     - 37.57
+     - 37.8
+     - 37.8
+   * - ``ripple``
+     - 0.0838
+     - 0.0846
+     - 0.0863
+     - 0.0833
+     - 0.0865
+   * - ``offset_trimmed``
+     - 0.0137 to 2.063
+     - 0.0122 to 2.031
+     - 0.004 to 1.48
+     - 0.066 to 2.08
+     - 0.1758 to 1.587
+   * - ``offset_untrimmed``
+     - 0.0288 to 9.374
+     - 0.0122 to 9.66
+     - 0.1229 to 9.228
+     - 0.1315 to 9.408
+     - 0.1758 to 9.989
+   * - ``wakeup``
+     - 1.255 to 1.74, now 1.74 to 1.88
+     - 1.747 to 1.998, now 1.747 to 1.941
+     - 2.369 to 2.978, now 2.333 to 2.924
+     - 1.044 to 1.387, now 1.361 to 1.418
+     - 1.715 to 2.411, now 1.715 to 2.393
+   * - ``idd_active``
+     - 198.2
+     -
+     -
+     -
+     -
+   * - ``idd_powerdown``
+     -
+     -
+     -
+     -
+     - 3.139
+   * - ``noise``
+     - 67.3
+     - 76.86
+     - 58.86
+     - 60.14
+     - 78.5
+   * - ``wakeup_cal``
+     - 13.02
+     - 13.02
+     - 13.02
+     - 13.02
+     - 13.02
+   * - ``ota_phase_margin``
+     - 66.32 to 105.4
+     - 69.39 to 108.5
+     - 72.15 to 111.1
+     - 65.13 to 103
+     - 61.9 to 99.87
+   * - ``vcm_buffer_phase_margin``
+     - 102
+     - 100.5
+     - 100.5
+     - 103.6
+     - 103.7
+   * - ``bias_startup``
+     - 1.375
+     - 1.843
+     - 2.039
+     - 1.079
+     - 1.226
+   * - ``model_gain_error``
+     - 0.0142, now 0.0099
+     - 0.0147, now 0.0109
+     - 0.0158, now 0.011
+     - 0.014, now 0.01
+     - 0.0149, now 0.0103
+   * - ``logic_failures``
+     - 0
+     -
+     -
+     -
+     -
+   * - ``logic_reset_unknowns``
+     - 0
+     -
+     -
+     -
+     -
+   * - ``flow_setup_slack``
+     - 19.09
+     -
+     -
+     -
+     -
+   * - ``flow_hold_slack``
+     - 0.125
+     -
+     -
+     -
+     -
+   * - ``flow_route_violations``
+     - 0
+     -
+     -
+     -
+     -
+   * - ``comparator_plus_1mv``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``comparator_minus_1mv``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``comparator_plus_10mv``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``comparator_minus_10mv``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``comparator_decision_time``
+     - 1.903
+     - 3.359
+     - 3.945
+     - 1.095
+     - 1.325
+   * - ``comparator_decision_after_strobe``
+     - 0.9801
+     - 2.097
+     - 1.92
+     - 0.5044
+     - 0.7165
+   * - ``comparator_enabled_current``
+     - 10.49
+     - 10.43
+     - 10.71
+     - 10.51
+     - 10.04
+   * - ``comparator_disabled_current``
+     - 0.002069
+     - 0.003961
+     - 0.002008
+     - 0.001753
+     - 0.009194
+   * - ``comparator_disabled_output``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``comparator_held_high``
+     - 0.9139
+     - 0.7718
+     - 0.7892
+     - 1.025
+     - 0.932
+   * - ``comparator_held_low``
+     - 0.916
+     - 0.8061
+     - 0.8218
+     - 1.009
+     - 0.9834
+   * - ``comparator_held_high_mismatch``
+     -
+     -
+     -
+     -
+     - 0.8936 to 0.9493
+   * - ``comparator_held_low_mismatch``
+     -
+     -
+     -
+     -
+     - 0.9834 to 0.9843
+   * - ``comparator_offset``
+     - 0.5579
+     - 0.574
+     - 0.5803
+     - 0.5544
+     - 0.5522
+   * - ``trim_dac_code31_raises``
+     - 40.7
+     - 42.31
+     - 42.42
+     - 38.31
+     - 37.97
+   * - ``trim_dac_code0_lowers``
+     - 41.57
+     - 42.51
+     - 42.4
+     - 39.97
+     - 40.3
+   * - ``trim_dac_unit``
+     - 53.91
+     - 61.9
+     - 62.21
+     - 46.56
+     - 46.26
+   * - ``trim_dac_msb_ratio``
+     - 16.08
+     - 16.04
+     - 15.97
+     - 16.09
+     - 16.17
+   * - ``trim_dac_full_scale_ratio``
+     - 31.17
+     - 31.09
+     - 30.94
+     - 31.22
+     - 31.42
+   * - ``trim_dac_msb_step``
+     - 0.01654
+     - 0.006906
+     - 0.003458
+     - 0.03954
+     - 0.07457
+   * - ``trim_dac_search_shift``
+     - 0.5236
+     - 0.5147
+     - 0.4992
+     - 0.5352
+     - 0.5558
+   * - ``comparator_core_threshold_up``
+     - 0.0713
+     - 0.0039
+     - 0.1798
+     - 0.5163
+     - 0.5321
+   * - ``comparator_core_threshold_down``
+     - 0.3938
+     - 0.3902
+     - 0.1254
+     - 0.215
+     - 0.0613
+   * - ``comparator_core_extra_flips``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``comparator_core_sign_errors``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``comparator_core_run_falls``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``trim_core_code31_raises``
+     - 2.429
+     - 2.228
+     - 2.284
+     - 2.575
+     - 2.685
+   * - ``trim_core_code0_lowers``
+     - 7.296
+     - 6.717
+     - 6.732
+     - 7.821
+     - 7.834
+   * - ``trim_core_sign_errors``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``trim_core_high_above``
+     - 29
+     - 29
+     - 28
+     - 29
+     - 29
+   * - ``trim_core_low_below``
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+   * - ``trim_core_run_falls``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``trim_step_out``
+     - 2.249
+     - 2.074
+     - 2.083
+     - 2.41
+     - 2.398
+   * - ``agreement_run_falls``
+     - 0, now none
+     - 0, now none
+     - 0, now none
+     - 0, now none
+     - 0, now none
+   * - ``ota_offset_integ1``
+     - 0.7617
+     - 0.7939
+     - 0.7965
+     - 0.755
+     - 0.7524
+   * - ``ota_offset_integ2``
+     - 0.6452
+     - 0.6751
+     - 0.6779
+     - 0.6392
+     - 0.6312
+   * - ``ota_offset_integ3``
+     - 0.688
+     - 0.7413
+     - 0.7528
+     - 0.6777
+     - 0.6619
+   * - ``ota_offset_integ4``
+     - 0.5087
+     - 0.5367
+     - 0.5412
+     - 0.5033
+     - 0.4953
+   * - ``ota_offset_integ5``
+     - 0.5877
+     - 0.6171
+     - 0.621
+     - 0.5819
+     - 0.5747
+   * - ``bias_ok_trip``
+     - 39.79 to 58.91
+     - 42.15 to 58.84
+     - 39.59 to 68.77
+     - 36.35 to 58.35
+     - 39.41 to 52.95
+   * - ``filter_run_falls``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``wakeup_run_falls``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``powerdown_run_falls``
+     -
+     -
+     -
+     -
+     - 0
+   * - ``clockgen_nonoverlap``
+     - 41.56
+     - 60.82
+     - 57.2
+     - 28.94
+     - 33.56
+   * - ``clockgen_early_lead``
+     - 11.25
+     - 16.4
+     - 16.77
+     - 8.059
+     - 8.817
+   * - ``clockgen_early_rise``
+     - 1.957
+     - 2.712
+     - 3.125
+     - 1.515
+     - 1.665
+   * - ``clockgen_powerdown_state``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``clockgen_entry_glitch``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``clockgen_release_window``
+     - 1.349
+     - 1.349
+     - 1.349
+     - 1.349
+     - 1.349
+   * - ``clockgen_release_window_low``
+     - 0.8369
+     - 0.8374
+     - 0.8374
+     - 0.8366
+     - 0.8367
+   * - ``clockgen_no_release_without_clock``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``clockgen_current``
+     - 1.351
+     -
+     -
+     -
+     -
+
+Three rows moved, and every other figure in ``spec/values.csv`` is the same to the last digit,
+which matches the run-to-run difference of zero measured before (Trapezoidal integration).
+``model_gain_error`` moved from 0.014 to 0.016 dB to 0.0099 to 0.011 dB, since the comparison
+now rests on two tones fitted over 256 samples of the filter run in place of one tone over 128.
+``wakeup`` moved by up to 0.32 us, at ff_cold, where the old deck's fourth release read 1.044
+us and the new deck's releases read 1.361 to 1.418 us. The releases now fall at other phases of
+CLK, and each tone ends at another of its own phases as power-down is entered, so the stimulus
+itself changed, as case E3 asked. ``comparator_offset`` moved by at most 2e-5 mV (0.55789 to
+0.55791 mV at tt), since the calibration bench prints each sample's offset to four decimals
+where the old bench printed ten digits. The row ``agreement_run_falls`` went with its bench.
+
+CPU time by bench
+~~~~~~~~~~~~~~~~~
+
+``scripts/bench_cpu.tcl`` sampled ``/proc`` twice a second during each run and summed the user
+and system time of every process that worked in a bench's folders. A process that lived less
+than half a second is not counted, and faults are counted under their own names. In the run
+before the change the benches summed to 311.7 CPU minutes against the 317.5 that
+``/usr/bin/time`` gave for the whole ``signoff run``, so the sampler missed about 2%. That run
+shared the eight cores at times with up to six simulations of the new decks, and the CI run had
+the machine to itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - before, commit 4d62841
+     - after, commit 40c9b2b
+   * - filter
+     - 88.1 minutes
+     - 78.9 minutes
+   * - wakeup
+     - 53.6 minutes
+     - 17.1 minutes
+   * - comparator_core
+     - 32.6 minutes
+     - 37.8 minutes
+   * - calibration
+     - 36.2 minutes
+     - 30.9 minutes
+   * - agreement
+     - 30.8 minutes
+     - none
+   * - trim_core
+     - 12.2 minutes
+     - 14.2 minutes
+   * - comparator_offset
+     - 10.7 minutes
+     - none
+   * - clockgen
+     - 9.0 minutes
+     - 10.0 minutes
+   * - comparator
+     - 9.0 minutes
+     - 9.6 minutes
+   * - model
+     - 7.8 minutes
+     - 6.6 minutes
+   * - fault output_sink_width_typo
+     - 5.5 minutes
+     - 7.4 minutes
+   * - bias_trip
+     - 5.0 minutes
+     - 4.9 minutes
+   * - powerdown
+     - 4.1 minutes
+     - 3.9 minutes
+   * - trim_dac
+     - 3.3 minutes
+     - 3.4 minutes
+   * - ota_offset
+     - 1.1 minutes
+     - 1.2 minutes
+   * - flow
+     - 1.0 minutes
+     - 1.1 minutes
+   * - bias
+     - 0.6 minutes
+     - 0.6 minutes
+   * - fault miller_capacitor_missing
+     - 0.4 minutes
+     - 0.4 minutes
+   * - ota
+     - 0.3 minutes
+     - 0.3 minutes
+   * - vcm_buffer
+     - 0.2 minutes
+     - 0.2 minutes
+   * - noise
+     - 0.2 minutes
+     - 0.2 minutes
+   * - netgen and extraction of the cells
+     - 6 s
+     - 7 s
+   * - all benches and faults
+     - 311.7 minutes
+     - 228.8 minutes
+
+The agreement and comparator offset benches are gone, and the wake-up bench takes a third of its
+time. The filter bench took 9.2 CPU minutes less than before, though it now runs the model's
+block decks, under a minute a corner. The benches whose decks did not change took from 15% less
+(model, 7.8 against 6.6 minutes) to 16% more (trim_core, 12.2 against 14.2 minutes) than
+before, so differences of that size in this table are the machine's and not the benches'.
 
 Filter with IN through 10 kOhm
 ------------------------------
@@ -1742,9 +2542,12 @@ BIAS_OK, the clock generator's release at the falling edge of CLK after a rising
 saw BIAS_OK, the comparator with its offset and the RTL of ``mazelin_cal``. The capacitor
 units are counted by instance from ``netlist/capacitors.spice``.
 
-``scripts/model.tcl`` is the command of three benches. Each writes its own decks from the
-corner's header, the hand-written levels and the cells that signoff gives it, runs them in its
-run folder, writes the parameters for Icarus and runs the model.
+``scripts/model.tcl`` is the command of three benches, the model, the calibration and the
+filter. Each writes its own decks from the corner's header, the hand-written levels and the
+cells that signoff gives it, runs them in its run folder, writes the parameters for Icarus and
+runs the model. After the body of each deck it writes again every parameter of the header that
+the deck gives a default, since signoff gives a command its parameters only ahead of the deck
+and the last ``.param`` wins.
 
 .. list-table::
    :header-rows: 1
@@ -1766,10 +2569,12 @@ The model bench sweeps 120 tones from 100 to 3400 Hz and 66 more up to 10 kHz, e
 with the project's sine fit over 512 clocks after 640, and runs a wake-up with calibration.
 The calibration bench runs one mismatch sample. It starts one model with the search and one
 at code 16, and reads OUT 1024 clocks after READY, averaged over 128. Settling is left at zero
-there, since an incomplete transfer does not move a DC offset. The agreement bench runs the
-whole core for 192 clocks with a 2 kHz tone of 300 mV and the model from the same release,
-and fits both over the same last 128 held samples, so the start transient that both carry
-cancels in the difference.
+there, since an incomplete transfer does not move a DC offset. The filter bench runs the filter
+deck, then the model with the block parameters of the same corner on the same two tones from
+the same release, and fits both over the same last 256 held samples, so the start transient
+that both carry cancels in the difference. Until the change described under One transistor
+run a figure, a separate agreement bench ran the whole core for 192 clocks with a 2 kHz tone
+alone and fitted the last 128 held samples.
 
 Runs of ``signoff sim signoff/mazelin.toml model`` at the five corners gave these figures.
 

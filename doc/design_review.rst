@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and who got
 only the requirements and the plan. A second review of the plan and the specification added
 cases S1 to S4, a review of the first whole circuit added cases C1 to C9, a review of
-the finished specification added cases C10 to C15, and a review of the drawn integrators added
-cases D1 to D5. Each finding below gives the failing case,
+the finished specification added cases C10 to C15, a review of the drawn integrators added
+cases D1 to D5, and a review of the change that gives each figure one transistor run added
+cases E1 and E3 to E5. That review's case E2 asks for a new clock generator, which is not
+designed yet. Each finding below gives the failing case,
 its severity, the fix that the design carries, and the test or run that covers it. "Not built yet" marks a fix whose part is
 still on the pending list.
 
@@ -50,8 +52,8 @@ still on the pending list.
      - A first-entry wake-up figure passes while the integrators are still in reset, and the
        bias and buffer times add up to 22 us.
      - medium
-     - The figure is the last exit from the bands over 64 clocks after release, counted from
-       PD falling.
+     - The figure is the last exit from the bands over a window after release, counted from
+       PD falling. The window is 16 clocks in CI and 64 in ``make wakeup-long`` (case E3).
      - wake-up bench
    * - R5
      - A bias stuck at zero reads 0 us against its own final current.
@@ -282,3 +284,39 @@ still on the pending list.
      - medium
      - The patch moved with the OTA rows into ``layout/ota.tcl`` in the same change.
      - the faults check of ``signoff/integ5.toml``
+   * - E1
+     - The filter bench runs its deck from a command, which gets the corner's and the run's
+       parameters only in the header, ahead of the deck. The deck's own defaults
+       (``source_resistance`` 1 kOhm, ``duty`` 0.5) would then win, and ``make filter-10k`` and
+       ``make filter-duty`` would rerun the 1 kOhm, 50% runs with nothing to show it.
+     - high
+     - The command writes each header parameter that the deck gives a default again after the
+       deck body, where the last ``.param`` wins.
+     - tests ``filter-deck-takes-run-parameters`` and ``filter-deck-keeps-its-defaults``
+   * - E3
+     - The wake-up deck's cycle of 580 us was 74.24 clock periods, so its four releases fell at
+       two phases of CLK, not four. Its 64-clock window rested on the old figures.
+     - medium
+     - Each cycle of the deck is a whole number of periods, so the four releases fall at 0.40,
+       0.65, 0.90 and 0.15 of a period. ``make wakeup-long`` watches 64 clocks after each
+       release at every corner. The largest distance of any state from mid-rail after clock 8 is
+       below 5 mV there, so the deck in CI watches 16 clocks, and the model's impulse response
+       bounds what the largest kick can add after them at 1.7 mV.
+     - row ``wakeup`` at every corner, ``make wakeup-long`` and ``scripts/impulse.tcl`` in the
+       design notes, tests ``wakeup-post-kick-and-distance`` and ``impulse-*``
+   * - E4
+     - Merging the core comparator and trim runs would fail their own rows. Trim needs a pass
+       through power-down, which the run-latch count reads as a fall, and without it the
+       threshold post counts trim's own steps as flips. They share about 12 us of 1,212.
+     - medium
+     - The two runs stay apart.
+     - rows ``comparator_core_*`` and ``trim_core_*`` at every corner
+   * - E5
+     - Moving the OTA offset deck into the calibration bench saves nothing, since it is one
+       operating point, and its rows would then rest on a start-up that another deck of the
+       same bench must survive.
+     - low
+     - The ``ota_offset`` bench stays. Only the comparator offset is read from the calibration
+       bench, which simulates the comparator offset deck on the same seeds.
+     - rows ``ota_offset_integ1`` to ``ota_offset_integ5``, and row ``comparator_offset`` from
+       the calibration bench at every corner

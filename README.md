@@ -35,11 +35,11 @@ them is run as root. The other tools that the tests need are listed under Use.
 
 ## Results
 
-Figures are from one `.ci/run` on a clean clone of commit ef84199, at the five corners of the
+Figures are from one `.ci/run` on a clean clone of commit 40c9b2b, at the five corners of the
 locked limits, in which every configuration ended SIGNOFF PASS. `doc/datasheet.md` is
 generated from the same run. Every bench that holds an integrator (the filter, wake-up,
-power-down, OTA, OTA offset, core comparator and agreement benches, and the model's block
-decks) simulates all five extracted from their layouts. Model rows come from the real-number
+power-down, OTA, OTA offset, core comparator and trim benches, and the model's block decks)
+simulates all five extracted from their layouts. Model rows come from the real-number
 model in `model/`, with the DC gain, settling, trim step and offsets that its block decks
 measure at the same corner, and every other figure is on the schematics.
 
@@ -51,10 +51,10 @@ measure at the same corner, and every other figure is on the schematics.
 | offset after trim, model, 20 samples a corner | at most 8 mV | 2.08 mV | ff_cold | 0.004 to 2.08 mV | model, extracted |
 | offset before trim, model (stretch) | printed | 9.99 mV | | 0.012 to 9.99 mV | model, extracted |
 | step of OUT a trim code, model | 2.0 to 2.5 mV | 2.07 mV | ss_hot | 2.07 to 2.41 mV | model, extracted |
-| model against transistors, gain at 2 kHz | at most 0.1 dB | 0.016 dB | ss_cold | 0.014 to 0.016 dB | model, extracted |
+| model against transistors, gain at 2 kHz, on the filter bench's run | at most 0.1 dB | 0.011 dB | ss_cold | 0.0099 to 0.011 dB | model, extracted |
 | wake-up with calibration, model (stretch) | at most 15 ms | 13.02 ms | | 13.02 ms at every corner | model |
 | active supply current | at most 260 uA at tt | 198 uA | tt | | extracted |
-| wake-up | at most 20 us | 2.98 us | ss_cold | 1.04 to 2.98 us | extracted |
+| wake-up, four releases a quarter period apart | at most 20 us | 2.92 us | ss_cold | 1.36 to 2.92 us | extracted |
 | power-down current, logic included | at most 10 uA at ff_hot | 3.1 uA | ff_hot | | extracted |
 | OTA phase margin | at least 60 deg | 61.9 deg | ff_hot | 61.9 to 111 deg | extracted |
 | loop phase margin of each integrator (`signoff/integN.toml`) | at least 60 deg | 61.9 deg, integ3 | ff_hot | 61.9 to 111 deg | extracted |
@@ -129,8 +129,9 @@ edited here. `signoff/integ1.toml` to `signoff/integ4.toml` check the other draw
 in the same way, with the same five corners and a bar of 60 deg on their loop's phase margin,
 written in each file since no locked limits cover them. `signoff/integ3.toml` also plants a
 fault in the shared array script, which its LVS must catch. What is not met or not
-built yet is listed, with its reason, in `signoff/pending`, which CI prints. CI itself is over its aims of
-30 minutes on eight cores and 75 on two, as the row `ci_time` of that list says.
+built yet is listed, with its reason, in `signoff/pending`, which CI prints. CI itself took 38.3
+minutes and 241 CPU minutes on eight cores, against aims of 30 minutes on eight cores and 90
+on two, as the row `ci_time` of that list says.
 
 ## Use
 
@@ -138,7 +139,7 @@ built yet is listed, with its reason, in `signoff/pending`, which CI prints. CI 
 |---|---|
 | `make packages` | tcl, tcllib and gnuplot-nox with apt-get, as root, each only where it is missing |
 | `make test` | the script tests, then `signoff run` on every configuration |
-| `make typ` | the whole filter at transistor level at tt, two tones of 300 mV at 2 and 5 kHz for 512 clocks, the fit of the last 256 held samples, and `build/typ/filter_tt.png` |
+| `make typ` | the whole filter at transistor level at tt, two tones of 300 mV at 2 and 5 kHz for 512 clocks, the fit of the last 256 held samples, then the model with the block parameters of tt on the same tones, and `build/typ/filter_tt.png` |
 | `make netlists` | the xschem netlists of the leaf cells into `build/xschem/` |
 | `make layout` | the layout of every integrator that has a script, `build/layout/integN.gds`, with Magic's log beside each |
 | `make pex` | DRC, LVS and the extraction of every drawn integrator |
@@ -147,6 +148,7 @@ built yet is listed, with its reason, in `signoff/pending`, which CI prints. CI 
 | `make crossings` | outside CI, one short bench of each block at the crossings of the specification's ranges that the corners leave out |
 | `make filter-10k` | outside CI, the filter with IN through 10 kOhm at every corner |
 | `make filter-duty` | outside CI, the filter with CLK at 45% and 55% duty at ss_cold and ff_hot |
+| `make wakeup-long` | outside CI, the wake-up deck with 64 clocks after each release at every corner, then the model's impulse response from a kick of each state |
 | `make model` | the model bench at tt: its block decks, then the real-number model's ripple, gain at 2 kHz and wake-up with calibration |
 | `make cal` | the calibration bench at tt, 20 mismatch samples, and each sample's code and offsets |
 | `make flow` | the stock OpenROAD flow of `mazelin_cal` into `build/flow`, with its gate netlist as SPICE |

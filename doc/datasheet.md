@@ -92,7 +92,7 @@ Every bench of the signoff run drives CLK at 50% duty through a kit buffer, IN t
 
 ## Electrical characteristics
 
-The figures come from the signoff run of `signoff/mazelin.toml` at commit `ef84199`, which finished on 2026-12-25 with the verdict PASS. Typical figures are at tt, and minimum and maximum are over the corners below unless the conditions name fewer. Where a limit of the specification bounds a figure, the line under it gives that bound and the corners at which the run met it. A stretch target is printed and gates no sign-off. The conditions end with what was simulated: the real-number model with the block parameters of its corner, the schematic, or the schematic with every integrator extracted from its layout.
+The figures come from the signoff run of `signoff/mazelin.toml` at commit `40c9b2b`, which finished on 2026-12-25 with the verdict PASS. Typical figures are at tt, and minimum and maximum are over the corners below unless the conditions name fewer. Where a limit of the specification bounds a figure, the line under it gives that bound and the corners at which the run met it. A stretch target is printed and gates no sign-off. The conditions end with what was simulated: the real-number model with the block parameters of its corner, the schematic, or the schematic with every integrator extracted from its layout.
 
 | corner | process | VDD (V) | temperature (C) |
 |---|---|---|---|
@@ -119,7 +119,7 @@ The figures come from the signoff run of `signoff/mazelin.toml` at commit `ef841
 | | guaranteed bound, met at tt only | | | 260 | uA |
 | Supply current, power-down | PD high, logic included, the largest of CLK running, stopped high and stopped low, at ff_hot only, schematic with every integrator extracted | | | 3.14 | uA |
 | | guaranteed bound, met at ff_hot only | | | 10 | uA |
-| Wake-up time | from the fall of PD to the bias within 5% and every integrator within 10 mV of mid-rail, no mismatch, schematic with every integrator extracted | 1.39 | 1.74 | 2.94 | us |
+| Wake-up time | from the fall of PD to the bias within 5% and every integrator within 10 mV of mid-rail, PD released at four phases of CLK a quarter period apart, no mismatch, schematic with every integrator extracted | 1.39 | 1.74 | 2.92 | us |
 | | guaranteed bound, met at every corner | | | 20 | us |
 | Wake-up time with calibration | CAL_EN high, from the fall of PD to READY, model | 13.0 | 13.0 | 13.0 | ms |
 | | stretch target, met at every corner, not guaranteed | | | 15 | ms |
@@ -133,7 +133,7 @@ The same run checks the blocks, the model against the transistors and the calibr
 | phase margin of each OTA with its switched load | at least 60 | 61.895 | deg | ff_hot | schematic with every integrator extracted | specification | met |
 | phase margin of the mid-rail buffer with its switched load | at least 60 | 100.47 | deg | ss_cold | schematic | specification | met |
 | bias start-up to within 5% of its final current | at most 20 | 2.0387 | us | ss_cold | schematic | specification | met |
-| model against transistors, gain at 2 kHz | at most 0.1 | 0.0158 | dB | ss_cold | model against schematic with every integrator extracted | specification | met |
+| model against transistors, gain at 2 kHz, both from the filter bench's stimulus | at most 0.1 | 0.011 | dB | ss_cold | model against schematic with every integrator extracted | specification | met |
 | self-checking bench of the calibration logic | at most 0 | 0 | | tt | RTL in Icarus | specification | met |
 | outputs unknown after reset | at most 0 | 0 | | tt | RTL in Icarus | specification | met |
 | setup slack at the slow and fast corners, 5% derate | at least 0 | 19.089 | ns | tt | OpenROAD flow | specification | met |
@@ -152,7 +152,6 @@ The same run checks the blocks, the model against the transistors and the calibr
 | decision held low as charge, ten periods after its strobe, below half the supply | at least 0.4 | 0.80613 | V | ss_hot | schematic | design | met |
 | decision held high as charge, ten periods after its strobe, transistor mismatch | at least 0.4 | 0.89357 | V | ff_hot sample 14 | schematic | design | met |
 | decision held low as charge, ten periods after its strobe, transistor mismatch | at least 0.4 | 0.98339 | V | ff_hot sample 19 | schematic | design | met |
-| comparator input offset with transistor mismatch | at most 1 | 0.5803 | mV | ss_cold, sigma of 20 samples | schematic | design | met |
 | trim DAC charge per cycle at code 31, positive raises OUT | at least 0 | 37.967 | fC | ff_hot | schematic | design | met |
 | trim DAC charge per cycle by which code 0 lowers OUT | at least 0 | 39.973 | fC | ff_cold | schematic | design | met |
 | trim DAC unit capacitance from the charge of one code, 57 fF drawn | at least 42.75, at most 71.25 | 46.258 | fF | ff_hot | schematic | design | met |
@@ -172,7 +171,7 @@ The same run checks the blocks, the model against the transistors and the calibr
 | comparator decisions low with OUT below VCM by 1 mV in the core | at least 1 | 6 | | tt | schematic with every integrator extracted | design | met |
 | falls of the clock generator's run after release, trim bench | at most 0 | 0 | | tt | schematic with every integrator extracted | design | met |
 | step of OUT a trim code, model with the trim charge of the corner | at least 2, at most 2.5 | 2.0741 | mV | ss_hot | model | design | met |
-| falls of the clock generator's run latch while PD is not requested, agreement bench | at most 0 | 0 | | tt | model against schematic with every integrator extracted | design | met |
+| comparator input offset with transistor mismatch, from the comparator deck of the calibration bench | at most 1 | 0.5803 | mV | ss_cold, sigma of 20 samples | schematic | design | met |
 | OTA input offset of integ1 in its integrator, transistor mismatch | at most 1.2 | 0.7965 | mV | ss_cold, sigma of 20 samples | schematic with every integrator extracted | design | met |
 | OTA input offset of integ2 in its integrator, transistor mismatch | at most 1.5 | 0.67792 | mV | ss_cold, sigma of 20 samples | schematic with every integrator extracted | design | met |
 | OTA input offset of integ3 in its integrator, transistor mismatch | at most 1.5 | 0.75284 | mV | ss_cold, sigma of 20 samples | schematic with every integrator extracted | design | met |
@@ -230,4 +229,4 @@ Each integrator is drawn by its own script in `layout/`, checked for DRC and LVS
 
 ## Source of the figures
 
-This datasheet is generated by `scripts/datasheet.tcl` (`make datasheet`) from the signoff run of `signoff/mazelin.toml` at commit `ef84199`, which finished on 2026-12-25 with the verdict PASS. Every figure, table row and curve comes from that run and the runs of the integrators' configurations beside it, except the layout plot, which is committed and not made by the run.
+This datasheet is generated by `scripts/datasheet.tcl` (`make datasheet`) from the signoff run of `signoff/mazelin.toml` at commit `40c9b2b`, which finished on 2026-12-25 with the verdict PASS. Every figure, table row and curve comes from that run and the runs of the integrators' configurations beside it, except the layout plot, which is committed and not made by the run.
