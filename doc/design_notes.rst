@@ -2953,7 +2953,7 @@ Calibration logic flow
 ``scripts/flow.tcl`` runs the stock OpenROAD-flow-scripts flow for sky130hd on
 ``mazelin_cal`` from ``flow/config.mk`` and ``flow/constraint.sdc``, with one thread and every
 output in the work folder that it is given (``build/flow`` for ``make flow``, the run folder
-for the flow bench). It then times the routed layout at each corner in a session of its own,
+for the flow bench). It then times the routed layout at each corner in an OpenROAD run of its own,
 writes the gate netlist as SPICE and prints the figures.
 
 The flow repairs timing at the slow corner (ss, 100 C, 1.60 V) and the fast corner (ff, -40 C,

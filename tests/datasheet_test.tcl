@@ -14,7 +14,7 @@ proc case_text {name} {
 # one calibration log of the case for each sample, with its own offsets
 proc write_samples {spec samples} {
     foreach {folder trimmed untrimmed} $samples {
-        set text [case_text datasheet_sample.log]
+        set text [case_text datasheet_sample_command.txt]
         set text [regsub -line {^offset_trimmed_signed_mv = .*$} $text "offset_trimmed_signed_mv = $trimmed"]
         set text [regsub -line {^offset_untrimmed_signed_mv = .*$} $text "offset_untrimmed_signed_mv = $untrimmed"]
         write_case [file join $spec calibration $folder command.log] $text
@@ -63,7 +63,7 @@ test datasheet-parse-known {
     set sample [lsearch -inline -index 3 $values "ff_cold sample 1"]
     expect_true "corner of a sample" {[dict get $sample corner] eq "ff_cold"}
 
-    set sample [datasheet::calibration_sample [file join $root tests cases datasheet_sample.log]]
+    set sample [datasheet::calibration_sample [file join $root tests cases datasheet_sample_command.txt]]
     expect_near "trimmed offset" [dict get $sample offset_trimmed_signed_mv] -1.2876 1e-9
     expect_near "untrimmed offset" [dict get $sample offset_untrimmed_signed_mv] 1.2392 1e-9
     expect_true "code" {[dict get $sample code] == 15}
@@ -244,11 +244,11 @@ test datasheet-parse-garbled {
     }
 
     set path [file join $dir command.log]
-    write_case $path [string map {"code = 15" "code = 15.5"} [case_text datasheet_sample.log]]
+    write_case $path [string map {"code = 15" "code = 15.5"} [case_text datasheet_sample_command.txt]]
     expect_error "code not an integer" "*code in*is not an integer*" {
         datasheet::calibration_sample $path
     }
-    write_case $path [regsub -line {^offset_trimmed_signed_mv.*$} [case_text datasheet_sample.log] {}]
+    write_case $path [regsub -line {^offset_trimmed_signed_mv.*$} [case_text datasheet_sample_command.txt] {}]
     expect_error "trimmed offset missing" "*no line offset_trimmed_signed_mv*" {
         datasheet::calibration_sample $path
     }
