@@ -137,7 +137,7 @@ foreach start $wakeups {
     # and the distance after clock N the largest of any state from mid-rail from N periods after
     # the release to the end of the window.
     set distances [dict create 8 0.0 16 0.0 32 0.0]
-    set reset_row [lindex $previous 0]
+    set reset_index [lsearch -exact -real $times [lindex $previous 0]]
     foreach state {v1 i2 w3 i4 v5} offset {0.9 0.4 0.9 0.4 0.9} {
         set hint 0
         set values $columns($state)
@@ -149,7 +149,6 @@ foreach start $wakeups {
             set distance [expr {abs($value - $mid)}]
             if {$kick eq ""} {
                 set vcm_hint 0
-                set reset_index [lsearch -exact -real $times $reset_row]
                 set kick [expr {abs(($value - [sinefit::interpolate $times $columns(vcm) $t vcm_hint])
                     - ([lindex $values $reset_index] - [lindex $columns(vcm) $reset_index]))}]
             }
