@@ -1356,11 +1356,12 @@ back to the transient ramp, where the default solver converged at once.
 CI run time
 -----------
 
-CI aims at 75 minutes on two cores and 30 minutes on eight, so that the drawn integrators and
-the wideband rate still fit inside 100 minutes on two cores. Each run below is of a clean clone
-with an empty HOME and the shared folder beside it, under ``/usr/bin/time -v``, and its CPU
-time is the user and system time of ``.ci/run`` and of every process that it waited for. A
-two-core run is started under ``taskset -c 0,1`` with the other six cores of this machine idle.
+CI aims at 90 minutes on two cores and 30 minutes on eight, so that the wideband rate still
+fits inside 100 minutes on two cores, and at most 210 CPU minutes. The runs before commit
+40c9b2b were held to an aim of 75 minutes on two cores. Each run below is of a clean clone with
+an empty HOME and the shared folder beside it, under ``/usr/bin/time -v``, and its CPU time is
+the user and system time of ``.ci/run`` and of every process that it waited for. A two-core run
+is started under ``taskset -c 0,1`` with the other six cores of this machine idle.
 
 .. list-table::
    :header-rows: 1
