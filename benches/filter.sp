@@ -40,6 +40,9 @@ tran 0.2u 4.016m 0 0.2u
 meas tran idd_average avg i(vsupply) from=2.016m to=4.016m
 let idd_active_ua = -idd_average * 1e6
 print idd_active_ua
+
+* Two time points can lie closer than the default six digits, so write sixteen.
+set numdgt=15
 wrdata out.txt v(out)
 wrdata source.txt v(source)
 wrdata rst.txt v(xcore.rst)

@@ -6,8 +6,7 @@ only the requirements and the plan. A second review of the plan and the specific
 cases S1 to S4, a review of the first whole circuit added cases C1 to C9, a review of
 the finished specification added cases C10 to C15, a review of the drawn integrators added
 cases D1 to D5, and a review of the change that gives each figure one transistor run added
-cases E1 and E3 to E5. That review's case E2 asks for a new clock generator, which is not
-designed yet. Each finding below gives the failing case,
+cases E1 to E5. Each finding below gives the failing case,
 its severity, the fix that the design carries, and the test or run that covers it. "Not built yet" marks a fix whose part is
 still on the pending list.
 
@@ -293,6 +292,19 @@ still on the pending list.
      - The command writes each header parameter that the deck gives a default again after the
        deck body, where the last ``.param`` wins.
      - tests ``filter-deck-takes-run-parameters`` and ``filter-deck-keeps-its-defaults``
+   * - E2
+     - A new clock generator can bring back the one-step flip of a latch, as the run latch fell
+       once in a whole CI run (filter deck at ss_hot) when two release stages changed state
+       within one step of about 1 ns. The run-latch rows see a flip only where a whole-core
+       run lands on it, and shorter runs watch fewer clocks.
+     - high
+     - Each of the three release stages of the new clock generator takes its hold input
+       through 0.35/360 um of res_high_po and 200 fF of MIM, about 40 ns, so it keeps one
+       solution in any time step until it is set or reset. No other stage of the generator
+       holds a state.
+     - rows ``clockgen_run_falls`` and ``clockgen_run_released`` (the clock generator alone
+       for 4 ms with the whole-core time steps) at every corner, the run-latch rows of every
+       whole-core bench, and ``make filter-10k`` at every corner in the design notes
    * - E3
      - The wake-up deck's cycle of 580 us was 74.24 clock periods, so its four releases fell at
        two phases of CLK, not four. Its 64-clock window rested on the old figures.

@@ -260,7 +260,7 @@ proc datasheet::netlist_of {figure} {
         filter - wakeup - powerdown - ota - ota_offset - comparator_core - trim_core {
             return "schematic with every integrator extracted"
         }
-        bias - bias_trip - vcm_buffer - clockgen - comparator - trim_dac - noise {
+        bias - bias_trip - vcm_buffer - clockgen - clockgen_run - comparator - trim_dac - noise {
             return "schematic"
         }
         logic {return "RTL in Icarus"}
