@@ -255,6 +255,9 @@ Set and reset act on the other inputs and are not delayed. The filter deck at ss
 no fall of run, +0.029 dB at 2 kHz and 37.61 dB at 5 kHz, and the wake-up deck at ss_hot
 2.37 us, each from ``signoff sim`` at ss_hot.
 
+This generator was later replaced by one of own gates, under Clock generator that converges
+below.
+
 Comparator
 ----------
 
@@ -1421,6 +1424,16 @@ is started under ``taskset -c 0,1`` with the other six cores of this machine idl
      - 38.3 minutes
      - 241 minutes
      - SIGNOFF PASS on every configuration
+   * - commit f164545, clock generator of own gates
+     - eight
+     - 31.1 minutes
+     - 190 minutes
+     - SIGNOFF PASS on every configuration
+   * - commit f164545
+     - two
+     - 115.7 minutes
+     - 222 minutes
+     - SIGNOFF PASS on every configuration
 
 The run of commit 38cca83 on two cores was stopped after 75 minutes for want of time, with its
 filter, model, calibration and power-down runs done and the last of its five wake-up runs under
@@ -1466,6 +1479,24 @@ the bar of 210 CPU minutes. The five filter runs alone took 79 CPU minutes, 15 m
 time each for the filter deck, and the whole-core runs together 152, so what is left to cut is
 the cost of the clock generator at every Newton iteration of those runs. No two-core run was
 made of this commit.
+
+Commit f164545 replaces the clock generator (Clock generator that converges below). On eight
+cores, with nothing else running, its CI run took 31.1 minutes and 190 CPU minutes (user
+11,226 s, system 154 s), and its spec check of the main configuration 23.8 minutes, close to the
+22.5 minutes that its 180 CPU minutes give on eight cores. The CPU time meets the bar of 210
+minutes. On two cores (``taskset -c 0,1``) the run took 115.7 minutes and 222 CPU minutes (user
+13,154 s, system 161 s), its spec check 104.9 minutes and its faults 6.8 minutes, with SIGNOFF
+PASS on every configuration. Beside it ran, each on its own cores among 2 to 7, the six 300 us
+decks timed side by side under Clock generator that converges for its first two minutes, then
+``make filter-10k`` on core 2 for about an hour and ``make wakeup-long`` on cores 3 to 7 for
+about 15 minutes. The two-core run lands inside 120
+minutes but misses the aim of 90, and the eight-core run misses the aim of 30 by 1.1 minutes.
+That is the sixth recorded attempt, and the row ci_time of ``signoff/pending`` gives these
+figures. On two cores the benches took these CPU times, from ``scripts/bench_cpu.tcl``: the
+filter 51.7 minutes against 78.9 in the eight-core run of commit 40c9b2b, the core comparator
+38.0 against 37.8, calibration 29.9, wake-up 17.1, trim_core 13.3, the comparator deck 10.7,
+the clock generator deck 9.7 and its new 4 ms run 9.6. The core comparator's run did not get
+faster, and why was not looked into.
 
 In the runs of commit c07ed6a the benches took these times at one corner, and the CPU time of a
 bench is the sum over its corners and samples. A sample of the calibration, comparator offset
@@ -2353,6 +2384,763 @@ time. The filter bench took 9.2 CPU minutes less than before, though it now runs
 block decks, under a minute a corner. The benches whose decks did not change took from 15% less
 (model, 7.8 against 6.6 minutes) to 16% more (trim_core, 12.2 against 14.2 minutes) than
 before, so differences of that size in this table are the machine's and not the benches'.
+
+Clock generator that converges
+------------------------------
+
+Every whole-core run evaluates every transistor of the core at every Newton iteration, and the
+clock generator of kit cells set the iteration count of those runs. It is now built of its own
+gates, 118 transistors against 130, and makes each half period's phase edges at three times
+only. The core holds 437 transistors.
+
+CLK drops the early phase of the half period that ends, through one gate. Two delayed copies
+of CLK come from res_high_po into MIM, each sensed by an inverter of L = 0.5. The short one, s,
+drops the main phase about 13 ns later at tt, and the long one, d, raises both phases of the
+half period that begins about 45 ns after that. p1 is s and d both high, p2 is both low, and
+p1e is p1 while CLK is high, so it falls with CLK and rises one gate after p1. The detectors'
+PMOS is lvt, which puts their threshold near mid-supply. With regular-Vt PMOS the threshold
+sat low, a falling ramp crossed it late and a rising one early, and the two non-overlap gaps
+at tt were 51 and 85 ns. They are now 45 and 46 ns. The release synchroniser is three
+set-reset stages set while d is low, then high, then low, so the resets are released as p2
+begins. Each stage takes its hold input through 0.35/360 um of res_high_po and 200 fF of MIM,
+about 40 ns, so each keeps one solution in any time step until it is set or reset (review case
+E2). No other stage holds a state. run_late follows run through a short RC delay. The
+phases run while either is high and the VCM lines are forced while either is low, so at entry
+the VCM lines close before the phases stop, and at release the phases start before the VCM
+lines open.
+
+The kit delay cell, kit flip-flops and a starved inverter stay out, each for the failure under
+Clock generator above. The delay cell stopped ngspice with a fatal model error at ss_cold and
+gave 0.23 ns at ff_cold, a flip-flop lost its first capture after reset at ss_cold, and a
+starved inverter spread its delay 4.3 times over the corners where the RC delays spread about
+1.9 times. The rows ``clockgen_nonoverlap`` and ``clockgen_early_lead`` hold the delays at
+every corner, and ``clockgen_release_window``, ``clockgen_release_window_low`` and
+``clockgen_no_release_without_clock`` hold the synchroniser's captures.
+
+Each edge that the circuit makes, rather than a source, is found by the time step control after
+the fact. A node carrying more than a few femtocoulombs that switches inside a long step fails
+the step's truncation check, so the step is rejected and cut, and the points around the edge
+take more Newton iterations than quiet ones. A node of a few femtofarads switches at no
+measurable cost. In the first cut of the new generator, run alone for 300 us with its phases
+stopped, 15 fF on CLK and on its complement took 4,700 iterations and 385 rejected steps, and
+the two delay paths 7,400 iterations. The number of edge times a half period is therefore the
+first thing to cut. The old generator made four or five of them. The early phase fell, the main
+phase fell after the lead delay, the other phase rose after the gap delay and its early phase a
+gate later, and the synchroniser had a window delay of its own. The new one makes three, the
+fewest that a lead and a gap allow.
+
+The filter deck of the CI run of commit 40c9b2b was run for 300 us at tt, one core each, with
+its clock generator swapped for each candidate. The iteration counts and points are ngspice's
+own and do not vary from run to run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock generator in the filter deck
+     - Newton iterations
+     - accepted points
+     - rejected points
+     - iterations a point
+   * - the old one, of kit cells, 130 transistors
+     - 31,754
+     - 5,605
+     - 1,256
+     - 5.67
+   * - own gates, each line driven through the line before it
+     - 26,273
+     - 5,058
+     - 1,083
+     - 5.19
+   * - own gates, each line one gate from two unloaded phase nodes
+     - 27,916
+     - 5,102
+     - 1,051
+     - 5.47
+   * - the first, drivers half as wide
+     - 29,016
+     - 5,324
+     - 1,352
+     - 5.45
+   * - the first, drivers twice as wide
+     - 27,799
+     - 5,288
+     - 1,115
+     - 5.26
+   * - the first, delays two thirds as long
+     - 26,818
+     - 5,245
+     - 1,089
+     - 5.11
+   * - the first, 2 kOhm in series with every line
+     - 26,366
+     - 5,002
+     - 1,258
+     - 5.27
+   * - the first, 100 fF on both delay detectors' outputs
+     - 28,411
+     - 5,287
+     - 1,217
+     - 5.37
+   * - the design, from its schematic
+     - 27,073
+     - 5,228
+     - 1,164
+     - 5.18
+   * - pulse sources in place of the generator, the design's three edge times a half period
+       with 1 ns edges (a measurement, never a product netlist)
+     - 24,703
+     - 7,234
+     - 630
+     - 3.41
+   * - pulse sources, the early lines rising 0.3 ns after the main ones
+     - 26,164
+     - 7,844
+     - 610
+     - 3.34
+   * - the last, each source through an inverter of the design's driver size
+     - 29,661
+     - 8,240
+     - 726
+     - 3.60
+
+The design needs 15% fewer iterations than the old generator, and its count is within 10% of
+pulse sources making the same three edge times. Putting the design's inverters between those
+sources and the lines adds 20%, so the drivers that any generator needs cost more than all of
+its logic. No variant reached 4.5 iterations a point at tt. The sources' own breakpoints add
+cheap points, so their 3.4 a point is no fair aim: their 24,703 iterations over the design's
+5,228 points would be 4.7 a point.
+
+What is left is the cost of each iteration, which grows with the transistors that it
+evaluates. The same 300 us runs were timed side by side, six decks at once on six otherwise idle
+cores, each pinned to its own core. Run times vary by 10% to 30% from one run to the next on
+this machine, so only decks timed side by side are compared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - old generator
+     - new generator
+     - ratio
+     - iterations a point, old and new
+   * - tt
+     - 34.10 s and 34.01 s
+     - 28.32 s and 28.60 s
+     - 0.84
+     - 5.67 and 5.18
+   * - ff_cold
+     - 38.10 s
+     - 30.75 s
+     - 0.81
+     - 6.40 and 5.47
+
+In an earlier side-by-side run of three decks at tt, the old generator took 39.7 s, the first
+of the table above 32.5 s and the pulse sources with per-line edge times 25.2 s. Per
+iteration that is 1.25, 1.24 and 0.96 ms, so each of the 130 transistors that the sources
+replace costs about 2.2 us an iteration over a fixed 0.25 ms. At the sources' iteration count, a
+time of 0.7 of the old generator's would allow about 45 transistors, and the twenty lines need
+forty for their drivers alone. The bars of 0.7 of the old time and 4.5 iterations a point at tt
+are not met, with 0.84 and 5.18 as the best figures after the attempts above, and stand in
+``signoff/pending``. The bar of 6 a point at ff_cold is met with 5.47.
+
+The run latch
+~~~~~~~~~~~~~
+
+The clock generator's own bench ``clockgen_run`` runs it alone for 4 ms with the whole-core
+benches' time steps (a maximum step of 0.2 us, trapezoidal integration, default tolerances),
+with CLK through a kit buffer and 0.3 pF on every line, and counts the falls of run while PD is
+not requested. It is a deck of its own, since ngspice runs a deck's ``.meas`` cards again after
+every transient in it, so a second transient in the clock generator deck would print each of
+that deck's figures twice. Row ``clockgen_run_falls`` allows no fall, and row
+``clockgen_run_released`` asks that run rose once and that p1 still runs in the last period, so
+that a generator that never starts cannot pass. Both are met at every corner in the CI run of
+commit f164545, where each corner took 1.5 to 2 minutes. Every whole-core bench keeps its own
+run-latch row, and all of them read no fall at every corner in the same run.
+
+``make filter-10k`` ran the filter deck with IN through 10 kOhm at every corner on commit
+f164545. The run latch fell at no corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain at 2 kHz
+     - attenuation at 5 kHz
+     - falls of run
+     - OUT settling
+     - model against transistors
+   * - tt
+     - +0.0108 dB
+     - 37.755 dB
+     - 0
+     - 0.303 mV
+     - 0.0088 dB
+   * - ss_hot
+     - +0.0086 dB
+     - 37.547 dB
+     - 0
+     - 0.416 mV
+     - 0.0105 dB
+   * - ss_cold
+     - +0.0088 dB
+     - 37.574 dB
+     - 0
+     - 0.537 mV
+     - 0.0088 dB
+   * - ff_cold
+     - +0.0105 dB
+     - 37.784 dB
+     - 0
+     - 0.237 mV
+     - 0.0093 dB
+   * - ff_hot
+     - +0.0058 dB
+     - 37.798 dB
+     - 0
+     - 0.302 mV
+     - 0.0109 dB
+
+The target ran the corners one after another on core 2, while the two-core CI run under CI run
+time used cores 0 and 1 and ``make wakeup-long`` cores 3 to 7. It ended with an error after its
+last corner, since ``signoff sim`` judged row ``idd_active`` at ff_hot, where the supply current
+read 275 uA against a limit that applies at tt, where the run read 198.2 uA.
+
+Wake-up
+~~~~~~~
+
+The release kick comes from the RST edge, which the new generator drives, so ``make
+wakeup-long`` was run at every corner on commit f164545. Each kick is the change of a state
+against VCM from the last point in reset to the first held sample, and each distance is the
+largest of any state from mid-rail after that clock of each of the four releases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest kick of V1, I2, W3, I4 and V5
+     - largest distance after clock 8
+     - after clock 16
+     - after clock 32
+     - wake-up
+   * - tt
+     - 0.132, 0.049, 0.047, 0.096 and 0.200 mV
+     - 1.859 mV
+     - 1.859 mV
+     - 1.859 mV
+     - 1.315 to 1.439 us
+   * - ss_hot
+     - 0.110, 0.073, 0.028, 0.094 and 0.076 mV
+     - 2.349 mV
+     - 2.349 mV
+     - 2.349 mV
+     - 1.859 to 2.075 us
+   * - ss_cold
+     - 0.011, 0.039, 0.004, 0.018 and 0.011 mV
+     - 4.537 mV
+     - 4.537 mV
+     - 4.406 mV
+     - 2.434 to 2.947 us
+   * - ff_cold
+     - 0.192, 0.072, 0.055, 0.115 and 0.132 mV
+     - 1.954 mV
+     - 1.883 mV
+     - 1.830 mV
+     - 1.052 to 1.128 us
+   * - ff_hot
+     - 0.403, 0.156, 0.091, 0.314 and 0.424 mV
+     - 5.032 mV
+     - 5.032 mV
+     - 5.032 mV
+     - 1.830 to 2.392 us
+
+The kicks are smaller than with the old generator at every corner, the largest 0.424 mV (V5 at
+ff_hot) against 0.654 mV. The model's impulse response is unchanged, so the largest kick can
+add at most 0.424 mV times the sum of the five peaks after clock 16, 1.08 mV, to any state
+after the CI deck's window. The distance after clock 8 is below 5 mV at every corner but
+ff_hot, where it is 5.03 mV after clocks 8, 16 and 32 alike. That is a static level and not a
+ringing. VCM sits 4.76 mV above mid-rail at ff_hot (the same run, averaged from 400 to 560 us)
+and the states within a few tenths of a millivolt of it, which the old generator's run read as
+4.78 mV. A longer window would read the same, so the CI deck keeps 16 clocks. With the static
+level and the kick bound a state stays within 6.1 mV of mid-rail, inside its band of 10 mV. The
+aim of 5 mV after the window, under which the window was shortened, is missed by 0.03 mV at
+ff_hot, and ``signoff/pending`` lists it.
+
+Before and after
+~~~~~~~~~~~~~~~~
+
+The figures before are from the CI run of commit 40c9b2b, those after from the CI run of commit
+f164545, both under CI run time, compared by ``scripts/compare_runs.tcl`` over the two runs'
+``values.csv``. A cell holds the figure before and, where it moved, the figure after. Two runs of
+the same commit give the same figures to the last digit, so every move is the new generator's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - ``gain_2k_typ``
+     - 0.0097, now 0.0104
+     -
+     -
+     -
+     -
+   * - ``atten_5k_typ``
+     - 37.75
+     -
+     -
+     -
+     -
+   * - ``gain_2k``
+     - 0.0097, now 0.0104
+     - 0.0082, now 0.0083
+     - 0.0067, now 0.0072
+     - 0.0098, now 0.0105
+     - 0.0064, now 0.0047
+   * - ``atten_5k``
+     - 37.75
+     - 37.55
+     - 37.57
+     - 37.8, now 37.78
+     - 37.8, now 37.78
+   * - ``ripple``
+     - 0.0838
+     - 0.0846
+     - 0.0863
+     - 0.0833, now 0.0832
+     - 0.0865
+   * - ``offset_trimmed``
+     - 0.0137 to 2.063, now 0.0141 to 2.063
+     - 0.0122 to 2.031, now 0.0126 to 2.03
+     - 0.004 to 1.48, now 0.0022 to 1.48
+     - 0.066 to 2.08, now 0.0663 to 2.08
+     - 0.1758 to 1.587, now 0.1761 to 1.587
+   * - ``offset_untrimmed``
+     - 0.0288 to 9.374, now 0.0283 to 9.374
+     - 0.0122 to 9.66, now 0.0126 to 9.659
+     - 0.1229 to 9.228, now 0.1228 to 9.228
+     - 0.1315 to 9.408, now 0.1311 to 9.407
+     - 0.1758 to 9.989, now 0.1761 to 9.989
+   * - ``wakeup``
+     - 1.74 to 1.88, now 1.302 to 1.439
+     - 1.747 to 1.941, now 1.846 to 2.116
+     - 2.333 to 2.924, now 2.408 to 2.933
+     - 1.361 to 1.418, now 1.045 to 1.131
+     - 1.715 to 2.393, now 1.83 to 2.392
+   * - ``idd_active``
+     - 198.2
+     -
+     -
+     -
+     -
+   * - ``idd_powerdown``
+     -
+     -
+     -
+     -
+     - 3.139, now 3.57
+   * - ``noise``
+     - 67.3
+     - 76.86
+     - 58.86
+     - 60.14
+     - 78.5
+   * - ``wakeup_cal``
+     - 13.02
+     - 13.02
+     - 13.02
+     - 13.02
+     - 13.02
+   * - ``ota_phase_margin``
+     - 66.32 to 105.4
+     - 69.39 to 108.5
+     - 72.15 to 111.1
+     - 65.13 to 103
+     - 61.9 to 99.87
+   * - ``vcm_buffer_phase_margin``
+     - 102
+     - 100.5
+     - 100.5
+     - 103.6
+     - 103.7
+   * - ``bias_startup``
+     - 1.375
+     - 1.843
+     - 2.039
+     - 1.079
+     - 1.226
+   * - ``model_gain_error``
+     - 0.0099, now 0.0092
+     - 0.0109, now 0.0108
+     - 0.011, now 0.0104
+     - 0.01, now 0.0093
+     - 0.0103, now 0.012
+   * - ``logic_failures``
+     - 0
+     -
+     -
+     -
+     -
+   * - ``logic_reset_unknowns``
+     - 0
+     -
+     -
+     -
+     -
+   * - ``flow_setup_slack``
+     - 19.09
+     -
+     -
+     -
+     -
+   * - ``flow_hold_slack``
+     - 0.125
+     -
+     -
+     -
+     -
+   * - ``flow_route_violations``
+     - 0
+     -
+     -
+     -
+     -
+   * - ``comparator_plus_1mv``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``comparator_minus_1mv``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``comparator_plus_10mv``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``comparator_minus_10mv``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``comparator_decision_time``
+     - 1.903
+     - 3.359
+     - 3.945
+     - 1.095
+     - 1.325
+   * - ``comparator_decision_after_strobe``
+     - 0.9801
+     - 2.097
+     - 1.92
+     - 0.5044
+     - 0.7165
+   * - ``comparator_enabled_current``
+     - 10.49
+     - 10.43
+     - 10.71
+     - 10.51
+     - 10.04
+   * - ``comparator_disabled_current``
+     - 0.002069
+     - 0.003961
+     - 0.002008
+     - 0.001753
+     - 0.009194
+   * - ``comparator_disabled_output``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``comparator_held_high``
+     - 0.9139
+     - 0.7718
+     - 0.7892
+     - 1.025
+     - 0.932
+   * - ``comparator_held_low``
+     - 0.916
+     - 0.8061
+     - 0.8218
+     - 1.009
+     - 0.9834
+   * - ``comparator_held_high_mismatch``
+     -
+     -
+     -
+     -
+     - 0.8936 to 0.9493
+   * - ``comparator_held_low_mismatch``
+     -
+     -
+     -
+     -
+     - 0.9834 to 0.9843
+   * - ``trim_dac_code31_raises``
+     - 40.7
+     - 42.31
+     - 42.42
+     - 38.31
+     - 37.97
+   * - ``trim_dac_code0_lowers``
+     - 41.57
+     - 42.51
+     - 42.4
+     - 39.97
+     - 40.3
+   * - ``trim_dac_unit``
+     - 53.91
+     - 61.9
+     - 62.21
+     - 46.56
+     - 46.26
+   * - ``trim_dac_msb_ratio``
+     - 16.08
+     - 16.04
+     - 15.97
+     - 16.09
+     - 16.17
+   * - ``trim_dac_full_scale_ratio``
+     - 31.17
+     - 31.09
+     - 30.94
+     - 31.22
+     - 31.42
+   * - ``trim_dac_msb_step``
+     - 0.01654
+     - 0.006906
+     - 0.003458
+     - 0.03954
+     - 0.07457
+   * - ``trim_dac_search_shift``
+     - 0.5236
+     - 0.5147
+     - 0.4992
+     - 0.5352
+     - 0.5558
+   * - ``comparator_core_threshold_up``
+     - 0.0713, now 0.1626
+     - 0.0039, now 0.0969
+     - 0.1798, now 0.1817
+     - 0.5163, now 0.5854
+     - 0.5321, now 0.6101
+   * - ``comparator_core_threshold_down``
+     - 0.3938, now 0.3683
+     - 0.3902, now 0.3578
+     - 0.1254, now 0.1196
+     - 0.215, now 0.1308
+     - 0.0613, now 0.4813
+   * - ``comparator_core_extra_flips``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``comparator_core_sign_errors``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``comparator_core_run_falls``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``trim_core_code31_raises``
+     - 2.429, now 2.468
+     - 2.228, now 2.291
+     - 2.284, now 2.319
+     - 2.575, now 2.599
+     - 2.685, now 2.726
+   * - ``trim_core_code0_lowers``
+     - 7.296, now 7.304
+     - 6.717, now 6.73
+     - 6.732, now 6.741
+     - 7.821, now 7.824
+     - 7.834, now 7.842
+   * - ``trim_core_sign_errors``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``trim_core_high_above``
+     - 29
+     - 29
+     - 28
+     - 29
+     - 29
+   * - ``trim_core_low_below``
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+   * - ``trim_core_run_falls``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``trim_step_out``
+     - 2.249
+     - 2.074
+     - 2.083
+     - 2.41
+     - 2.398
+   * - ``comparator_offset``
+     - 0.5579
+     - 0.574
+     - 0.5803
+     - 0.5544
+     - 0.5522
+   * - ``ota_offset_integ1``
+     - 0.7617
+     - 0.7939
+     - 0.7965
+     - 0.755
+     - 0.7524
+   * - ``ota_offset_integ2``
+     - 0.6452
+     - 0.6751
+     - 0.6779
+     - 0.6392
+     - 0.6312
+   * - ``ota_offset_integ3``
+     - 0.688
+     - 0.7413
+     - 0.7528
+     - 0.6777
+     - 0.6619
+   * - ``ota_offset_integ4``
+     - 0.5087
+     - 0.5367
+     - 0.5412
+     - 0.5033
+     - 0.4953
+   * - ``ota_offset_integ5``
+     - 0.5877
+     - 0.6171
+     - 0.621
+     - 0.5819
+     - 0.5747
+   * - ``bias_ok_trip``
+     - 39.79 to 58.91
+     - 42.15 to 58.84
+     - 39.59 to 68.77
+     - 36.35 to 58.35
+     - 39.41 to 52.95
+   * - ``filter_run_falls``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``wakeup_run_falls``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``powerdown_run_falls``
+     -
+     -
+     -
+     -
+     - 0
+   * - ``clockgen_nonoverlap``
+     - 41.56, now 43.56
+     - 60.82, now 56.43
+     - 57.2, now 54.94
+     - 28.94, now 31.06
+     - 33.56, now 34.12
+   * - ``clockgen_early_lead``
+     - 11.25, now 12.73
+     - 16.4, now 17.21
+     - 16.77, now 16.85
+     - 8.059, now 9.214
+     - 8.817, now 9.881
+   * - ``clockgen_early_rise``
+     - 1.957, now 2.034
+     - 2.712, now 2.805
+     - 3.125, now 3.183
+     - 1.515, now 1.566
+     - 1.665, now 1.73
+   * - ``clockgen_powerdown_state``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``clockgen_entry_glitch``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``clockgen_release_window``
+     - 1.349, now 1.356
+     - 1.349, now 1.359
+     - 1.349, now 1.358
+     - 1.349, now 1.353
+     - 1.349, now 1.354
+   * - ``clockgen_release_window_low``
+     - 0.8369, now 0.8437
+     - 0.8374, now 0.8469
+     - 0.8374, now 0.8461
+     - 0.8366, now 0.8414
+     - 0.8367, now 0.8423
+   * - ``clockgen_no_release_without_clock``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``clockgen_current``
+     - 1.351, now 1.308
+     -
+     -
+     -
+     -
+   * - ``clockgen_run_falls``
+     - none, now 0
+     - none, now 0
+     - none, now 0
+     - none, now 0
+     - none, now 0
+   * - ``clockgen_run_released``
+     - none, now 1
+     - none, now 1
+     - none, now 1
+     - none, now 1
+     - none, now 1
+
+The clock generator's own rows moved with its circuit and all keep their margins: the
+non-overlap is 31 to 56 ns against 29 to 61 ns, the early lead 9.2 to 17 ns against 8.1 to 17
+ns. The wake-up reads 1.30 to 1.44 us at tt against 1.74 to 1.88 us, and 1.85 to 2.12 us at
+ss_hot against 1.75 to 1.94 us, all under 3 us against 20. The core comparator's thresholds
+moved most, up to 0.42 mV (the falling threshold at ff_hot, 0.061 to 0.481 mV) against a bar of
+1 mV. The comparator and the trim DAC take p1, p2, p1e, p2ev and CLEAR from the generator, whose
+edges now come at other times and through other drivers; the cause of this move was not traced
+further than that. Power-down current at ff_hot rose from 3.14 to 3.57 uA against 10 uA. The
+clock keeps running in that bench's power-down, and the lvt PMOS of the three delay detectors
+conducts while each ramp crosses, which the clock generator deck reads as 0.41 uA of the
+generator's power-down current at ff_hot. The filter's gain at 2 kHz moved by at most 0.0017 dB
+and its attenuation at 5 kHz by 0.02 dB. The offsets of the calibration samples moved by up to
+0.033 mV after trim and 0.007 mV before it, since the model's settling and trim decks hold the
+clock generator too.
 
 Filter with IN through 10 kOhm
 ------------------------------

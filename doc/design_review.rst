@@ -311,9 +311,11 @@ still on the pending list.
      - medium
      - Each cycle of the deck is a whole number of periods, so the four releases fall at 0.40,
        0.65, 0.90 and 0.15 of a period. ``make wakeup-long`` watches 64 clocks after each
-       release at every corner. The largest distance of any state from mid-rail after clock 8 is
-       below 5 mV there, so the deck in CI watches 16 clocks, and the model's impulse response
-       bounds what the largest kick can add after them at 1.7 mV.
+       release at every corner, and was run again on the new clock generator. The deck in CI
+       watches 16 clocks, and the model's impulse response bounds what the largest kick can add
+       after them at 1.1 mV. The largest distance of any state from mid-rail after clock 8 is
+       below 5 mV at every corner but ff_hot, where VCM's static 4.76 mV puts it at 5.03 mV after
+       clocks 8, 16 and 32 alike. That miss of the 5 mV aim is in ``signoff/pending``.
      - row ``wakeup`` at every corner, ``make wakeup-long`` and ``scripts/impulse.tcl`` in the
        design notes, tests ``wakeup-post-kick-and-distance`` and ``impulse-*``
    * - E4

@@ -35,7 +35,7 @@ them is run as root. The other tools that the tests need are listed under Use.
 
 ## Results
 
-Figures are from one `.ci/run` on a clean clone of commit 40c9b2b, at the five corners of the
+Figures are from one `.ci/run` on a clean clone of commit f164545, at the five corners of the
 locked limits, in which every configuration ended SIGNOFF PASS. `doc/datasheet.md` is
 generated from the same run. Every bench that holds an integrator (the filter, wake-up,
 power-down, OTA, OTA offset, core comparator and trim benches, and the model's block decks)
@@ -45,24 +45,24 @@ measure at the same corner, and every other figure is on the schematics.
 
 | row | limit | worst | corner | range over the corners | netlist |
 |---|---|---|---|---|---|
-| gain at 2 kHz | 0 +/- 0.5 dB | +0.010 dB | ff_cold | +0.006 to +0.010 dB | extracted |
-| attenuation at 5 kHz | at least 32 dB | 37.55 dB | ss_hot | 37.55 to 37.80 dB | extracted |
+| gain at 2 kHz | 0 +/- 0.5 dB | +0.011 dB | ff_cold | +0.005 to +0.011 dB | extracted |
+| attenuation at 5 kHz | at least 32 dB | 37.55 dB | ss_hot | 37.55 to 37.78 dB | extracted |
 | passband ripple, model | at most 0.15 dB | 0.087 dB | ff_hot | 0.083 to 0.087 dB | model, extracted |
-| offset after trim, model, 20 samples a corner | at most 8 mV | 2.08 mV | ff_cold | 0.004 to 2.08 mV | model, extracted |
-| offset before trim, model (stretch) | printed | 9.99 mV | | 0.012 to 9.99 mV | model, extracted |
+| offset after trim, model, 20 samples a corner | at most 8 mV | 2.08 mV | ff_cold | 0.002 to 2.08 mV | model, extracted |
+| offset before trim, model (stretch) | printed | 9.99 mV | | 0.013 to 9.99 mV | model, extracted |
 | step of OUT a trim code, model | 2.0 to 2.5 mV | 2.07 mV | ss_hot | 2.07 to 2.41 mV | model, extracted |
-| model against transistors, gain at 2 kHz, on the filter bench's run | at most 0.1 dB | 0.011 dB | ss_cold | 0.0099 to 0.011 dB | model, extracted |
+| model against transistors, gain at 2 kHz, on the filter bench's run | at most 0.1 dB | 0.012 dB | ff_hot | 0.0092 to 0.012 dB | model, extracted |
 | wake-up with calibration, model (stretch) | at most 15 ms | 13.02 ms | | 13.02 ms at every corner | model |
 | active supply current | at most 260 uA at tt | 198 uA | tt | | extracted |
-| wake-up, four releases a quarter period apart | at most 20 us | 2.92 us | ss_cold | 1.36 to 2.92 us | extracted |
-| power-down current, logic included | at most 10 uA at ff_hot | 3.1 uA | ff_hot | | extracted |
+| wake-up, four releases a quarter period apart | at most 20 us | 2.93 us | ss_cold | 1.05 to 2.93 us | extracted |
+| power-down current, logic included | at most 10 uA at ff_hot | 3.6 uA | ff_hot | | extracted |
 | OTA phase margin | at least 60 deg | 61.9 deg | ff_hot | 61.9 to 111 deg | extracted |
 | loop phase margin of each integrator (`signoff/integN.toml`) | at least 60 deg | 61.9 deg, integ3 | ff_hot | 61.9 to 111 deg | extracted |
 | mid-rail buffer phase margin | at least 60 deg | 100.5 deg | ss_cold | 100.5 to 103.7 deg | schematic |
 | bias start-up | at most 20 us | 2.0 us | ss_cold | 1.08 to 2.04 us | schematic |
 | BIAS_OK trip point, 3-sigma band of 20 samples | 20 to 80% of the final current | 68.8% | ss_cold | 36.3 to 68.8% | schematic |
 | comparator offset, sigma of 20 samples | at most 1 mV | 0.58 mV | ss_cold | 0.55 to 0.58 mV | schematic |
-| comparator threshold in the core | within 1 mV | 0.53 mV | ff_hot | 0.004 to 0.53 mV | extracted |
+| comparator threshold in the core | within 1 mV | 0.61 mV | ff_hot | 0.10 to 0.61 mV | extracted |
 | OTA offset of integ1, sigma of 20 samples | at most 1.2 mV | 0.80 mV | ss_cold | 0.75 to 0.80 mV | extracted |
 | OTA offset of integ2 to integ5, sigma of 20 samples | at most 1.5 mV | 0.75 mV | ss_cold | 0.50 to 0.75 mV | extracted |
 | output noise, estimate from .noise (stretch) | at most 100 uVrms | 78.5 uVrms | ff_hot | 58.9 to 78.5 uVrms | schematic |
@@ -129,9 +129,9 @@ edited here. `signoff/integ1.toml` to `signoff/integ4.toml` check the other draw
 in the same way, with the same five corners and a bar of 60 deg on their loop's phase margin,
 written in each file since no locked limits cover them. `signoff/integ3.toml` also plants a
 fault in the shared array script, which its LVS must catch. What is not met or not
-built yet is listed, with its reason, in `signoff/pending`, which CI prints. CI itself took 38.3
-minutes and 241 CPU minutes on eight cores, against aims of 30 minutes on eight cores and 90
-on two, as the row `ci_time` of that list says.
+built yet is listed, with its reason, in `signoff/pending`, which CI prints. CI itself took 31.1
+minutes and 190 CPU minutes on eight cores and 115.7 minutes on two, against aims of 30 and 90
+minutes, as the row `ci_time` of that list says.
 
 ## Use
 

@@ -92,7 +92,7 @@ Every bench of the signoff run drives CLK at 50% duty through a kit buffer, IN t
 
 ## Electrical characteristics
 
-The figures come from the signoff run of `signoff/mazelin.toml` at commit `40c9b2b`, which finished on 2026-12-25 with the verdict PASS. Typical figures are at tt, and minimum and maximum are over the corners below unless the conditions name fewer. Where a limit of the specification bounds a figure, the line under it gives that bound and the corners at which the run met it. A stretch target is printed and gates no sign-off. The conditions end with what was simulated: the real-number model with the block parameters of its corner, the schematic, or the schematic with every integrator extracted from its layout.
+The figures come from the signoff run of `signoff/mazelin.toml` at commit `f164545`, which finished on 2026-12-25 with the verdict PASS. Typical figures are at tt, and minimum and maximum are over the corners below unless the conditions name fewer. Where a limit of the specification bounds a figure, the line under it gives that bound and the corners at which the run met it. A stretch target is printed and gates no sign-off. The conditions end with what was simulated: the real-number model with the block parameters of its corner, the schematic, or the schematic with every integrator extracted from its layout.
 
 | corner | process | VDD (V) | temperature (C) |
 |---|---|---|---|
@@ -104,11 +104,11 @@ The figures come from the signoff run of `signoff/mazelin.toml` at commit `40c9b
 
 | parameter | conditions | minimum | typical | maximum | unit |
 |---|---|---|---|---|---|
-| Gain at 2 kHz | tones of 300 mV peak at 2 and 5 kHz together, IN through 1 kOhm, fit of 256 held samples, schematic with every integrator extracted | 0.00640 | 0.00970 | 0.00980 | dB |
+| Gain at 2 kHz | tones of 300 mV peak at 2 and 5 kHz together, IN through 1 kOhm, fit of 256 held samples, schematic with every integrator extracted | 0.00470 | 0.0104 | 0.0105 | dB |
 | | guaranteed bound, met at every corner | -0.5 | | 0.5 | dB |
-| Attenuation at 5 kHz below the gain at 2 kHz | the same tones and fit, schematic with every integrator extracted | 37.5 | 37.7 | 37.8 | dB |
+| Attenuation at 5 kHz below the gain at 2 kHz | the same tones and fit, schematic with every integrator extracted | 37.6 | 37.8 | 37.8 | dB |
 | | guaranteed bound, met at every corner | 32 | | | dB |
-| Passband ripple, 100 to 3400 Hz | block parameters of the corner, model | 0.0833 | 0.0838 | 0.0865 | dB |
+| Passband ripple, 100 to 3400 Hz | block parameters of the corner, model | 0.0832 | 0.0838 | 0.0865 | dB |
 | | guaranteed bound, met at every corner | | | 0.15 | dB |
 | Output offset after trim | CAL_EN high, OTA and comparator offsets from mismatch, largest magnitude of 20 mismatch samples a corner, model | | 2.06 | 2.08 | mV |
 | | guaranteed bound, met at every corner | | | 8 | mV |
@@ -117,9 +117,9 @@ The figures come from the signoff run of `signoff/mazelin.toml` at commit `40c9b
 | | stretch target, met at every corner, not guaranteed | | | 100 | uV |
 | Supply current, active | the tones of the gain row, CLK running, at tt only, schematic with every integrator extracted | | 198 | | uA |
 | | guaranteed bound, met at tt only | | | 260 | uA |
-| Supply current, power-down | PD high, logic included, the largest of CLK running, stopped high and stopped low, at ff_hot only, schematic with every integrator extracted | | | 3.14 | uA |
+| Supply current, power-down | PD high, logic included, the largest of CLK running, stopped high and stopped low, at ff_hot only, schematic with every integrator extracted | | | 3.57 | uA |
 | | guaranteed bound, met at ff_hot only | | | 10 | uA |
-| Wake-up time | from the fall of PD to the bias within 5% and every integrator within 10 mV of mid-rail, PD released at four phases of CLK a quarter period apart, no mismatch, schematic with every integrator extracted | 1.39 | 1.74 | 2.92 | us |
+| Wake-up time | from the fall of PD to the bias within 5% and every integrator within 10 mV of mid-rail, PD released at four phases of CLK a quarter period apart, no mismatch, schematic with every integrator extracted | 1.13 | 1.44 | 2.93 | us |
 | | guaranteed bound, met at every corner | | | 20 | us |
 | Wake-up time with calibration | CAL_EN high, from the fall of PD to READY, model | 13.0 | 13.0 | 13.0 | ms |
 | | stretch target, met at every corner, not guaranteed | | | 15 | ms |
@@ -133,7 +133,7 @@ The same run checks the blocks, the model against the transistors and the calibr
 | phase margin of each OTA with its switched load | at least 60 | 61.895 | deg | ff_hot | schematic with every integrator extracted | specification | met |
 | phase margin of the mid-rail buffer with its switched load | at least 60 | 100.47 | deg | ss_cold | schematic | specification | met |
 | bias start-up to within 5% of its final current | at most 20 | 2.0387 | us | ss_cold | schematic | specification | met |
-| model against transistors, gain at 2 kHz, both from the filter bench's stimulus | at most 0.1 | 0.011 | dB | ss_cold | model against schematic with every integrator extracted | specification | met |
+| model against transistors, gain at 2 kHz, both from the filter bench's stimulus | at most 0.1 | 0.012 | dB | ff_hot | model against schematic with every integrator extracted | specification | met |
 | self-checking bench of the calibration logic | at most 0 | 0 | | tt | RTL in Icarus | specification | met |
 | outputs unknown after reset | at most 0 | 0 | | tt | RTL in Icarus | specification | met |
 | setup slack at the slow and fast corners, 5% derate | at least 0 | 19.089 | ns | tt | OpenROAD flow | specification | met |
@@ -159,13 +159,13 @@ The same run checks the blocks, the model against the transistors and the calibr
 | trim DAC full scale in units, 31 within half a step, 1.6% of each of its steps | at least 30.5, at most 31.5 | 31.417 | | ff_hot | schematic | design | met |
 | trim DAC error of the step from code 15 to code 16, in units | at most 0.25 | 0.074565 | | ff_hot | schematic | design | met |
 | trim DAC shift while the logic searches, half a step down, in steps | at least 0.4, at most 0.6 | 0.55583 | | ff_hot | schematic | design | met |
-| comparator threshold in the core, OUT rising through VCM | at most 1 | 0.5321 | mV | ff_hot | schematic with every integrator extracted | design | met |
-| comparator threshold in the core, OUT falling through VCM | at most 1 | 0.3938 | mV | tt | schematic with every integrator extracted | design | met |
+| comparator threshold in the core, OUT rising through VCM | at most 1 | 0.6101 | mV | ff_hot | schematic with every integrator extracted | design | met |
+| comparator threshold in the core, OUT falling through VCM | at most 1 | 0.4813 | mV | ff_hot | schematic with every integrator extracted | design | met |
 | comparator decision reversals beyond one each way on the ramp | at most 0 | 0 | | tt | schematic with every integrator extracted | design | met |
 | comparator decisions against the sign of OUT - VCM beyond 1 mV on the ramp | at most 0 | 0 | | tt | schematic with every integrator extracted | design | met |
 | falls of the clock generator's run after release, threshold bench | at most 0 | 0 | | tt | schematic with every integrator extracted | design | met |
-| OUT rising over the last two clocks of code 31 in the core, input shorted | at least 0.5 | 2.2284 | mV | ss_hot | schematic with every integrator extracted | design | met |
-| OUT falling over the last two clocks of code 0 after code 31 in the core, input shorted | at least 0.5 | 6.7172 | mV | ss_hot | schematic with every integrator extracted | design | met |
+| OUT rising over the last two clocks of code 31 in the core, input shorted | at least 0.5 | 2.291 | mV | ss_hot | schematic with every integrator extracted | design | met |
+| OUT falling over the last two clocks of code 0 after code 31 in the core, input shorted | at least 0.5 | 6.7298 | mV | ss_hot | schematic with every integrator extracted | design | met |
 | comparator decisions against the sign of OUT - VCM beyond 1 mV in the core | at most 0 | 0 | | tt | schematic with every integrator extracted | design | met |
 | comparator decisions high with OUT above VCM by 1 mV in the core | at least 1 | 28 | | ss_cold | schematic with every integrator extracted | design | met |
 | comparator decisions low with OUT below VCM by 1 mV in the core | at least 1 | 6 | | tt | schematic with every integrator extracted | design | met |
@@ -181,15 +181,17 @@ The same run checks the blocks, the model against the transistors and the calibr
 | falls of the clock generator's run latch while PD is not requested, filter bench | at most 0 | 0 | | tt | schematic with every integrator extracted | design | met |
 | falls of the clock generator's run latch while PD is not requested, wake-up bench | at most 0 | 0 | | tt | schematic with every integrator extracted | design | met |
 | falls of the clock generator's run latch while PD is not requested, power-down bench | at most 0 | 0 | | ff_hot | schematic with every integrator extracted | design | met |
-| non-overlap gap between the two phases, main and VCM lines | at least 20 | 28.942 | ns | ff_cold | schematic | design | met |
-| lead of each early phase's fall over its main phase's fall | at least 5 | 8.059 | ns | ff_cold | schematic | design | met |
-| early phases rise with or after their main phases | at least 0 | 1.5151 | ns | ff_cold | schematic | design | met |
+| non-overlap gap between the two phases, main and VCM lines | at least 20 | 31.065 | ns | ff_cold | schematic | design | met |
+| lead of each early phase's fall over its main phase's fall | at least 5 | 9.2136 | ns | ff_cold | schematic | design | met |
+| early phases rise with or after their main phases | at least 0 | 1.5664 | ns | ff_cold | schematic | design | met |
 | every line at its power-down level, from power-up and on entry during p2 | at least 1 | 1 | | tt | schematic | design | met |
 | no VCM line drops on power-down entry | at least 1 | 1 | | tt | schematic | design | met |
-| reset release after BIAS_OK, in clock periods, BIAS_OK while CLK is high | at least 0.5, at most 1.5 | 1.3494 | | ss_hot | schematic | design | met |
-| reset release after BIAS_OK, in clock periods, BIAS_OK while CLK is low | at least 0.5, at most 1.5 | 0.83659 | | ff_cold | schematic | design | met |
+| reset release after BIAS_OK, in clock periods, BIAS_OK while CLK is high | at least 0.5, at most 1.5 | 1.359 | | ss_hot | schematic | design | met |
+| reset release after BIAS_OK, in clock periods, BIAS_OK while CLK is low | at least 0.5, at most 1.5 | 0.8414 | | ff_cold | schematic | design | met |
 | the resets stay closed without a clock | at least 1 | 1 | | tt | schematic | design | met |
-| clock generator supply current while running | at most 3 | 1.3508 | uA | tt | schematic | design | met |
+| clock generator supply current while running | at most 3 | 1.3078 | uA | tt | schematic | design | met |
+| falls of the run latch while PD is not requested, 4 ms alone with the whole-core time steps | at most 0 | 0 | | tt | schematic | design | met |
+| the 4 ms run released once and still runs its phases at the end | at least 1 | 1 | | tt | schematic | design | met |
 
 Every row of both tables is met in this run.
 
@@ -229,4 +231,4 @@ Each integrator is drawn by its own script in `layout/`, checked for DRC and LVS
 
 ## Source of the figures
 
-This datasheet is generated by `scripts/datasheet.tcl` (`make datasheet`) from the signoff run of `signoff/mazelin.toml` at commit `40c9b2b`, which finished on 2026-12-25 with the verdict PASS. Every figure, table row and curve comes from that run and the runs of the integrators' configurations beside it, except the layout plot, which is committed and not made by the run.
+This datasheet is generated by `scripts/datasheet.tcl` (`make datasheet`) from the signoff run of `signoff/mazelin.toml` at commit `f164545`, which finished on 2026-12-25 with the verdict PASS. Every figure, table row and curve comes from that run and the runs of the integrators' configurations beside it, except the layout plot, which is committed and not made by the run.
