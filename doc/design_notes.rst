@@ -2510,10 +2510,11 @@ its logic. No variant reached 4.5 iterations a point at tt. The sources' own bre
 cheap points, so their 3.4 a point is no fair aim: their 24,703 iterations over the design's
 5,228 points would be 4.7 a point.
 
-What is left is the cost of each iteration, which grows with the transistors that it
-evaluates. The same 300 us runs were timed side by side, six decks at once on six otherwise idle
-cores, each pinned to its own core. Run times vary by 10% to 30% from one run to the next on
-this machine, so only decks timed side by side are compared.
+What is left is the cost of each iteration, which grows with the transistors that it evaluates.
+The same 300 us runs were timed side by side, six decks at once on six otherwise idle cores,
+each pinned to its own core. The deck with pulse sources at per-line edge times took 32.1 s in
+one run alone and 19.5 s in another on this machine, so only decks timed side by side are
+compared.
 
 .. list-table::
    :header-rows: 1
@@ -2535,13 +2536,14 @@ this machine, so only decks timed side by side are compared.
      - 6.40 and 5.47
 
 In an earlier side-by-side run of three decks at tt, the old generator took 39.7 s, the first
-of the table above 32.5 s and the pulse sources with per-line edge times 25.2 s. Per
-iteration that is 1.25, 1.24 and 0.96 ms, so each of the 130 transistors that the sources
-replace costs about 2.2 us an iteration over a fixed 0.25 ms. At the sources' iteration count, a
-time of 0.7 of the old generator's would allow about 45 transistors, and the twenty lines need
-forty for their drivers alone. The bars of 0.7 of the old time and 4.5 iterations a point at tt
-are not met, with 0.84 and 5.18 as the best figures after the attempts above, and stand in
-``signoff/pending``. The bar of 6 a point at ff_cold is met with 5.47.
+cut of the new one (each line driven through the line before it) 32.5 s and the pulse sources at
+per-line edge times 25.2 s. Per iteration that is 1.25, 1.24 and 0.96 ms, so each of the 130
+transistors that the sources replace costs about 2.2 us an iteration over a fixed 0.25 ms. At
+the sources' iteration count, a time of 0.7 of the old generator's would allow about 45
+transistors, and the twenty lines need forty for their drivers alone. The bars of 0.7 of the old
+time and 4.5 iterations a point at tt are not met, with 0.84 and 5.18 as the best figures after
+the attempts above, and stand in ``signoff/pending``. The bar of 6 a point at ff_cold is met
+with 5.47.
 
 The run latch
 ~~~~~~~~~~~~~
