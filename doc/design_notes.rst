@@ -1434,6 +1434,11 @@ is started under ``taskset -c 0,1`` with the other six cores of this machine idl
      - 115.7 minutes
      - 222 minutes
      - SIGNOFF PASS on every configuration
+   * - commit d5474fb, the same circuits and benches as f164545
+     - eight
+     - 44.7 minutes
+     - 277 minutes
+     - SIGNOFF PASS on every configuration
 
 The run of commit 38cca83 on two cores was stopped after 75 minutes for want of time, with its
 filter, model, calibration and power-down runs done and the last of its five wake-up runs under
@@ -1483,8 +1488,8 @@ made of this commit.
 Commit f164545 replaces the clock generator (Clock generator that converges below). On eight
 cores, with nothing else running, its CI run took 31.1 minutes and 190 CPU minutes (user
 11,226 s, system 154 s), and its spec check of the main configuration 23.8 minutes, close to the
-22.5 minutes that its 180 CPU minutes give on eight cores. The CPU time meets the bar of 210
-minutes. On two cores (``taskset -c 0,1``) the run took 115.7 minutes and 222 CPU minutes (user
+22.5 minutes that its 180 CPU minutes give on eight cores. The CPU time of this run meets the
+bar of 210 minutes. On two cores (``taskset -c 0,1``) the run took 115.7 minutes and 222 CPU minutes (user
 13,154 s, system 161 s), its spec check 104.9 minutes and its faults 6.8 minutes, with SIGNOFF
 PASS on every configuration. Beside it ran, each on its own cores among 2 to 7, the six 300 us
 decks timed side by side under Clock generator that converges for its first two minutes, then
@@ -1497,6 +1502,14 @@ filter 51.7 minutes against 78.9 in the eight-core run of commit 40c9b2b, the co
 38.0 against 37.8, calibration 29.9, wake-up 17.1, trim_core 13.3, the comparator deck 10.7,
 the clock generator deck 9.7 and its new 4 ms run 9.6. The core comparator's run did not get
 faster, and why was not looked into.
+
+Commit d5474fb changes only documents, the pending list and the text of the clock generator's
+schematic, whose netlist stays the same to the byte. Its CI run on eight cores, again with
+nothing else running, took 44.7 minutes and 277 CPU minutes (user 16,411 s, system 185 s), its
+spec check 34.1 minutes and its faults 4.9 minutes, with SIGNOFF PASS on every configuration.
+The same work thus took 46% more CPU time in one run than in the other on this machine, as the
+pulse-source deck above took 32.1 and 19.5 s. The bar of 210 CPU minutes is met in the first
+run and missed in the second, and one run alone does not settle it.
 
 In the runs of commit c07ed6a the benches took these times at one corner, and the CPU time of a
 bench is the sum over its corners and samples. A sample of the calibration, comparator offset

@@ -130,7 +130,8 @@ in the same way, with the same five corners and a bar of 60 deg on their loop's 
 written in each file since no locked limits cover them. `signoff/integ3.toml` also plants a
 fault in the shared array script, which its LVS must catch. What is not met or not
 built yet is listed, with its reason, in `signoff/pending`, which CI prints. CI itself took 31.1
-minutes and 190 CPU minutes on eight cores and 115.7 minutes on two, against aims of 30 and 90
+minutes and 190 CPU minutes on eight cores in one run, 44.7 minutes and 277 CPU minutes in a
+second run of the same circuits, and 115.7 minutes on two cores, against aims of 30 and 90
 minutes, as the row `ci_time` of that list says.
 
 ## Use
