@@ -239,7 +239,7 @@ T {consumer diode for the
 1 ua from bias} 540 140 0 0 0.2 0.2 {}
 T {tail, eight units of m1
 for gm against the
-20 pf load} 1180 130 0 0 0.2 0.2 {}
+switched load} 1180 130 0 0 0.2 0.2 {}
 T {non-inverting input, lvt
 for headroom at 0.81 v} 600 -60 0 0 0.2 0.2 {}
 T {inverting input, tied
@@ -302,3 +302,19 @@ C {devices/lab_pin.sym} 1920 70 0 1 {name=l21 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1880 100 0 0 {name=l22 sig_type=std_logic lab=pd}
 N 1920 100 1920 130 {lab=vss}
 C {devices/lab_pin.sym} 1920 130 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 320 0 0 {name=C4 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 290 0 1 {name=l40 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1300 350 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 320 0 0 {name=C5 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 290 0 1 {name=l42 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1400 350 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 320 0 0 {name=C6 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 290 0 1 {name=l44 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1500 350 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 320 0 0 {name=C7 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 290 0 1 {name=l46 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1600 350 0 1 {name=l47 sig_type=std_logic lab=vss}
+T {decoupling} 1300 200 0 0 0.3 0.3 {}
+T {about 29 pf in four, holds vcm
+at the otas' crossover near 2 mhz,
+where the buffer no longer does} 1300 380 0 0 0.2 0.2 {}
