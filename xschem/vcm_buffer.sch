@@ -302,19 +302,22 @@ C {devices/lab_pin.sym} 1920 70 0 1 {name=l21 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1880 100 0 0 {name=l22 sig_type=std_logic lab=pd}
 N 1920 100 1920 130 {lab=vss}
 C {devices/lab_pin.sym} 1920 130 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 320 0 0 {name=C4 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 320 0 0 {name=C4 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 290 0 1 {name=l40 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1300 350 0 1 {name=l41 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 320 0 0 {name=C5 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 320 0 0 {name=C5 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 290 0 1 {name=l42 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1400 350 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 320 0 0 {name=C6 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 320 0 0 {name=C6 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 290 0 1 {name=l44 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1500 350 0 1 {name=l45 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 320 0 0 {name=C7 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 320 0 0 {name=C7 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 290 0 1 {name=l46 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1600 350 0 1 {name=l47 sig_type=std_logic lab=vss}
 T {decoupling} 1300 200 0 0 0.3 0.3 {}
-T {about 29 pf in four, holds vcm
+T {about 20 pf in four, holds vcm
 at the otas' crossover near 2 mhz,
-where the buffer no longer does} 1300 380 0 0 0.2 0.2 {}
+where the buffer no longer does,
+and no more, so that vcm still
+slews back from a rail before
+the earliest release} 1300 380 0 0 0.2 0.2 {}
