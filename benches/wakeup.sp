@@ -6,8 +6,9 @@ vsupply vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
 * Each cycle runs a 0.6 V tone at 2 kHz, enters power-down at 40 us with the input back at
-* mid-rail, pulls VCM to a rail from 42 to 48 us as if power-down had lasted seconds, and
-* releases PD at 50 us plus a quarter period more in each cycle. A cycle is a whole number of
+* mid-rail, pulls VCM to a rail from 42 to 48 us, and releases PD at 50 us plus a quarter
+* period more in each cycle. Only VCM is pulled, so the other nodes keep part of their state
+* and each wake-up follows 10 us of power-down, not a long one. A cycle is a whole number of
 * periods, so the four releases fall at 0.40, 0.65, 0.90 and 0.15 of a period after CLK rises.
 * The states are watched for window_clocks after the integrators leave reset, which comes
 * up to 13 us after the release.

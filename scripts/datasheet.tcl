@@ -44,7 +44,8 @@ namespace eval datasheet {
         }
         noise.noise_uvrms {
             parameter "Output noise, rms, 100 to 3400 Hz"
-            conditions "estimate from .noise of each integrator and kT/C"
+            conditions "estimate from the kT/C of every switched branch and each OTA's .noise counted in band only, without the noise that sampling folds into the band"
+            bound "by this estimate"
             columns {minimum typical maximum}
         }
         filter.idd_active_ua {
@@ -59,7 +60,7 @@ namespace eval datasheet {
         }
         wakeup.wakeup_us {
             parameter "Wake-up time"
-            conditions "from the fall of PD to the bias within 5% and every integrator within 10 mV of mid-rail, PD released at four phases of CLK a quarter period apart, no mismatch"
+            conditions "from the fall of PD to the bias within 5% and every integrator within 10 mV of mid-rail, after 10 us of power-down, PD released at four phases of CLK a quarter period apart, no mismatch"
             columns {minimum typical maximum}
         }
         model.wakeup_cal_ms {
@@ -524,6 +525,9 @@ proc datasheet::characteristic_lines {rows figures corners} {
             set at [corner_words $names $corners]
             switch -- $state {
                 met {
+                    if {[dict exists $characteristic bound]} {
+                        append at " [dict get $characteristic bound]"
+                    }
                     set words [expr {$stretch ? "stretch target, met $at, not guaranteed" : "guaranteed bound, met $at"}]
                 }
                 "not met" {set words "limit of the specification, not met $at in this run"}
@@ -787,7 +791,7 @@ proc datasheet::document {config rows figures plots run layout_link areas} {
         the ladder are listed below." ""
     lappend doc "| block | function |" "|---|---|"
     lappend doc "| bias | beta multiplier with start-up and power-down, biases every OTA, the mid-rail buffer and the comparator, and raises BIAS_OK |"
-    lappend doc "| mid-rail buffer | drives VCM, the reference of every switch, the trim DAC, the comparator and the next stage |"
+    lappend doc "| mid-rail buffer | drives VCM, the reference of every switch, the trim DAC, the comparator and the next stage, with 20 pF of decoupling on chip |"
     lappend doc "| clock generator | two non-overlapping phases and their early phases from CLK, the integrators' reset until the first phase boundary after BIAS_OK |"
     lappend doc "| trim DAC | 5-bit capacitive charge into integ1, code 31 raises OUT |"
     lappend doc "| comparator | compares OUT with VCM during calibration |"
@@ -808,13 +812,14 @@ proc datasheet::document {config rows figures plots run layout_link areas} {
         BIAS_OK. The clock generator releases the integrators at the first phase boundary after\
         BIAS_OK, synchronised to CLK. Without a clock the integrators stay in reset. Wake-up ends\
         when the bias is within 5% of its final value and every integrator is within 10 mV of\
-        mid-rail." ""
+        mid-rail. In the wake-up runs this comes before the release, and OUT follows IN from the\
+        release." ""
     lappend doc "| step | event |" "|---|---|"
     lappend doc "| PD high | biases off, phases stopped, branch capacitors on VCM, integrators and logic in reset |"
     lappend doc "| PD falls | bias starts, the mid-rail buffer follows, each OTA tracks VCM in reset |"
     lappend doc "| BIAS_OK rises | the clock generator waits for the next phase boundary of CLK |"
-    lappend doc "| first phase boundary after BIAS_OK | integrators released, phases start |"
-    lappend doc "| wake-up done | bias within 5%, every integrator within 10 mV of mid-rail |" ""
+    lappend doc "| wake-up done | bias within 5%, every integrator within 10 mV of mid-rail, still in reset |"
+    lappend doc "| first phase boundary after BIAS_OK | integrators released, phases start, OUT follows IN |" ""
 
     lappend doc "### Calibration" ""
     lappend doc "The calibration logic, `mazelin_cal`, sets CODE. It is held in reset while PD is\

@@ -108,13 +108,13 @@ test datasheet-characteristics-known {
         "| Output offset after trim | CAL_EN high, OTA and comparator offsets from mismatch, largest magnitude of 2 mismatch samples a corner, at tt, ff_cold only, model | | 1.29 | 3.65 | mV |"
         "| | guaranteed bound, met at tt, ff_cold only | | | 8 | mV |"
         "| Output offset before trim | the same samples before the search, largest magnitude of 2 mismatch samples a corner, at tt, ff_cold only, model | | 6.44 | 12.2 | mV |"
-        "| Output noise, rms, 100 to 3400 Hz | estimate from .noise of each integrator and kT/C, not measured in this run, schematic | | | | uV |"
+        "| Output noise, rms, 100 to 3400 Hz | estimate from the kT/C of every switched branch and each OTA's .noise counted in band only, without the noise that sampling folds into the band, not measured in this run, schematic | | | | uV |"
         "| | limit of the specification, not measured in this run | | | 100 | uV |"
         "| Supply current, active | the tones of the gain row, CLK running, at tt only, schematic with every integrator extracted | | 199 | | uA |"
         "| | guaranteed bound, met at tt only | | | 260 | uA |"
         "| Supply current, power-down | PD high, logic included, the largest of CLK running, stopped high and stopped low, at ff_hot only, schematic with every integrator extracted | | | 3.15 | uA |"
         "| | guaranteed bound, met at ff_hot only | | | 10 | uA |"
-        "| Wake-up time | from the fall of PD to the bias within 5% and every integrator within 10 mV of mid-rail, PD released at four phases of CLK a quarter period apart, no mismatch, schematic with every integrator extracted | 1.59 | 2.10 | 3.37 | us |"
+        "| Wake-up time | from the fall of PD to the bias within 5% and every integrator within 10 mV of mid-rail, after 10 us of power-down, PD released at four phases of CLK a quarter period apart, no mismatch, schematic with every integrator extracted | 1.59 | 2.10 | 3.37 | us |"
         "| | guaranteed bound, met at every corner | | | 20 | us |"
         "| Wake-up time with calibration | CAL_EN high, from the fall of PD to READY, model | 13.0 | 13.0 | 13.0 | ms |"
         "| | stretch target, met at every corner, not guaranteed | | | 15 | ms |"
@@ -126,6 +126,26 @@ test datasheet-characteristics-known {
     # the same table from the values in the other order
     set reversed [datasheet::characteristic_figures $rows [lreverse $values] $samples]
     expect_true "values in the other order" {[datasheet::characteristic_lines $rows $reversed $corners] eq $lines}
+}
+
+test datasheet-noise-bound-is-an-estimate {
+    set spec [case_run datasheet_noise]
+    write_case [file join $spec table.md] [string map \
+        {"| at most 100 |  | uV |  |  |  | not measured (stretch) |" "| at most 100 | 78.5 | uV | ff_hot | 58.9 | 78.5 | met (stretch) |"} \
+        [case_text datasheet_table.md]]
+    set values [case_text datasheet_values.csv]
+    foreach {corner value} {tt 67.3 ss_hot 75.1 ss_cold 58.9 ff_cold 60.2 ff_hot 78.5} {
+        append values "noise,$corner,$value,uV,schematic\n"
+    }
+    write_case [file join $spec values.csv] $values
+    lassign [case_data $spec] config rows values samples
+    set corners [lmap block [dict get $config corner] {dict get $block name}]
+    set lines [datasheet::characteristic_lines $rows [datasheet::characteristic_figures $rows $values $samples] $corners]
+    expect_true "noise figures" {[llength [lines_of $lines "| Output noise, rms, 100 to 3400 Hz | * | 58.9 | 67.3 | 78.5 | uV |"]] == 1}
+    expect_true "noise bound by the estimate" \
+        {[llength [lines_of $lines "| | stretch target, met at every corner by this estimate, not guaranteed | | | 100 | uV |"]] == 1}
+    expect_true "other stretch bound plain" \
+        {[llength [lines_of $lines "| | stretch target, met at every corner, not guaranteed | | | 15 | ms |"]] == 1}
 }
 
 test datasheet-largest-offset {
