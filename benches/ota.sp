@@ -65,6 +65,7 @@ foreach k 1 2 3 4 5
 
   foreach phase p1 p2
     let voltage_ratio = -{$voltage_run}.v(x{$phase}.sum{$k}) / {$voltage_run}.v(x{$phase}.inn{$k})
+    * current into the summing node over current into the OTA's input
     let returned = i(v.x{$phase}.vinjection{$k})
     let current_ratio = returned / (1 - returned)
     let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
@@ -72,6 +73,8 @@ foreach k 1 2 3 4 5
     let loop_phase = 180 / pi * cph(loop)
     meas ac crossing_{$k}_{$phase} when loop_db = 0
     meas ac lag_{$k}_{$phase} find loop_phase when loop_db = 0
+    * The margin is the angle from -1 at the crossing. The phase of a loop that VCM reaches
+    * can rise from 1 kHz, so 180 deg plus the continuous phase may be 360 deg off.
     let angle = 360 + lag_{$k}_{$phase}
     let phase_margin_deg = angle - 360 * floor(angle / 360) - 180
     let integ{$k}_{$phase}_margin_deg = phase_margin_deg

@@ -1439,6 +1439,11 @@ is started under ``taskset -c 0,1`` with the other six cores of this machine idl
      - 44.7 minutes
      - 277 minutes
      - SIGNOFF PASS on every configuration
+   * - commit cd0f0bc, the ota bench in the core and VCM decoupled
+     - two
+     - 82.3 minutes
+     - 159 minutes
+     - SIGNOFF PASS on every configuration
 
 The run of commit 38cca83 on two cores was stopped after 75 minutes for want of time, with its
 filter, model, calibration and power-down runs done and the last of its five wake-up runs under
@@ -1510,6 +1515,21 @@ spec check 34.1 minutes and its faults 4.9 minutes, with SIGNOFF PASS on every c
 The same work thus took 46% more CPU time in one run than in the other on this machine, as the
 pulse-source deck above took 32.1 and 19.5 s. The bar of 210 CPU minutes is met in the first
 run and missed in the second, and one run alone does not settle it.
+
+Commit cd0f0bc runs the ota bench on the whole core and decouples VCM (Phase margin in the
+core below). On two cores (``taskset -c 0,1``) its CI run took 82.3 minutes and 159 CPU minutes
+(user 9,452 s, system 90 s), its spec check of the main configuration 74.4 minutes and its
+faults 4.3 minutes, with SIGNOFF PASS on every configuration. Beside it ran only the CPU
+sampler on core 2 and, once, a 20-second ngspice run on no fixed core. That meets the aims of
+90 minutes on two cores and 210 CPU minutes, but not by the design alone. The benches took
+these CPU times, from ``scripts/bench_cpu.tcl``, against the two-core run of commit f164545:
+the filter 44.4 minutes against 51.7, the core comparator 22.4 against 38.0, calibration 20.3
+against 29.9, wake-up 9.4 against 17.1, trim_core 7.8 against 13.3, the comparator deck 8.2
+against 10.7, the clock generator deck 6.8 against 9.7 and its 4 ms run 6.3 against 9.6. The
+comparator deck and the clock generator's two benches hold none of the changed circuits and
+took 23 to 34% less, so the machine was faster in this run, and one run does not settle the
+aims. The ota bench took 2.0 CPU minutes and its planted fault 1.9. No eight-core run was made
+of this commit, so the aim of 30 minutes on eight cores stays open in ``signoff/pending``.
 
 In the runs of commit c07ed6a the benches took these times at one corner, and the CPU time of a
 bench is the sum over its corners and samples. A sample of the calibration, comparator offset
@@ -3263,7 +3283,10 @@ configuration is ``crossings/mazelin_crossings.toml``, which adds these corners 
 project's own and is not run by CI. Every row held at every crossing in the run recorded
 below, one ``make crossings`` on the circuit as it stands, with the mirrors of the bias cell
 four times larger, the trim step centred and the held decision rows in the comparator deck.
-No block needed mending. It took 32 minutes beside other simulations.
+No block needed mending. It took 32 minutes beside other simulations. The rows of the ota
+and vcm_buffer benches were run again at the crossings with ``signoff sim`` on commit b3dd8aa,
+after the ota bench moved into the core and VCM was decoupled (Phase margin in the core), and
+the table gives those figures.
 
 .. list-table::
    :header-rows: 1
@@ -3272,14 +3295,14 @@ No block needed mending. It took 32 minutes beside other simulations.
      - ff_hot_low_supply
      - ss_cold_low_passives
      - ff_hot_high_passives
-   * - OTA phase margin, worst of ten loops
-     - 67.4 deg
-     - 73.6 deg
-     - 73.4 deg
+   * - OTA phase margin, worst of ten loops in the core
+     - 65.7 deg
+     - 73.7 deg
+     - 70.7 deg
    * - mid-rail buffer phase margin
-     - 103.2 deg
-     - 103.6 deg
-     - 100.6 deg
+     - 94.0 deg
+     - 94.2 deg
+     - 92.7 deg
    * - bias start-up
      - 1.42 us
      - 1.84 us
@@ -3860,3 +3883,203 @@ same netlist released, took CAL_EN and raised CAL_SHORT on the third rising edge
 BIAS_OK, as the RTL does, but 25 us took 14 minutes. The bench keeps its step. PD holds every
 flip-flop by its asynchronous clear in the three averaging windows, so the power-down current
 does not depend on the state reached before.
+
+Phase margin in the core
+------------------------
+
+The ota bench first held each integrator alone, with every input and coupling plate on an
+ideal mid-rail source and its next stages' capacitors lumped to that source, and broke the
+loop with a lone voltage source at the OTA's input. Two loops of the assembled core were
+below the 60 deg of ``ota_phase_margin`` while that bench read 61.9 deg and more. The bench
+now holds the whole core without its clock generator, with every integrator extracted and
+the bias, mid-rail buffer, trim DAC and comparator as transistors. One copy is held in the
+levels of p1 and one in those of p2. IN sits at mid-rail through 1 kOhm, the trim code is 16,
+the comparator is disabled, and OUT and VCM each drive 5 pF. ``mazelin_core`` joins each
+summing node to its OTA's input through the ports of ``mazelin_ladder``, so the bench can
+break each loop there, with a series voltage source and a shunt current source in turn. A
+voltage run and a current run are combined by Middlebrook's formula, T = (Tv Ti - 1) /
+(Tv + Ti + 2), which counts the loading of the OTA's input pair at the break. A 1 GOhm
+resistor from each output to its summing node sets only the operating point.
+
+The sweep runs from 1 kHz to 1 GHz at 100 points a decade. At 20 points a decade the
+interpolated crossing read up to 0.8 deg low (integ5 in p1 at ff_hot), and 200 points a decade
+read the same as 100 to 0.01 deg. The margin is the angle between T and -1 at the crossing.
+With VCM as built, the phase of T for integ1 in p1 and integ4 in p2 rose from 1 kHz towards
+the crossing, so 180 deg plus the continuous phase read 360 deg too high for those two loops.
+
+The first run of the bench, with ``signoff sim`` at each corner on commit 0997bdb, read these
+margins for the two loops that missed. Every other loop kept 66.8 deg or more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - integ3 in p1
+     - integ4 in p2
+     - their crossovers
+   * - tt
+     - 58.3 deg
+     - 60.8 deg
+     - 1.73 and 2.22 MHz
+   * - ss_hot
+     - 61.1 deg
+     - 65.5 deg
+     - 1.34 and 1.70 MHz
+   * - ss_cold
+     - 65.8 deg
+     - 75.0 deg
+     - 1.36 and 1.74 MHz
+   * - ff_cold
+     - 57.1 deg
+     - 58.7 deg
+     - 2.24 and 2.89 MHz
+   * - ff_hot
+     - 55.5 deg
+     - 56.4 deg
+     - 2.05 and 2.62 MHz
+
+The cause is VCM. It is every OTA's non-inverting input, and in each phase it holds the right
+plates of the branches that sample the OTA outputs. Near the 2 MHz crossover the
+single-stage mid-rail buffer no longer holds it, so an output moves VCM through those
+branches and with it its own OTA's non-inverting input. Edited copies of the bench's deck of
+commit 0997bdb, run at ff_hot with the start-up settings that ``signoff sim`` gives ngspice,
+read these margins. With VCM from an ideal source the two loops read 73.5 deg and more while
+every neighbouring OTA stays in place, so the neighbours' outputs are not the cause.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck at ff_hot
+     - integ3 in p1
+     - integ4 in p2
+     - worst of ten loops
+   * - as built
+     - 55.5 deg
+     - 56.4 deg
+     - 55.5 deg
+   * - VCM, VTP and VTN from ideal sources in place of the buffer
+     - 75.6 deg
+     - 73.5 deg
+     - 73.5 deg
+   * - the OTAs' non-inverting inputs on an ideal source, the branches on VCM
+     - 77.0 deg
+     - 76.6 deg
+     - 76.6 deg
+   * - an ideal 20 pF from VCM to VSS
+     - 66.5 deg
+     - 65.4 deg
+     - 65.4 deg
+   * - 30 pF
+     - 68.5 deg
+     - 67.1 deg
+     - 67.1 deg
+   * - 50 pF
+     - 70.6 deg
+     - 69.0 deg
+     - 69.0 deg
+   * - 100 pF
+     - 72.7 deg
+     - 70.9 deg
+     - 70.9 deg
+   * - Miller capacitors 30 by 45 um in place of 30 by 35
+     - 63.2 deg
+     - 64.6 deg
+     - 63.2 deg
+   * - Miller capacitors 30 by 55 um
+     - 69.8 deg
+     - 71.5 deg
+     - 69.8 deg
+   * - nulling resistor 16 um long in place of 11
+     - 63.0 deg
+     - 63.5 deg
+     - 63.0 deg
+   * - nulling resistor 22 um long
+     - 67.3 deg
+     - 59.4 deg
+     - 41.7 deg
+
+Decoupling VCM acts on the cause, changes neither the OTA nor any drawn integrator, and
+leaves settling, slew and the in-band noise of every integrator as they were. A separate quiet
+reference for the OTAs' inputs reads higher, but it would add a port to every drawn
+integrator and an RC delay between VCM and the OTAs at every wake-up. Larger Miller capacitors
+lower every loop's bandwidth and grow the OTA's layout.
+
+The first decoupling was 29 pF, four MIM capacitors of 60 by 60 um (commit e3e7e99), for a
+worst margin of 66.5 deg at ff_hot. The buffer's tail of 8 uA then slewed VCM back from a
+rail in up to 7.4 us. ``make wakeup-long`` then read wake-up times of
+6.70 to 7.45 us at ss_cold and 4.74 to 5.01 us at tt, where the releases at 4.7 and 6.7 us came
+while VCM still moved. They kicked the states by up to 3.6 mV, and the largest distance from
+mid-rail after clock 8 rose to 5.14 mV at ss_cold. The same capacitors with the buffer's tail
+doubled to sixteen units brought the wake-up at ss_cold to 3.59 to 4.54 us, but the buffer drew
+24.4 uA at tt against its budget of 22 uA, and the distance after clock 8 rose to 5.72 mV at
+ss_cold, more than a tenth over the 5.03 mV of the pending row ``wakeup_window``, so it was
+left out. The decoupling is now 20 pF, four MIM capacitors of 50 by 50 um in ``vcm_buffer``
+(commit b3dd8aa).
+
+The ota bench on commit b3dd8aa, with ``signoff sim`` at each corner, reads a worst margin of
+69.1 deg at tt, 71.9 at ss_hot, 76.1 at ss_cold, 67.3 at ff_cold and 64.9 at ff_hot (integ4 in
+p2), and 65.7, 73.7 and 70.7 deg at the crossings ff_hot_low_supply, ss_cold_low_passives and
+ff_hot_high_passives. The CI run of commit cd0f0bc gave the same figures at every corner. The
+planted fault ``miller_capacitor_missing``, applied to a copy of
+commit e3e7e99, read 41.7 deg at ff_hot on the same bench.
+
+The vcm_buffer bench on commit b3dd8aa reads, against the circuit of commit 342ef2e, a phase
+margin of 92.7 to 94.1 deg against 100.5 to 103.7 deg, a 50 fC kick of 1.73 to 2.07 mV against 7.85 to 7.94 mV, recovered to 0.5 mV in
+0.37 to 0.51 us against 0.32 to 0.45 us, and VCM within 2 mV of its final level 4.8 to 9.0 us
+after PD falls against 3.1 to 5.0 us. Its current is unchanged. ``make wakeup-long`` on the same
+commit gave the table below. Every wake-up ends before its release, the kicks are smaller
+than before at every corner, and the largest, 0.387 mV, can add at most 0.98 mV to a state
+after clock 16 by the model's impulse response. The largest distance after clock 8 is 5.01 mV
+at ff_hot after clocks 8, 16 and 32 alike, a static level and not a ringing, and it stays in
+``signoff/pending`` as ``wakeup_window``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest kick of V1, I2, W3, I4 and V5
+     - largest distance after clock 8
+     - after clock 16
+     - after clock 32
+     - wake-up
+     - first release
+   * - tt
+     - 0.131, 0.123, 0.174, 0.068 and 0.172 mV
+     - 1.843 mV
+     - 1.843 mV
+     - 1.843 mV
+     - 3.810 to 3.863 us
+     - 4.743 us
+   * - ss_hot
+     - 0.119, 0.042, 0.032, 0.059 and 0.089 mV
+     - 2.321 mV
+     - 2.321 mV
+     - 2.321 mV
+     - 3.873 to 4.281 us
+     - 6.721 us
+   * - ss_cold
+     - 0.129, 0.156, 0.111, 0.085 and 0.107 mV
+     - 4.518 mV
+     - 4.518 mV
+     - 4.401 mV
+     - 5.459 to 5.758 us
+     - 6.712 us
+   * - ff_cold
+     - 0.201, 0.059, 0.050, 0.108 and 0.189 mV
+     - 2.010 mV
+     - 1.904 mV
+     - 1.847 mV
+     - 3.407 to 3.627 us
+     - 4.725 us
+   * - ff_hot
+     - 0.387, 0.186, 0.092, 0.297 and 0.336 mV
+     - 5.012 mV
+     - 5.012 mV
+     - 5.012 mV
+     - 2.227 to 2.740 us
+     - 4.732 us
+
+The filter deck's 300 us run at tt, timed side by side on pinned cores as under Clock generator
+that converges, took 27,169 Newton iterations over 5,225 accepted points (5.20 a point) and
+27.8 and 28.2 s, against 27,073 over 5,228 (5.18) and 27.2 and 28.2 s for the circuit of
+commit 342ef2e.

@@ -6,7 +6,8 @@ only the requirements and the plan. A second review of the plan and the specific
 cases S1 to S4, a review of the first whole circuit added cases C1 to C9, a review of
 the finished specification added cases C10 to C15, a review of the drawn integrators added
 cases D1 to D5, and a review of the change that gives each figure one transistor run added
-cases E1 to E5. Each finding below gives the failing case,
+cases E1 to E5. Case F1 was found later by a run of every OTA loop inside the core. Each
+finding below gives the failing case,
 its severity, the fix that the design carries, and the test or run that covers it. "Not built yet" marks a fix whose part is
 still on the pending list.
 
@@ -313,8 +314,8 @@ still on the pending list.
        0.65, 0.90 and 0.15 of a period. ``make wakeup-long`` watches 64 clocks after each
        release at every corner, and was run again on the new clock generator. The deck in CI
        watches 16 clocks, and the model's impulse response bounds what the largest kick can add
-       after them at 1.1 mV. The largest distance of any state from mid-rail after clock 8 is
-       below 5 mV at every corner but ff_hot, where VCM's static 4.76 mV puts it at 5.03 mV after
+       after them at 1.0 mV. The largest distance of any state from mid-rail after clock 8 is
+       below 5 mV at every corner but ff_hot, where a static level puts it at 5.01 mV after
        clocks 8, 16 and 32 alike. That miss of the 5 mV aim is in ``signoff/pending``.
      - row ``wakeup`` at every corner, ``make wakeup-long`` and ``scripts/impulse.tcl`` in the
        design notes, tests ``wakeup-post-kick-and-distance`` and ``impulse-*``
@@ -334,3 +335,9 @@ still on the pending list.
        bench, which simulates the comparator offset deck on the same seeds.
      - rows ``ota_offset_integ1`` to ``ota_offset_integ5``, and row ``comparator_offset`` from
        the calibration bench at every corner
+   * - F1
+     - Near 2 MHz VCM follows the OTA outputs, so integ3 in p1 and integ4 in p2 had 55.5 and
+       56.4 deg at ff_hot.
+     - medium
+     - 20 pF of MIM decouples VCM.
+     - row ``ota_phase_margin``, every loop inside the core

@@ -35,7 +35,7 @@ them is run as root. The other tools that the tests need are listed under Use.
 
 ## Results
 
-Figures are from one `.ci/run` on a clean clone of commit f164545, at the five corners of the
+Figures are from one `.ci/run` on a clean clone of commit cd0f0bc, at the five corners of the
 locked limits, in which every configuration ended SIGNOFF PASS. `doc/datasheet.md` is
 generated from the same run. Every bench that holds an integrator (the filter, wake-up,
 power-down, OTA, OTA offset, core comparator and trim benches, and the model's block decks)
@@ -45,27 +45,27 @@ measure at the same corner, and every other figure is on the schematics.
 
 | row | limit | worst | corner | range over the corners | netlist |
 |---|---|---|---|---|---|
-| gain at 2 kHz | 0 +/- 0.5 dB | +0.011 dB | ff_cold | +0.005 to +0.011 dB | extracted |
-| attenuation at 5 kHz | at least 32 dB | 37.55 dB | ss_hot | 37.55 to 37.78 dB | extracted |
+| gain at 2 kHz | 0 +/- 0.5 dB | +0.010 dB | ff_cold | +0.004 to +0.010 dB | extracted |
+| attenuation at 5 kHz | at least 32 dB | 37.23 dB | ss_hot | 37.23 to 37.74 dB | extracted |
 | passband ripple, model | at most 0.15 dB | 0.087 dB | ff_hot | 0.083 to 0.087 dB | model, extracted |
-| offset after trim, model, 20 samples a corner | at most 8 mV | 2.08 mV | ff_cold | 0.002 to 2.08 mV | model, extracted |
-| offset before trim, model (stretch) | printed | 9.99 mV | | 0.013 to 9.99 mV | model, extracted |
-| step of OUT a trim code, model | 2.0 to 2.5 mV | 2.07 mV | ss_hot | 2.07 to 2.41 mV | model, extracted |
-| model against transistors, gain at 2 kHz, on the filter bench's run | at most 0.1 dB | 0.012 dB | ff_hot | 0.0092 to 0.012 dB | model, extracted |
+| offset after trim, model, 20 samples a corner | at most 8 mV | 2.08 mV | ff_cold | 0.004 to 2.08 mV | model, extracted |
+| offset before trim, model (stretch) | printed | 9.99 mV | | 0.009 to 9.99 mV | model, extracted |
+| step of OUT a trim code, model | 2.0 to 2.5 mV | 2.08 mV | ss_hot | 2.08 to 2.41 mV | model, extracted |
+| model against transistors, gain at 2 kHz, on the filter bench's run | at most 0.1 dB | 0.014 dB | ss_hot | 0.0097 to 0.014 dB | model, extracted |
 | wake-up with calibration, model (stretch) | at most 15 ms | 13.02 ms | | 13.02 ms at every corner | model |
 | active supply current | at most 260 uA at tt | 198 uA | tt | | extracted |
-| wake-up, four releases a quarter period apart | at most 20 us | 2.93 us | ss_cold | 1.05 to 2.93 us | extracted |
+| wake-up after 10 us of power-down, four releases a quarter period apart | at most 20 us | 5.74 us | ss_cold | 2.23 to 5.74 us | extracted |
 | power-down current, logic included | at most 10 uA at ff_hot | 3.6 uA | ff_hot | | extracted |
-| OTA phase margin | at least 60 deg | 61.9 deg | ff_hot | 61.9 to 111 deg | extracted |
-| loop phase margin of each integrator (`signoff/integN.toml`) | at least 60 deg | 61.9 deg, integ3 | ff_hot | 61.9 to 111 deg | extracted |
-| mid-rail buffer phase margin | at least 60 deg | 100.5 deg | ss_cold | 100.5 to 103.7 deg | schematic |
+| OTA phase margin, every loop inside the core, both phases | at least 60 deg | 64.9 deg, integ4 | ff_hot | 64.9 to 104.6 deg | extracted |
+| loop phase margin of each integrator alone, next stages lumped to mid-rail (`signoff/integN.toml`) | at least 60 deg | 61.9 deg, integ3 | ff_hot | 61.9 to 111 deg | extracted |
+| mid-rail buffer phase margin | at least 60 deg | 92.7 deg | ss_hot | 92.7 to 94.1 deg | schematic |
 | bias start-up | at most 20 us | 2.0 us | ss_cold | 1.08 to 2.04 us | schematic |
 | BIAS_OK trip point, 3-sigma band of 20 samples | 20 to 80% of the final current | 68.8% | ss_cold | 36.3 to 68.8% | schematic |
 | comparator offset, sigma of 20 samples | at most 1 mV | 0.58 mV | ss_cold | 0.55 to 0.58 mV | schematic |
-| comparator threshold in the core | within 1 mV | 0.61 mV | ff_hot | 0.10 to 0.61 mV | extracted |
+| comparator threshold in the core | within 1 mV | 0.24 mV | ff_cold | 0.02 to 0.24 mV | extracted |
 | OTA offset of integ1, sigma of 20 samples | at most 1.2 mV | 0.80 mV | ss_cold | 0.75 to 0.80 mV | extracted |
 | OTA offset of integ2 to integ5, sigma of 20 samples | at most 1.5 mV | 0.75 mV | ss_cold | 0.50 to 0.75 mV | extracted |
-| output noise, estimate from .noise (stretch) | at most 100 uVrms | 78.5 uVrms | ff_hot | 58.9 to 78.5 uVrms | schematic |
+| output noise, estimate from kT/C and each OTA's .noise in band only, without the noise that sampling folds into the band (stretch) | at most 100 uVrms | 78.5 uVrms | ff_hot | 58.9 to 78.5 uVrms | schematic |
 | calibration logic bench, failures and unknowns after reset | 0 | 0 and 0 | | | RTL in Icarus |
 | logic flow, setup and hold slack at slow and fast, 5% derate | at least 0 ns | 19.09 and 0.125 ns | | | OpenROAD |
 | logic flow, violations after routing | 0 | 0 | | | OpenROAD |
@@ -96,16 +96,21 @@ inside a ring of dummy units, with every group centred on the middle unit, and t
 counts from `netlist/capacitors.spice`. Every port is labelled on metal3 at the bottom edge of
 the top cell.
 
-| integrator | units | inner array | area | loop phase margin, extracted |
-|---|---|---|---|---|
-| integ1 | 87 | 9 by 11 | 55,521 um2 | 84.6 to 102.0 deg |
-| integ2 | 104 | 9 by 13 | 52,586 um2 | 85.9 to 108.2 deg |
-| integ3 | 185 | 13 by 15 | 69,303 um2 | 61.9 to 77.6 deg |
-| integ4 | 117 | 9 by 13 | 52,586 um2 | 78.1 to 111.1 deg |
-| integ5 | 143 | 11 by 13 | 58,743 um2 | 74.2 to 86.0 deg |
+| integrator | units | inner array | area | OTA phase margin in the core | loop phase margin alone |
+|---|---|---|---|---|---|
+| integ1 | 87 | 9 by 11 | 55,521 um2 | 75.0 to 96.3 deg | 84.6 to 102.0 deg |
+| integ2 | 104 | 9 by 13 | 52,586 um2 | 77.7 to 99.3 deg | 85.9 to 108.2 deg |
+| integ3 | 185 | 13 by 15 | 69,303 um2 | 65.9 to 84.7 deg | 61.9 to 77.6 deg |
+| integ4 | 117 | 9 by 13 | 52,586 um2 | 64.9 to 104.6 deg | 78.1 to 111.1 deg |
+| integ5 | 143 | 11 by 13 | 58,743 um2 | 78.1 to 90.0 deg | 74.2 to 86.0 deg |
 
-The areas and phase margins are from `signoff run signoff/integN.toml` on commit 757e013, over
-the five corners and both phases. `make pex` runs Magic's DRC, netgen's LVS against the
+Both phase margins are over the five corners and both phases, from the CI run of commit
+cd0f0bc. The margin in the core is the ota bench's, with every integrator extracted in the
+whole core and each loop broken between its summing node and its OTA by a voltage and a
+current injection. The margin alone is that of `signoff run signoff/integN.toml`, with the
+integrator's next stages lumped to an ideal mid-rail and the loop broken by a voltage source
+at the OTA's input. It checks the drawn integrator by itself and is no figure of the filter.
+The areas are from the same runs of `signoff/integN.toml`. `make pex` runs Magic's DRC, netgen's LVS against the
 schematic and a capacitance-only extraction of every drawn integrator through its own
 configuration. Every bench of `signoff/mazelin.toml` that holds an integrator simulates all
 five extracted at every corner. The netlist that those benches simulate,
@@ -129,10 +134,10 @@ edited here. `signoff/integ1.toml` to `signoff/integ4.toml` check the other draw
 in the same way, with the same five corners and a bar of 60 deg on their loop's phase margin,
 written in each file since no locked limits cover them. `signoff/integ3.toml` also plants a
 fault in the shared array script, which its LVS must catch. What is not met or not
-built yet is listed, with its reason, in `signoff/pending`, which CI prints. CI itself took 31.1
-minutes and 190 CPU minutes on eight cores in one run, 44.7 minutes and 277 CPU minutes in a
-second run of the same circuits, and 115.7 minutes on two cores, against aims of 30 and 90
-minutes, as the row `ci_time` of that list says.
+built yet is listed, with its reason, in `signoff/pending`, which CI prints. On two cores CI took
+82.3 minutes and 159 CPU minutes in the run of commit cd0f0bc, inside the aims of 90 minutes
+and 210 CPU minutes. On eight cores it last took 31.1 and 44.7 minutes in two runs of an
+earlier commit, against an aim of 30 minutes, as the row `ci_time` of that list says.
 
 ## Use
 

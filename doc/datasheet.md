@@ -7,7 +7,7 @@ The signal path is a single-ended LDI ladder of five integrators, integ1 to inte
 | block | function |
 |---|---|
 | bias | beta multiplier with start-up and power-down, biases every OTA, the mid-rail buffer and the comparator, and raises BIAS_OK |
-| mid-rail buffer | drives VCM, the reference of every switch, the trim DAC, the comparator and the next stage |
+| mid-rail buffer | drives VCM, the reference of every switch, the trim DAC, the comparator and the next stage, with 20 pF of decoupling on chip |
 | clock generator | two non-overlapping phases and their early phases from CLK, the integrators' reset until the first phase boundary after BIAS_OK |
 | trim DAC | 5-bit capacitive charge into integ1, code 31 raises OUT |
 | comparator | compares OUT with VCM during calibration |
@@ -35,15 +35,15 @@ In use, IN is driven about mid-rail and CLK runs at 128 kHz. The next stage take
 
 ### Power-down and wake-up
 
-While PD is high every bias line is held at its off rail, the phases are stopped with both plates of every branch capacitor on VCM, and the integrators are held in reset. The calibration logic is held in reset as well. When PD falls the bias starts and raises BIAS_OK. The clock generator releases the integrators at the first phase boundary after BIAS_OK, synchronised to CLK. Without a clock the integrators stay in reset. Wake-up ends when the bias is within 5% of its final value and every integrator is within 10 mV of mid-rail.
+While PD is high every bias line is held at its off rail, the phases are stopped with both plates of every branch capacitor on VCM, and the integrators are held in reset. The calibration logic is held in reset as well. When PD falls the bias starts and raises BIAS_OK. The clock generator releases the integrators at the first phase boundary after BIAS_OK, synchronised to CLK. Without a clock the integrators stay in reset. Wake-up ends when the bias is within 5% of its final value and every integrator is within 10 mV of mid-rail. In the wake-up runs this comes before the release, and OUT follows IN from the release.
 
 | step | event |
 |---|---|
 | PD high | biases off, phases stopped, branch capacitors on VCM, integrators and logic in reset |
 | PD falls | bias starts, the mid-rail buffer follows, each OTA tracks VCM in reset |
 | BIAS_OK rises | the clock generator waits for the next phase boundary of CLK |
-| first phase boundary after BIAS_OK | integrators released, phases start |
-| wake-up done | bias within 5%, every integrator within 10 mV of mid-rail |
+| wake-up done | bias within 5%, every integrator within 10 mV of mid-rail, still in reset |
+| first phase boundary after BIAS_OK | integrators released, phases start, OUT follows IN |
 
 ### Calibration
 
@@ -92,7 +92,7 @@ Every bench of the signoff run drives CLK at 50% duty through a kit buffer, IN t
 
 ## Electrical characteristics
 
-The figures come from the signoff run of `signoff/mazelin.toml` at commit `f164545`, which finished on 2026-12-25 with the verdict PASS. Typical figures are at tt, and minimum and maximum are over the corners below unless the conditions name fewer. Where a limit of the specification bounds a figure, the line under it gives that bound and the corners at which the run met it. A stretch target is printed and gates no sign-off. The conditions end with what was simulated: the real-number model with the block parameters of its corner, the schematic, or the schematic with every integrator extracted from its layout.
+The figures come from the signoff run of `signoff/mazelin.toml` at commit `cd0f0bc`, which finished on 2026-12-26 with the verdict PASS. Typical figures are at tt, and minimum and maximum are over the corners below unless the conditions name fewer. Where a limit of the specification bounds a figure, the line under it gives that bound and the corners at which the run met it. A stretch target is printed and gates no sign-off. The conditions end with what was simulated: the real-number model with the block parameters of its corner, the schematic, or the schematic with every integrator extracted from its layout.
 
 | corner | process | VDD (V) | temperature (C) |
 |---|---|---|---|
@@ -104,22 +104,22 @@ The figures come from the signoff run of `signoff/mazelin.toml` at commit `f1645
 
 | parameter | conditions | minimum | typical | maximum | unit |
 |---|---|---|---|---|---|
-| Gain at 2 kHz | tones of 300 mV peak at 2 and 5 kHz together, IN through 1 kOhm, fit of 256 held samples, schematic with every integrator extracted | 0.00470 | 0.0104 | 0.0105 | dB |
+| Gain at 2 kHz | tones of 300 mV peak at 2 and 5 kHz together, IN through 1 kOhm, fit of 256 held samples, schematic with every integrator extracted | 0.00370 | 0.00820 | 0.0101 | dB |
 | | guaranteed bound, met at every corner | -0.5 | | 0.5 | dB |
-| Attenuation at 5 kHz below the gain at 2 kHz | the same tones and fit, schematic with every integrator extracted | 37.6 | 37.8 | 37.8 | dB |
+| Attenuation at 5 kHz below the gain at 2 kHz | the same tones and fit, schematic with every integrator extracted | 37.2 | 37.6 | 37.7 | dB |
 | | guaranteed bound, met at every corner | 32 | | | dB |
 | Passband ripple, 100 to 3400 Hz | block parameters of the corner, model | 0.0832 | 0.0838 | 0.0865 | dB |
 | | guaranteed bound, met at every corner | | | 0.15 | dB |
 | Output offset after trim | CAL_EN high, OTA and comparator offsets from mismatch, largest magnitude of 20 mismatch samples a corner, model | | 2.06 | 2.08 | mV |
 | | guaranteed bound, met at every corner | | | 8 | mV |
 | Output offset before trim | the same samples before the search, largest magnitude of 20 mismatch samples a corner, model | | 9.37 | 9.99 | mV |
-| Output noise, rms, 100 to 3400 Hz | estimate from .noise of each integrator and kT/C, schematic | 58.9 | 67.3 | 78.5 | uV |
-| | stretch target, met at every corner, not guaranteed | | | 100 | uV |
+| Output noise, rms, 100 to 3400 Hz | estimate from the kT/C of every switched branch and each OTA's .noise counted in band only, without the noise that sampling folds into the band, schematic | 58.9 | 67.3 | 78.5 | uV |
+| | stretch target, met at every corner by this estimate, not guaranteed | | | 100 | uV |
 | Supply current, active | the tones of the gain row, CLK running, at tt only, schematic with every integrator extracted | | 198 | | uA |
 | | guaranteed bound, met at tt only | | | 260 | uA |
 | Supply current, power-down | PD high, logic included, the largest of CLK running, stopped high and stopped low, at ff_hot only, schematic with every integrator extracted | | | 3.57 | uA |
 | | guaranteed bound, met at ff_hot only | | | 10 | uA |
-| Wake-up time | from the fall of PD to the bias within 5% and every integrator within 10 mV of mid-rail, PD released at four phases of CLK a quarter period apart, no mismatch, schematic with every integrator extracted | 1.13 | 1.44 | 2.93 | us |
+| Wake-up time | from the fall of PD to the bias within 5% and every integrator within 10 mV of mid-rail, after 10 us of power-down, PD released at four phases of CLK a quarter period apart, no mismatch, schematic with every integrator extracted | 2.41 | 3.85 | 5.74 | us |
 | | guaranteed bound, met at every corner | | | 20 | us |
 | Wake-up time with calibration | CAL_EN high, from the fall of PD to READY, model | 13.0 | 13.0 | 13.0 | ms |
 | | stretch target, met at every corner, not guaranteed | | | 15 | ms |
@@ -130,10 +130,10 @@ The same run checks the blocks, the model against the transistors and the calibr
 
 | check | limit | worst | unit | where | simulated | limit set by | status |
 |---|---|---|---|---|---|---|---|
-| phase margin of each OTA with its switched load | at least 60 | 61.895 | deg | ff_hot | schematic with every integrator extracted | specification | met |
-| phase margin of the mid-rail buffer with its switched load | at least 60 | 100.47 | deg | ss_cold | schematic | specification | met |
+| phase margin of each OTA with its switched load | at least 60 | 64.905 | deg | ff_hot | schematic with every integrator extracted | specification | met |
+| phase margin of the mid-rail buffer with its switched load | at least 60 | 92.745 | deg | ss_hot | schematic | specification | met |
 | bias start-up to within 5% of its final current | at most 20 | 2.0387 | us | ss_cold | schematic | specification | met |
-| model against transistors, gain at 2 kHz, both from the filter bench's stimulus | at most 0.1 | 0.012 | dB | ff_hot | model against schematic with every integrator extracted | specification | met |
+| model against transistors, gain at 2 kHz, both from the filter bench's stimulus | at most 0.1 | 0.0141 | dB | ss_hot | model against schematic with every integrator extracted | specification | met |
 | self-checking bench of the calibration logic | at most 0 | 0 | | tt | RTL in Icarus | specification | met |
 | outputs unknown after reset | at most 0 | 0 | | tt | RTL in Icarus | specification | met |
 | setup slack at the slow and fast corners, 5% derate | at least 0 | 19.089 | ns | tt | OpenROAD flow | specification | met |
@@ -159,18 +159,18 @@ The same run checks the blocks, the model against the transistors and the calibr
 | trim DAC full scale in units, 31 within half a step, 1.6% of each of its steps | at least 30.5, at most 31.5 | 31.417 | | ff_hot | schematic | design | met |
 | trim DAC error of the step from code 15 to code 16, in units | at most 0.25 | 0.074565 | | ff_hot | schematic | design | met |
 | trim DAC shift while the logic searches, half a step down, in steps | at least 0.4, at most 0.6 | 0.55583 | | ff_hot | schematic | design | met |
-| comparator threshold in the core, OUT rising through VCM | at most 1 | 0.6101 | mV | ff_hot | schematic with every integrator extracted | design | met |
-| comparator threshold in the core, OUT falling through VCM | at most 1 | 0.4813 | mV | ff_hot | schematic with every integrator extracted | design | met |
+| comparator threshold in the core, OUT rising through VCM | at most 1 | 0.2399 | mV | ff_cold | schematic with every integrator extracted | design | met |
+| comparator threshold in the core, OUT falling through VCM | at most 1 | 0.1949 | mV | ss_hot | schematic with every integrator extracted | design | met |
 | comparator decision reversals beyond one each way on the ramp | at most 0 | 0 | | tt | schematic with every integrator extracted | design | met |
 | comparator decisions against the sign of OUT - VCM beyond 1 mV on the ramp | at most 0 | 0 | | tt | schematic with every integrator extracted | design | met |
 | falls of the clock generator's run after release, threshold bench | at most 0 | 0 | | tt | schematic with every integrator extracted | design | met |
-| OUT rising over the last two clocks of code 31 in the core, input shorted | at least 0.5 | 2.291 | mV | ss_hot | schematic with every integrator extracted | design | met |
-| OUT falling over the last two clocks of code 0 after code 31 in the core, input shorted | at least 0.5 | 6.7298 | mV | ss_hot | schematic with every integrator extracted | design | met |
+| OUT rising over the last two clocks of code 31 in the core, input shorted | at least 0.5 | 2.3674 | mV | ss_cold | schematic with every integrator extracted | design | met |
+| OUT falling over the last two clocks of code 0 after code 31 in the core, input shorted | at least 0.5 | 6.7697 | mV | ss_cold | schematic with every integrator extracted | design | met |
 | comparator decisions against the sign of OUT - VCM beyond 1 mV in the core | at most 0 | 0 | | tt | schematic with every integrator extracted | design | met |
-| comparator decisions high with OUT above VCM by 1 mV in the core | at least 1 | 28 | | ss_cold | schematic with every integrator extracted | design | met |
+| comparator decisions high with OUT above VCM by 1 mV in the core | at least 1 | 27 | | ss_cold | schematic with every integrator extracted | design | met |
 | comparator decisions low with OUT below VCM by 1 mV in the core | at least 1 | 6 | | tt | schematic with every integrator extracted | design | met |
 | falls of the clock generator's run after release, trim bench | at most 0 | 0 | | tt | schematic with every integrator extracted | design | met |
-| step of OUT a trim code, model with the trim charge of the corner | at least 2, at most 2.5 | 2.0741 | mV | ss_hot | model | design | met |
+| step of OUT a trim code, model with the trim charge of the corner | at least 2, at most 2.5 | 2.0805 | mV | ss_hot | model | design | met |
 | comparator input offset with transistor mismatch, from the comparator deck of the calibration bench | at most 1 | 0.5803 | mV | ss_cold, sigma of 20 samples | schematic | design | met |
 | OTA input offset of integ1 in its integrator, transistor mismatch | at most 1.2 | 0.7965 | mV | ss_cold, sigma of 20 samples | schematic with every integrator extracted | design | met |
 | OTA input offset of integ2 in its integrator, transistor mismatch | at most 1.5 | 0.67792 | mV | ss_cold, sigma of 20 samples | schematic with every integrator extracted | design | met |
@@ -231,4 +231,4 @@ Each integrator is drawn by its own script in `layout/`, checked for DRC and LVS
 
 ## Source of the figures
 
-This datasheet is generated by `scripts/datasheet.tcl` (`make datasheet`) from the signoff run of `signoff/mazelin.toml` at commit `f164545`, which finished on 2026-12-25 with the verdict PASS. Every figure, table row and curve comes from that run and the runs of the integrators' configurations beside it, except the layout plot, which is committed and not made by the run.
+This datasheet is generated by `scripts/datasheet.tcl` (`make datasheet`) from the signoff run of `signoff/mazelin.toml` at commit `cd0f0bc`, which finished on 2026-12-26 with the verdict PASS. Every figure, table row and curve comes from that run and the runs of the integrators' configurations beside it, except the layout plot, which is committed and not made by the run.
