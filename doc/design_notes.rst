@@ -2458,7 +2458,7 @@ measurable cost. In the first cut of the new generator, run alone for 300 us wit
 stopped, 15 fF on CLK and on its complement took 4,700 iterations and 385 rejected steps, and
 the two delay paths 7,400 iterations. The number of edge times a half period is therefore the
 first thing to cut. The old generator made four or five of them. The early phase fell, the main
-phase fell after the lead delay, the other phase rose after the gap delay and its early phase a
+phase fell one lead time later, the other phase rose one gap time after that and its early phase a
 gate later, and the synchroniser had a window delay of its own. The new one makes three, the
 fewest that a lead and a gap allow.
 
